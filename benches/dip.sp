@@ -1,0 +1,37 @@
+lagrailwatch dip response
+
+.include fixture.sp
+.include ../cells/lagrailwatch.sp
+
+* a 2 us dip to 1.40 V with 100 ns edges
+Vrail rail_source 0 pwl(0 0 10u {vdd} 50u {vdd} 50.1u 1.40 52.1u 1.40 52.2u {vdd})
+Rrail rail_source vdd 1
+
+Vref_source vref_source 0 0.600
+Rref vref_source vref 20k
+Ven en_source 0 1.8
+xen en_source en vdd 0 pin_driver
+Vhyst hyst_source 0 0
+xhyst hyst_source hyst_sel vdd 0 pin_driver
+Vpreset preset_source 0 0
+xpreset preset_source preset vdd 0 pin_driver
+Vtrim trim_source 0 0
+xtrim4 trim_source trim4 vdd 0 pin_driver
+xtrim3 trim_source trim3 vdd 0 pin_driver
+xtrim2 trim_source trim2 vdd 0 pin_driver
+xtrim1 trim_source trim1 vdd 0 pin_driver
+xtrim0 trim_source trim0 vdd 0 pin_driver
+
+xdut vdd 0 vref en hyst_sel trim4 trim3 trim2 trim1 trim0 preset cmp_out rst_n por_n lagrailwatch
+xcmp_load cmp_out vdd 0 output_load
+xrst_load rst_n vdd 0 output_load
+xpor_load por_n vdd 0 output_load
+
+.tran 20n 62u
+
+.meas tran ready find v(rst_n) at=49.9u
+.meas tran asserted_time when v(rst_n)=0.7 fall=1 from=50u
+.meas tran reset_delay_us param='(asserted_time - 50u) * 1e6'
+.meas tran recovered find v(rst_n) at=61.9u
+
+.end

@@ -1,0 +1,152 @@
+lagrailwatch whole-circuit sequence
+
+.include fixture.sp
+.include ../cells/lagrailwatch.sp
+
+* rail
+Vrail rail_base 0 pwl(0 0 10u 1.62 50u 1.62 51u 1.50 106u 1.50 107u {vdd} 116u {vdd} 117u 1.62
++ 135u 1.62 135.001u 1.57 142u 1.57 142.001u 1.62
++ 145u 1.62 145.1u 1.40 147.1u 1.40 147.2u 1.62
++ 157u 1.62 159u 0 165u 0 175u 1.62 216u 1.62 217u 1.53 247u 1.47)
+Vripple_slow rail_slow rail_base pulse(0 0.1 135u 1n 1n 499n 1u 5)
+Vripple_fast rail_source rail_slow pulse(0 0.1 140u 1n 1n 9n 20n 100)
+Rrail rail_source vdd 1
+
+* reference and tester inputs
+* A reference set 1.6 % high gives a part that needs a code near +4, whose trip would be 1.524 V
+* if the code were lost.
+.param vref_level=0.600
+Vref_source vref_source 0 {vref_level}
+Rref vref_source vref 20k
+Ven en_source 0 pwl(0 1.8 120u 1.8 120.005u 0 125u 0 125.005u 1.8)
+xen en_source en vdd 0 pin_driver
+Vhyst hyst_source 0 0
+xhyst hyst_source hyst_sel vdd 0 pin_driver
+
+* trim logic and its store, clocked at 2 MHz until the search is over
+Vclock clock_source 0 pulse(0 1.8 0 5n 5n 245n 500n 220)
+Rclock clock_source clock 1k
+Vlogic logic 0 1.8
+xclock_load clock clock_sensed logic 0 sensed_output_load
+Vstart start_source 0 pwl(0 0 55u 0 55.005u 1.8 57u 1.8 57.005u 0)
+Rstart start_source start 1k
+Cstart start 0 20f
+Vload_store load_store 0 0
+Vstore store 0 0
+Adigitise [clock_sensed por_sensed start cmp_sensed store load_store store store store store store] [clock_d por_d start_d cmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d] digitise
+.model digitise adc_bridge(in_low=0.7 in_high=0.7)
+Atrim [clock_d por_d start_d cmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d] [trim4_d trim3_d trim2_d trim1_d trim0_d preset_d done_d] harness
+.model harness d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_harness.vvp"]
+Adrive [trim4_d trim3_d trim2_d trim1_d trim0_d preset_d done_d] [trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic preset_logic done] drive
+.model drive dac_bridge(out_low=0 out_high=1.8 t_rise=1n t_fall=1n)
+Rdone done 0 1meg
+xtrim4 trim4_logic trim4 vdd 0 pin_driver
+xtrim3 trim3_logic trim3 vdd 0 pin_driver
+xtrim2 trim2_logic trim2 vdd 0 pin_driver
+xtrim1 trim1_logic trim1 vdd 0 pin_driver
+xtrim0 trim0_logic trim0 vdd 0 pin_driver
+xpreset preset_logic preset vdd 0 pin_driver
+
+* macro and its loads
+xdut vdd 0 vref en hyst_sel trim4 trim3 trim2 trim1 trim0 preset cmp_out rst_n por_n lagrailwatch
+xcmp_load cmp_out cmp_sensed vdd 0 sensed_output_load
+xrst_load rst_n vdd 0 output_load
+xpor_load por_n por_sensed vdd 0 sensed_output_load
+
+.tran 50n 250u
+
+.control
+run
+let errors = 0
+
+* code 00000 releases reset at 1.62 V
+meas tran rst_a find v(rst_n) at=48u
+meas tran por_a find v(por_n) at=48u
+meas tran done_a find v(done) at=48u
+meas tran code_a_max max v(trim4) from=44u to=48u
+if rst_a < 1.2 or por_a < 1.2 or done_a > 0.9 or code_a_max > 0.5
+  let errors = errors + 1
+  echo step untrimmed_release failed
+end
+
+* search at the forced 1.50 V
+meas tran done_b find v(done) at=105u
+meas tran preset_b max v(preset) from=52u to=105u
+if done_b < 0.9 or preset_b < 1.0
+  let errors = errors + 1
+  echo step search failed
+end
+meas tran code4 find v(trim4) at=105u
+meas tran code3 find v(trim3) at=105u
+meas tran code2 find v(trim2) at=105u
+meas tran code1 find v(trim1) at=105u
+meas tran code0 find v(trim0) at=105u
+let code = 16 * (code4 gt 0.75) + 8 * (code3 gt 0.75) + 4 * (code2 gt 0.75) + 2 * (code1 gt 0.75) + (code0 gt 0.75)
+let trim_code = code - 32 * (code gt 15)
+print trim_code
+
+* release at the corner's rail
+meas tran rst_c find v(rst_n) at=115u
+if rst_c < 1.1
+  let errors = errors + 1
+  echo step trimmed_release failed
+end
+
+* en dropped and raised at 1.62 V
+meas tran rst_d min v(rst_n) from=119u to=135u
+if rst_d < 1.3
+  let errors = errors + 1
+  echo step enable_toggle failed
+end
+
+* ripple at 1 and 50 MHz
+meas tran rst_e min v(rst_n) from=135u to=144u
+if rst_e < 1.3
+  let errors = errors + 1
+  echo step ripple failed
+end
+
+* dip to 1.40 V asserts within 1 us and recovers
+meas tran rst_f min v(rst_n) from=145u to=146u
+meas tran rst_g find v(rst_n) at=155u
+if rst_f > 0.42 or rst_g < 1.3
+  let errors = errors + 1
+  echo step dip failed
+end
+
+* power cycle keeps the stored code
+meas tran por_h find v(por_n) at=164u
+meas tran rst_h max v(rst_n) from=159u to=165u
+meas tran stored4 find v(trim4) at=214u
+meas tran stored3 find v(trim3) at=214u
+meas tran stored2 find v(trim2) at=214u
+meas tran stored1 find v(trim1) at=214u
+meas tran stored0 find v(trim0) at=214u
+let stored = 16 * (stored4 gt 0.81) + 8 * (stored3 gt 0.81) + 4 * (stored2 gt 0.81) + 2 * (stored1 gt 0.81) + (stored0 gt 0.81)
+meas tran rst_i find v(rst_n) at=214u
+if por_h > 0.3 or rst_h > 0.5 or stored ne code or rst_i < 1.3
+  let errors = errors + 1
+  echo step power_cycle failed
+end
+
+* release after the power cycle comes above the falling limit
+let release_after_cycle = 0
+meas tran release_after_cycle find v(vdd) when v(rst_n)=0.81 rise=1 from=165u
+if release_after_cycle < 1.50
+  let errors = errors + 1
+  echo step release_after_cycle failed
+end
+
+* falling trip with the stored code
+let trip_after_cycle = 0
+meas tran trip_after_cycle find v(vdd) when v(rst_n)=0.75 fall=1 from=217u
+if trip_after_cycle < 1.48 or trip_after_cycle > 1.52
+  let errors = errors + 1
+  echo step trip_after_cycle failed
+end
+
+let sequence_errors = errors
+print sequence_errors
+.endc
+
+.end

@@ -1,0 +1,213 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.IGNORECASE)
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+TRIM_TEMPERATURE = 27
+HOLD_TEMPERATURES = (-20, 85)
+
+CIRCUIT = """
+.include "{header}"
+.include "{netlist}"
+.include "{root}/benches/fixture.sp"
+.include "{root}/cells/lagrailwatch.sp"
+
+Vrail rail_source 0 pwl({rail})
+Rrail rail_source vdd 1
+
+Vref_source vref_source 0 0.600
+Rref vref_source vref 20k
+Ven en_source 0 1.8
+xen en_source en vdd 0 pin_driver
+Vhyst hyst_source 0 0
+xhyst hyst_source hyst_sel vdd 0 pin_driver
+
+* the clock runs at 2 MHz only while the logic resets and while it searches
+Vclock_reset clock_reset 0 pulse(0 1.8 0 5n 5n 245n 500n 16)
+Vclock_search clock_source clock_reset pulse(0 1.8 {search_clock} 5n 5n 245n 500n {search_cycles})
+Rclock clock_source clock 1k
+Vlogic logic 0 1.8
+xclock_load clock clock_sensed logic 0 sensed_output_load
+Vstart start_source 0 pwl({start})
+Rstart start_source start 1k
+Cstart start 0 20f
+Vtester_preset tester_preset 0 pwl({preset})
+Vload_store load_store 0 {load_store}
+Vstore4 store4 0 {store4}
+Vstore3 store3 0 {store3}
+Vstore2 store2 0 {store2}
+Vstore1 store1 0 {store1}
+Vstore0 store0 0 {store0}
+Adigitise [clock_sensed por_sensed start cmp_sensed tester_preset load_store store4 store3 store2 store1 store0]
++ [clock_d por_d start_d cmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d] digitise
+.model digitise adc_bridge(in_low=0.7 in_high=0.7)
+Atrim [clock_d por_d start_d cmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d]
++ [trim4_d trim3_d trim2_d trim1_d trim0_d preset_d done_d] harness
+.model harness d_cosim simulation="ivlng" sim_args=["trim_harness.vvp"]
+Adrive [trim4_d trim3_d trim2_d trim1_d trim0_d preset_d done_d]
++ [trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic preset_logic done] drive
+.model drive dac_bridge(out_low=0 out_high=1.8 t_rise=1n t_fall=1n)
+Rdone done 0 1meg
+xtrim4 trim4_logic trim4 vdd 0 pin_driver
+xtrim3 trim3_logic trim3 vdd 0 pin_driver
+xtrim2 trim2_logic trim2 vdd 0 pin_driver
+xtrim1 trim1_logic trim1 vdd 0 pin_driver
+xtrim0 trim0_logic trim0 vdd 0 pin_driver
+xpreset preset_logic preset vdd 0 pin_driver
+
+xdut vdd 0 vref en hyst_sel trim4 trim3 trim2 trim1 trim0 preset cmp_out rst_n por_n lagrailwatch
+xcmp_load cmp_out cmp_sensed vdd 0 sensed_output_load
+xrst_load rst_n vdd 0 output_load
+xpor_load por_n por_sensed vdd 0 sensed_output_load
+"""
+
+TRIM_RUN = """
+.control
+option temp={temperature}
+tran 100n 276u
+meas tran untrimmed_trip_v find v(vdd) when v(rst_n)=0.75 fall=1 from=52u to=112u
+meas tran done_level find v(done) at=165u
+meas tran bit4 find v(trim4) at=165u
+meas tran bit3 find v(trim3) at=165u
+meas tran bit2 find v(trim2) at=165u
+meas tran bit1 find v(trim1) at=165u
+meas tran bit0 find v(trim0) at=165u
+meas tran trip_fall_v find v(vdd) when v(rst_n)=0.75 fall=1 from=169u to=229u
+meas tran trip_rise_v find v(vdd) when v(rst_n)=0.75 rise=1 from=229u to=274u
+.endc
+.end
+"""
+
+HOLD_RUN = """
+.control
+option temp={temperature}
+tran 100n 114u
+meas tran bit4 find v(trim4) at=52u
+meas tran bit3 find v(trim3) at=52u
+meas tran bit2 find v(trim2) at=52u
+meas tran bit1 find v(trim1) at=52u
+meas tran bit0 find v(trim0) at=52u
+meas tran trip_fall_v find v(vdd) when v(rst_n)=0.75 fall=1 from=53u to=113u
+.endc
+.end
+"""
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+def read_values(text, names):
+    """The named figures of an ngspice log. A missing, failed or garbled figure raises."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match and match[1].lower() in names:
+            word = match[2]
+            if not NUMBER.fullmatch(word):
+                raise MeasurementError(f"{match[1]} is not a number: {word!r}")
+            found[match[1].lower()] = float(word)
+    failed = re.findall(r"(?im)^\s*(?:error: measure\s+(\w+)|meas\w*\s+\w+\s+(\w+)\s.*failed!)", text)
+    failed = {(first or second).lower() for first, second in failed}
+    missing = [name for name in names if name not in found or name in failed]
+    if missing:
+        raise MeasurementError("no figure for " + ", ".join(missing))
+    return found
+
+
+def code_from_bits(levels, rail):
+    """Two's-complement code from the five pin levels, MSB first, each compared with half the rail."""
+    if len(levels) != 5:
+        raise MeasurementError(f"five trim bits expected, got {len(levels)}")
+    for level in levels:
+        if not -0.1 * rail <= level <= 1.1 * rail or abs(level - rail / 2) < 0.2 * rail:
+            raise MeasurementError(f"trim pin at {level:.3f} V is no logic level on a {rail:.3f} V rail")
+    unsigned = sum(1 << (4 - position) for position, level in enumerate(levels) if level > rail / 2)
+    return unsigned - 32 if unsigned > 15 else unsigned
+
+
+def bits_from_code(code):
+    if not -16 <= code <= 15:
+        raise ValueError(f"trim code {code} is outside -16..15")
+    unsigned = code & 0x1F
+    return [(unsigned >> (4 - position)) & 1 for position in range(5)]
+
+
+def pwl(points):
+    return " ".join(f"{time}u {level}" for time, level in points)
+
+
+def trim_deck(header, netlist, vdd):
+    rail = pwl([(0, 0), (10, vdd), (50, vdd), (51, 1.56), (52, 1.56), (112, 1.44), (113, 1.50), (166, 1.50),
+                (167, 1.53), (169, 1.53), (229, 1.47), (274, 1.56)])
+    start = pwl([(0, 0), (116, 0), (116.005, 1.8), (118, 1.8), (118.005, 0)])
+    preset = pwl([(0, 0), (49.5, 0), (49.505, 1.8), (52, 1.8), (52.005, 0), (165.5, 0), (165.505, 1.8), (169, 1.8), (169.005, 0)])
+    circuit = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, rail=rail, start=start, preset=preset,
+                             search_clock="114u", search_cycles=110, load_store=0, store4=0, store3=0, store2=0, store1=0, store0=0)
+    return f"* trim search at {TRIM_TEMPERATURE} C\n" + circuit + TRIM_RUN.format(temperature=TRIM_TEMPERATURE)
+
+
+def hold_deck(header, netlist, vdd, code, temperature):
+    rail = pwl([(0, 0), (10, vdd), (50, vdd), (51, 1.53), (53, 1.53), (113, 1.47)])
+    start = pwl([(0, 0), (1, 0)])
+    preset = pwl([(0, 0), (49.5, 0), (49.505, 1.8), (53, 1.8), (53.005, 0)])
+    levels = {f"store{4 - position}": 1.8 * bit for position, bit in enumerate(bits_from_code(code))}
+    circuit = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, rail=rail, start=start, preset=preset,
+                             search_clock="1", search_cycles=1, load_store=1.8, **levels)
+    return f"* trim code {code} held at {temperature} C\n" + circuit + HOLD_RUN.format(temperature=temperature)
+
+
+def simulate(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b(?!: measure)|simulation\(s\) aborted|Timestep too small", log):
+        raise MeasurementError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    return log
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # ngspice lower-cases the path in sim_args, so the logic is linked in beside the decks
+    logic = folder / "trim_harness.vvp"
+    logic.unlink(missing_ok=True)
+    logic.symlink_to(ROOT / "build" / "rtl" / "trim_harness.vvp")
+
+    names = ["untrimmed_trip_v", "done_level", "bit4", "bit3", "bit2", "bit1", "bit0", "trip_fall_v", "trip_rise_v"]
+    trimmed = read_values(simulate(folder, "trim_27", trim_deck(header, netlist, vdd)), names)
+    if trimmed["done_level"] < 0.75:
+        raise MeasurementError("the search never raised done")
+    code = code_from_bits([trimmed[f"bit{bit}"] for bit in (4, 3, 2, 1, 0)], 1.50)
+
+    trips = {TRIM_TEMPERATURE: trimmed["trip_fall_v"]}
+    for temperature in HOLD_TEMPERATURES:
+        names = ["bit4", "bit3", "bit2", "bit1", "bit0", "trip_fall_v"]
+        held = read_values(simulate(folder, f"hold_{temperature}", hold_deck(header, netlist, vdd, code, temperature)), names)
+        if code_from_bits([held[f"bit{bit}"] for bit in (4, 3, 2, 1, 0)], 1.53) != code:
+            raise MeasurementError(f"the held code changed at {temperature} C")
+        trips[temperature] = held["trip_fall_v"]
+
+    print(f"trim_code = {code}")
+    print(f"untrimmed_trip_v = {trimmed['untrimmed_trip_v']:.5f}")
+    for temperature in (-20, 27, 85):
+        print(f"trip_fall_v = {trips[temperature]:.5f}")
+    print(f"sampled_hysteresis_mv = {(trimmed['trip_rise_v'] - trimmed['trip_fall_v']) * 1000:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, KeyError, ValueError) as error:
+        print(f"trim bench: {error}", file=sys.stderr)
+        sys.exit(1)

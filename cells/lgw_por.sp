@@ -1,0 +1,86 @@
+.subckt lgw_por vref bias_ok pbias nbias por_ok vdd vss
+
+* rail detector
+* A long pmos with its gate at vss against a long lvt nmos stack with its gate at vdd. The pmos
+* threshold sets the release near 1.2 V and neither side needs the bias. While the rail reads
+* good, five more pmos join the pull-up, which moves the falling threshold down by about 0.2 V.
+* nfet_01v8 at w=0.42 l=20 makes the operating point fail at ss, so the stack uses l=15.
+Mrail detect vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=13 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mhyst1 hyst vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=13 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mhyst2 hyst vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=13 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mhyst3 hyst vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=13 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mhyst4 hyst vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=13 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mhyst5 hyst vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=13 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mhystsw detect rail_low hyst vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd1 detect vdd pd1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd2 pd1 vdd pd2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd3 pd2 vdd pd3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd4 pd3 vdd pd4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd5 pd4 vdd pd5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd6 pd5 vdd pd6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd7 pd6 vdd pd7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd8 pd7 vdd pd8 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd9 pd8 vdd pd9 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd10 pd9 vdd pd10 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd11 pd10 vdd pd11 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd12 pd11 vdd pd12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd13 pd12 vdd pd13 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd14 pd13 vdd pd14 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd15 pd14 vdd pd15 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd16 pd15 vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* detector buffer
+* The lvt pull-up on rail_low is what still drives rail_good low at 0.6 V and -20 C.
+Mb1p rail_low detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mb1n rail_low detect vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mb2p rail_good rail_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mb2n rail_good rail_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* weak pull-up of the good chain
+* About 40 nA at 1.8 V, so the biased sink below wins by six times at every corner.
+Mpull1 pull1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpull2 pull2 vss pull1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpull3 pull3 vss pull2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpull4 pull4 vss pull3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpull5 pull5 vss pull4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpull6 pull6 vss pull5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpull7 pull7 vss pull6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpull8 pull8 vss pull7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpull9 pull9 vss pull8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpull10 pull10 vss pull9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpull11 pull11 vss pull10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpull12 pull12 vss pull11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpull13 pull13 vss pull12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpull14 pull14 vss pull13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpull15 pull15 vss pull14 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpull16 pull16 vss pull15 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpull17 pull17 vss pull16 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpull18 pull18 vss pull17 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpull19 pull19 vss pull18 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpull20 bad vss pull19 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* bad starts at the rail on fast ramps and follows a collapsing rail detector
+Cbad vdd bad sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Mbadrail bad rail_good vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* good chain
+* por_ok needs the rail, bias_ok, vref and a biased sink at once. The vref device is wide so that
+* it passes the pull-up current for vref above about 0.36 to 0.47 V.
+Mcrail bad rail_good c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mcbias c1 bias_ok c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mcvref c2 vref c3 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Mcsink c3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output inverter
+Moutp por_ok bad vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Moutn por_ok bad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* estimated wire loads
+Cwire_detect detect vss 2f
+Cwire_rail_low rail_low vss 1f
+Cwire_rail_good rail_good vss 2f
+Cwire_hyst hyst vss 1f
+Cwire_bad bad vss 2f
+Cwire_por_ok por_ok vss 3f
+
+.ends lgw_por

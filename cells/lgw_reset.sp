@@ -1,0 +1,42 @@
+.subckt lgw_reset por_ok bor_good en cmp_good rst_n por_n cmp_out vdd vss
+
+* enable inverter
+Menp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Menn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* reset hold gate
+* The hold nodes pull up through lvt pmos, which still conduct at a 0.6 V rail where the
+* ordinary pmos of the output drivers are off, so every output starts low.
+Mrhp1 rst_hold por_ok vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mrhp2 rst_mid bor_good vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mrhp3 rst_hold en_b rst_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mrhn1 rst_hold por_ok rst_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mrhn2 rst_low bor_good vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mrhn3 rst_low en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* power-on hold gate
+Mphp por_hold por_ok vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mphn por_hold por_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* comparator hold gate
+Mchp cmp_hold cmp_good vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mchn cmp_hold cmp_good vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* output drivers
+Mrstnp rst_n rst_hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Mrstnn rst_n rst_hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Mpornp por_n por_hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Mpornn por_n por_hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Mcmpoutp cmp_out cmp_hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Mcmpoutn cmp_out cmp_hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire loads
+Cwire_en_b en_b vss 1f
+Cwire_rst_hold rst_hold vss 1f
+Cwire_por_hold por_hold vss 1f
+Cwire_cmp_hold cmp_hold vss 1f
+Cwire_rst_n rst_n vss 3f
+Cwire_por_n por_n vss 3f
+Cwire_cmp_out cmp_out vss 3f
+
+.ends lgw_reset

@@ -1,0 +1,162 @@
+Design notes
+============
+
+Each entry is a failure met while the first circuit was built, with its cause and the fix. The
+figures come from schematic simulations made with ``signoff sim`` on scratch benches of each block
+or on the project's benches, at the corner named.
+
+Core
+----
+
+Missing bias read good
+   With pbias pulled to vdd, a plain off NMOS of 0.42/0.15 on the second-stage input left that node
+   at 0.95 V, held only by leakage and ngspice's gmin, so ``cmp_good`` read good. An lvt clamp
+   fixed ff_hot but not tt or ss_cold, where its leakage is a few fA per um. The fix is a long
+   NMOS (0.42/16) gated by vref, which sinks 8 to 46 nA over the corners. That is far above
+   leakage and far below the 0.37 to 0.68 uA second-stage load.
+
+Clamp length at a model bin edge
+   The clamp at 0.42/20 stopped the ss_cold transient with "timestep too small" about 0.8 us after
+   every falling trip. A length of 16 um clears it. The cause was not isolated beyond the bin edge
+   at 20 um.
+
+Divider switch leakage
+   A standard pfet of 10/0.15 at the top of the string leaked 0.42 uA at ff_hot with ``en`` low.
+   An hvt device of 12/0.15 keeps 620 Ohm at 1.40 V, ss, -20 C and leaks below 0.1 nA.
+
+Hysteresis above target
+   The first sinks (two strings of 12 units and one of 24) gave 30.1 and 37.3 mV at tt. Strings of
+   13 and 21 units give 27.9 and 36.2 mV.
+
+Bias and power-on reset
+-----------------------
+
+Sense pull-down too strong
+   An NMOS of 0.42/20 with its gate at vdd carries 2.9 uA, so the start-up sense node would need
+   about a hundred in series. The sense node is pulled up by a PMOS stack instead, about five times
+   weaker.
+
+Sense stuck low from 0 V
+   With a regular-PMOS stack the sense node stayed low from a 0 V start, so ``bias_ok`` read good
+   while the core was starved, and on the 10 us ramp the core started only at 15 us. An lvt stack
+   and a MIM capacitor from vdd to the sense node fix both.
+
+bias_ok at 15 % of the bias
+   Taken straight from the sense node, ``bias_ok`` rose near 1.0 V with the core at about 15 % of
+   its current. A latched headroom detector on pbias now gates it.
+
+bias_ok before the current settled
+   On the 10 us ramp the current overshoots while it tracks the rail and settles about 1 us after
+   the ramp ends, and ``bias_ok`` came 1.3 to 3.9 us too early. A release delay discharged at an
+   eighth of the unit current follows the detector. With 0.51 pF that delay held reset up to 40 us
+   after the ramp at ss_cold and kept the benches' early checks low, so it was cut to 0.2 pF.
+
+bias_ok high at a steady 0.6 V
+   The release capacitor tied to vss held ``bias_ok`` high at a 0.6 V rail. Tied to vdd, it starts
+   at the rail on every ramp.
+
+bias_ok through a deep brown-out
+   ``bias_ok`` stays high through 20 us at 0.6 V, because the lvt pull-up can't recharge the sense
+   node in time at ss_cold. The POR detector falls there, so ``por_ok`` does too, and ``bias_ok``
+   re-arms on recovery. This is left as it is.
+
+POR detector that never fell
+   The first detector used an nbias sink. It released at 0.72 V without bias and never fell,
+   because the sink collapses with the rail. The detector now needs no bias: a long PMOS with its
+   gate at vss against a 16-deep lvt NMOS stack with its gate at vdd.
+
+Operating point lost at l = 20 um
+   nfet_01v8 at 0.42/20 made the operating point fail at the ss corner at both temperatures. The
+   stack uses l = 15.
+
+Detector thresholds
+   The thresholds came out too low first (0.83 V with a unit PMOS, 0.79 V at ss_hot with l = 7) and
+   then too high at ss_cold (1.39 V with the lvt stack and l = 20). The PMOS at l = 13 gives 1.19,
+   1.27 and 1.07 V rising at tt, ss_cold and ff_hot.
+
+por_ok glitch on a fast ramp
+   On the 10 us ramp at ff_hot ``por_ok`` went high from 5 to 12 us, while the bad node charged
+   slowly from 0 V. A MIM capacitor from vdd to that node and an lvt pull-up gated by the rail
+   detector hold it.
+
+Rail detector at 0.6 V and -20 C
+   In the 0.6 V brown-out at ss_cold the detector's buffer kept reading good, because its regular
+   PMOS gets no drive at 0.6 V and -20 C. The first buffer inverter has an lvt pull-up and an lvt
+   NMOS stack.
+
+vref_ok window
+   An 8/1 input device put the ``vref_ok`` threshold at 0.495 V at ss_cold. A 16/1 device gives
+   0.474 V. Thresholds of 0.42 (tt), 0.47 (ss_cold) and 0.39 V (ff_hot) meet the window of 0.3 to
+   0.5 V but not the 0.5 to 0.58 V that a held 0.45 V reference needs, since one threshold voltage
+   spreads by about 106 mV over the corners. The row late_reference stays open.
+
+Bias resistor
+   Rb is 248 kOhm rather than 215 kOhm. The pair runs at 68 mV, above VT·ln(8), because the devices
+   sit in moderate rather than deep weak inversion. A 32/2 pair moved this by only 1 mV.
+
+Deglitch and enable window
+--------------------------
+
+Window reopened during power-up
+   After ``por_ok`` rose on a 10 us ramp, the closed settle node was left floating at its old
+   level while the rail kept rising, and ``preset_int`` pulsed high near 1.56 V. A weak keeper
+   (pfet 0.42/4) driven by the node's own inverter now holds the closed window.
+
+Benches and trim logic
+----------------------
+
+Kit buffer pins in the wrong order
+   The first bench fixture wired sky130_fd_sc_hd__buf_2 as if its pins were A, X, VGND, VNB, VPB,
+   VPWR. The kit's order is A, VGND, VNB, VPB, VPWR, X, so every load and driver was shorted
+   across the rail and the logic saw no clock. The fixture now follows the kit's order.
+
+Double clock edges into the logic
+   An adc_bridge with in_low below in_high passes an unknown state on each slow edge, and Icarus
+   counts both 0 to x and x to 1 as rising edges. Every bridge now has one threshold.
+
+Store written before the last decision
+   The bench model of the trim store took the code on the rising edge of ``done``, which is the
+   clock edge on which the last bit is cleared, so it kept the code before that decision (+1
+   where 0 was found). The store is now written on the clock after ``done``.
+
+Second analysis with the Icarus logic
+   ngspice's d_cosim with Icarus runs one analysis per process. A second ``tran`` finds a module
+   without ports and hangs. The trim bench therefore runs three ngspice processes, one at each
+   temperature, on the same netlist with the same seed, so that every run draws the same
+   mismatch. The code found at 27 C reaches the later runs through the store's load inputs.
+
+Time reversal in the logic shim
+   At ss_cold the whole-circuit bench stopped at the power cycle with "time reversal in Icarus Shim
+   VPI". ngspice had stepped back 0.18 ns after the logic had taken an event, and the shim allows
+   one tick, which was 1 ps. The trim logic and the store now use a 1 ns time precision.
+
+Pass and fail rows crossed
+   The powerup bench measured each case's release into ``release_v``, and ngspice prints every
+   measure, so the case with vref held at 0.45 V was judged by reset_release as well. The measures
+   now use names of their own, and only the judged figures are printed under a row's name.
+
+Bias lead lost on slow ramps
+   The bias probe, a unit mirror with its drain at 0 V, read about 11 % more current at 1.98 V than
+   at 1.5 V through its own output conductance, so on 1 ms ramps the current seemed to settle just
+   before release (0.02 us of lead at ff_hot). The probe's drain now sits 0.4 V below the rail.
+
+Trim bench eight minutes long
+   The first trim bench took 8 minutes at tt, because ngspice takes the print step (5 ns) as its
+   largest time step. A print step of 100 ns, and a clock that runs only while the logic resets
+   and searches, bring it to 1.5 minutes.
+
+Qcrit measurement
+-----------------
+
+Tests that passed a factor of two
+   ``pytest.approx`` has a default absolute tolerance of 1e-12, which swallows charges in
+   coulombs. Every comparison now sets ``abs=0``.
+
+A doubled rise time went unseen
+   On the 200 ps RC test nodes, doubling tau_r moves Qcrit by less than 2 %. A fast node of
+   2 kOhm and 1 fF follows the current, and there the peak moves by about 14 %.
+
+Metastable cell at 1.2 V
+   At ss_cold and 1.2 V a 6.918 fC strike left the cell balanced after 12 ns, and the sweep
+   stopped. The decision window is tried at 3, 6 and 12 ns, and a cell still balanced after that
+   counts as upset, which errs low by less than 0.2 %.

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second reading of the plan against the
+specification added three more findings. The table keeps each finding with its failing case, its
+severity, the fix taken and the bench or row that covers it. Nothing in the review itself was
+simulated. Where a finding is covered by a bench, that bench is part of ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 29 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - ``en`` rises at ff, 85 C and 1.62 V. The comparator starts bad with the hysteresis on and
+       takes about 200 ns to settle, longer than the 174 ns deglitch delay there, so ``rst_n``
+       pulses low on a good rail.
+     - serious
+     - A second starved delay in lgw_deglitch holds ``preset_int`` for at least 1 us after ``en``
+       rises, and the deglitch capacitor is held good while ``en`` is low. The window opens only
+       while ``por_ok`` is high, so power-up never presets the comparator good.
+     - system bench, step ``enable_toggle`` (function_typical, function_corners)
+   * - DR2
+     - The trim logic had no reset. Its ``preset`` flop could power up at 1 and force the
+       comparator good, so ``rst_n`` would release at the POR threshold.
+     - serious
+     - ``por_n`` resets lgw_trim asynchronously to code 00000 with ``preset`` and ``done`` at 0,
+       and ``start`` is taken only on its rising edge while idle.
+     - system bench, steps ``untrimmed_release`` and ``power_cycle``; the logic's own bench is not
+       built yet (listed in signoff/pending)
+   * - DR3
+     - vref arrives after the rail. At a 1.0 V rail with vref at 0.2 V the tap is above vref and
+       ``rst_n`` rises near 1.0 V.
+     - serious
+     - ``vref_ok`` inside lgw_por gates ``por_ok``.
+     - powerup bench, case 3 (reset_hold, reset_release)
+   * - DR4
+     - At ss_cold a brown-out from 1.62 V to 0.6 V in 0.8 us kills the bias before the deglitch
+       capacitor discharges, so ``rst_n`` is high for one delay after the POR returns.
+     - serious
+     - The deglitch capacitor is held at its bad level while ``por_ok`` is low.
+     - powerup bench, cases 4 and 5 (reset_hold, release_margin)
+   * - DR5
+     - With hyst_sel 1 at ff_hot a comparator flip on a ripple edge turns the hysteresis on and
+       holds bad for the whole 500 ns trough, longer than the deglitch delay.
+     - serious
+     - ``hyst_on`` comes from the deglitched state, and the ripple budget is zero comparator flips.
+     - ripple bench, row ripple_flips (max 0) beside ripple_immunity
+   * - DR6
+     - Code 00000 gave the highest trip (1.626 V rising at ss_cold), above the 1.62 V rail, so
+       ``rst_n`` never released.
+     - moderate
+     - Two's-complement trim pins with the MSB inverted before the decoder, so 00000 is the
+       nominal tap.
+     - system bench, step ``untrimmed_release`` at 1.62 V (function_corners includes ss_cold)
+   * - DR7
+     - Trim settling was set in clocks while timing was planned at 10 MHz, which left 0.6 us per
+       decision where about 2.5 us is needed near the threshold.
+     - moderate
+     - The trim clock is at most 2 MHz and each decision waits 16 clocks.
+     - trim and system benches, both clocked at 2 MHz
+   * - DR8
+     - reset_release had only a 1.50 V floor, so a release 33 mV before the rising trip at ff_hot
+       would pass.
+     - moderate
+     - Locked row release_margin compares the release with the comparator's rising crossing on
+       the same ramp.
+     - powerup bench (release_margin)
+   * - DR9
+     - The deglitch delay spread of 2.3:1 from the PTAT bias, resistor and MIM corners fills the
+       190 to 450 ns window.
+     - moderate
+     - The window is 170 to 500 ns over 1.62 to 1.98 V. Ripple immunity rests on zero flips, and
+       ``en`` on the settle window.
+     - dip bench (dip_response); the crossings outside CI are not run yet
+   * - DR10
+     - A sink below the ladder made the hysteresis code dependent, weak-inversion mirrors on small
+       devices gave 32 % at 3 sigma, and the bias formula lacked the cancelled slope factor.
+     - moderate
+     - The sink pulls above the ladder, each sink string holds more than 100 um² of gate, and
+       I = VT·ln(8)/Rb.
+     - hyst bench (hysteresis); trim bench prints the sampled hysteresis (row sampled_hysteresis)
+   * - DR11
+     - 100 CPU minutes of CI take 50 minutes on two cores.
+     - moderate
+     - Trip ramps start near the trip, the trim logic is clocked only while it searches, and one
+       ngspice session serves each Qcrit corner.
+     - whole CI run, wall time in the README
+   * - DR12
+     - The trimmed code is lost at every power cycle. ``por_n`` resets lgw_trim to 00000, and a
+       part whose nominal tap trips at 1.455 V falls back below 1.48 V. No bench powered a
+       trimmed part down and up again.
+     - serious
+     - The trim pins are driven in normal use by a non-volatile store outside the macro, written
+       from the latched code when ``done`` rises. The bench model of that store keeps the code
+       through a power cycle.
+     - system bench, steps ``power_cycle``, ``release_after_cycle`` and ``trip_after_cycle``; row
+       stored_code_trip
+   * - DR13
+     - ``vref_ok`` was only required low below 0.3 V. With vref at 0.45 V during power-up the
+       falling trip is 1.125 V, and reset can release near 1.35 V or lower.
+     - serious
+     - ``vref_ok`` must be low below 0.5 V and high by 0.58 V at every corner.
+     - powerup bench, case 6 with vref held at 0.45 V (row late_reference)
+   * - DR14
+     - The search ran on the two's-complement code. Its first trial, 10000, is -16 and the highest
+       trip, so every part that needs a code of zero or above ended at 11111.
+     - serious
+     - The search runs in offset binary and the MSB is inverted only at the pins.
+     - trim bench with mismatch samples, which need codes of both signs (trip_fall_trimmed); the
+       logic's own bench is not built yet

@@ -1,0 +1,1 @@
+"""Measurement code for the lagrailwatch brown-out and power-on-reset macro."""

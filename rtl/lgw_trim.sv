@@ -1,0 +1,103 @@
+`timescale 1ns / 1ns
+
+module lgw_trim (
+    input  logic       clk,
+    input  logic       por_n,
+    input  logic       start,
+    input  logic       cmp_out,
+    output logic [4:0] trim,
+    output logic       preset,
+    output logic       done
+);
+
+  localparam int PresetClocks = 2;
+  localparam int WaitClocks = 16;
+
+  typedef enum logic [1:0] {
+    Idle,
+    Presetting,
+    Waiting
+  } state_t;
+
+  state_t state;
+  logic [4:0] code;
+  logic [2:0] bit_index;
+  logic [4:0] count;
+  logic [2:0] start_sync;
+  logic       launch;
+  logic [1:0] cmp_sync;
+
+  // the search runs in offset binary, and the pins are two's complement
+  assign trim = {~code[4], code[3:0]};
+
+  // a search begins on the rising edge of start, so a start held high runs once
+  assign launch = start_sync[1] & ~start_sync[2];
+
+  // synchronisers
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n) begin
+      start_sync <= 3'b000;
+      cmp_sync   <= 2'b00;
+    end else begin
+      start_sync <= {start_sync[1:0], start};
+      cmp_sync   <= {cmp_sync[0], cmp_out};
+    end
+  end
+
+  // search
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n) begin
+      state     <= Idle;
+      code      <= 5'b10000;
+      bit_index <= 3'd4;
+      count     <= 5'd0;
+      preset    <= 1'b0;
+      done      <= 1'b0;
+    end else begin
+      case (state)
+        Idle: begin
+          if (launch) begin
+            state     <= Presetting;
+            code      <= 5'b10000;
+            bit_index <= 3'd4;
+            count     <= 5'd0;
+            preset    <= 1'b1;
+            done      <= 1'b0;
+          end
+        end
+
+        Presetting: begin
+          if (count == PresetClocks - 1) begin
+            state  <= Waiting;
+            count  <= 5'd0;
+            preset <= 1'b0;
+          end else begin
+            count <= count + 5'd1;
+          end
+        end
+
+        Waiting: begin
+          if (count == WaitClocks - 1) begin
+            // a good rail means the trial code trips below the forced level, so its bit is dropped
+            if (cmp_sync[1]) code[bit_index] <= 1'b0;
+            count <= 5'd0;
+            if (bit_index == 3'd0) begin
+              state <= Idle;
+              done  <= 1'b1;
+            end else begin
+              state                  <= Presetting;
+              bit_index              <= bit_index - 3'd1;
+              code[bit_index - 3'd1] <= 1'b1;
+              preset                 <= 1'b1;
+            end
+          end else begin
+            count <= count + 5'd1;
+          end
+        end
+
+        default: state <= Idle;
+      endcase
+    end
+  end
+
+endmodule

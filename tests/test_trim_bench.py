@@ -1,0 +1,66 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
+trim_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(trim_bench)
+
+LOG = (ROOT / "tests" / "cases" / "trim_hold.log").read_text()
+
+
+def test_reads_known_figures():
+    found = trim_bench.read_values(LOG, ["trip_fall_v", "bit4", "bit0"])
+    assert found["trip_fall_v"] == pytest.approx(1.50312)
+    assert found["bit4"] == pytest.approx(1.53)
+    assert found["bit0"] == pytest.approx(0.0)
+
+
+def test_missing_figure_fails():
+    text = LOG.replace("trip_fall_v", "other_v")
+    with pytest.raises(trim_bench.MeasurementError, match="trip_fall_v"):
+        trim_bench.read_values(text, ["trip_fall_v"])
+
+
+def test_failed_measure_fails():
+    text = LOG + "\nError: measure  trip_fall_v  when(WHEN) : out of interval\n"
+    with pytest.raises(trim_bench.MeasurementError, match="trip_fall_v"):
+        trim_bench.read_values(text, ["trip_fall_v"])
+
+
+def test_garbled_figure_fails():
+    text = LOG.replace("1.503120e+00", "1.50#3e+00")
+    with pytest.raises(trim_bench.MeasurementError, match="not a number"):
+        trim_bench.read_values(text, ["trip_fall_v"])
+
+
+@pytest.mark.parametrize(
+    "bits, code",
+    [((0, 0, 0, 0, 0), 0), ((1, 1, 1, 1, 1), -1), ((0, 1, 1, 1, 1), 15), ((1, 0, 0, 0, 0), -16), ((0, 0, 1, 0, 1), 5), ((1, 1, 0, 0, 0), -8)],
+)
+def test_code_from_pin_levels(bits, code):
+    levels = [1.5 * bit for bit in bits]
+    assert trim_bench.code_from_bits(levels, 1.5) == code
+    assert trim_bench.bits_from_code(code) == list(bits)
+
+
+def test_bit_order_is_msb_first():
+    assert trim_bench.code_from_bits([0, 0, 0, 0, 1.5], 1.5) == 1
+    assert trim_bench.code_from_bits([0, 1.5, 0, 0, 0], 1.5) == 8
+
+
+def test_level_between_rails_fails():
+    with pytest.raises(trim_bench.MeasurementError, match="no logic level"):
+        trim_bench.code_from_bits([0, 0, 0.75, 0, 0], 1.5)
+
+
+def test_wrong_bit_count_fails():
+    with pytest.raises(trim_bench.MeasurementError):
+        trim_bench.code_from_bits([0, 0, 0, 0], 1.5)
+
+
+def test_code_outside_range_fails():
+    with pytest.raises(ValueError):
+        trim_bench.bits_from_code(16)
