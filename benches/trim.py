@@ -72,11 +72,7 @@ option temp={temperature}
 tran 100n 276u
 meas tran untrimmed_trip_v find v(vdd) when v(rst_n)=0.75 fall=1 from=52u to=112u
 meas tran done_level find v(done) at=165u
-meas tran bit4 find v(trim4) at=165u
-meas tran bit3 find v(trim3) at=165u
-meas tran bit2 find v(trim2) at=165u
-meas tran bit1 find v(trim1) at=165u
-meas tran bit0 find v(trim0) at=165u
+{bits}
 meas tran trip_fall_v find v(vdd) when v(rst_n)=0.75 fall=1 from=169u to=229u
 meas tran trip_rise_v find v(vdd) when v(rst_n)=0.75 rise=1 from=229u to=274u
 .endc
@@ -87,15 +83,15 @@ HOLD_RUN = """
 .control
 option temp={temperature}
 tran 100n 114u
-meas tran bit4 find v(trim4) at=52u
-meas tran bit3 find v(trim3) at=52u
-meas tran bit2 find v(trim2) at=52u
-meas tran bit1 find v(trim1) at=52u
-meas tran bit0 find v(trim0) at=52u
+{bits}
 meas tran trip_fall_v find v(vdd) when v(rst_n)=0.75 fall=1 from=53u to=113u
 .endc
 .end
 """
+
+
+def bit_measures(time):
+    return "\n".join(f"meas tran bit{bit} find v(trim{bit}) at={time}" for bit in (4, 3, 2, 1, 0))
 
 
 class MeasurementError(RuntimeError):
@@ -149,7 +145,7 @@ def trim_deck(header, netlist, vdd):
     preset = pwl([(0, 0), (49.5, 0), (49.505, 1.8), (52, 1.8), (52.005, 0), (165.5, 0), (165.505, 1.8), (169, 1.8), (169.005, 0)])
     circuit = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, rail=rail, start=start, preset=preset,
                              search_clock="114u", search_cycles=110, load_store=0, store4=0, store3=0, store2=0, store1=0, store0=0)
-    return f"* trim search at {TRIM_TEMPERATURE} C\n" + circuit + TRIM_RUN.format(temperature=TRIM_TEMPERATURE)
+    return f"* trim search at {TRIM_TEMPERATURE} C\n" + circuit + TRIM_RUN.format(temperature=TRIM_TEMPERATURE, bits=bit_measures("165u"))
 
 
 def hold_deck(header, netlist, vdd, code, temperature):
@@ -159,7 +155,7 @@ def hold_deck(header, netlist, vdd, code, temperature):
     levels = {f"store{4 - position}": 1.8 * bit for position, bit in enumerate(bits_from_code(code))}
     circuit = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, rail=rail, start=start, preset=preset,
                              search_clock="1", search_cycles=1, load_store=1.8, **levels)
-    return f"* trim code {code} held at {temperature} C\n" + circuit + HOLD_RUN.format(temperature=temperature)
+    return f"* trim code {code} held at {temperature} C\n" + circuit + HOLD_RUN.format(temperature=temperature, bits=bit_measures("52u"))
 
 
 def simulate(folder, name, deck):
