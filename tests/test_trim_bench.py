@@ -8,7 +8,7 @@ spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "
 trim_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(trim_bench)
 
-LOG = (ROOT / "tests" / "cases" / "trim_hold.log").read_text()
+LOG = (ROOT / "tests" / "cases" / "trim_hold.txt").read_text()
 
 
 def test_reads_known_figures():
