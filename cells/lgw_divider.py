@@ -16,13 +16,16 @@ def nmos_switch(name: str, d: str, g: str, s: str) -> str:
             "ad=0.12 as=0.12 pd=1.42 ps=1.42")
 
 
+def string(prefix: str, first: str, inner: str, last: str, units: int) -> list[str]:
+    nodes = [first] + [f"{inner}{i}" for i in range(1, units)] + [last]
+    return [res(f"{prefix}{i}", nodes[i], nodes[i + 1], BIG_L) for i in range(units)]
+
+
 lines = ["* typed out by lgw_divider.py", ".subckt lgw_divider top tap ladder_top trim4 trim3 trim2 trim1 trim0 vdd vss", ""]
 
 lines.append("* upper string")
 lines.append("* Each unit equals 18 ladder steps, and both strings use it so that they drift together.")
-nodes = ["top"] + [f"upper{i}" for i in range(1, TOP_UNITS)] + ["ladder_top"]
-for i in range(TOP_UNITS):
-    lines.append(res(f"top{i}", nodes[i], nodes[i + 1], BIG_L))
+lines += string("top", "top", "upper", "ladder_top", TOP_UNITS)
 lines.append("")
 
 lines.append("* trim ladder, 1.92 kOhm a step, tap31 is ladder_top")
@@ -35,9 +38,7 @@ lines.append(res("dummy_bottom", "tap0", "tap0", UNIT_L))
 lines.append("")
 
 lines.append("* lower string")
-nodes = ["tap0"] + [f"lower{i}" for i in range(1, LOW_UNITS)] + ["vss"]
-for i in range(LOW_UNITS):
-    lines.append(res(f"low{i}", nodes[i], nodes[i + 1], BIG_L))
+lines += string("low", "tap0", "lower", "vss", LOW_UNITS)
 lines.append("")
 
 lines.append("* select lines, tap index u = {~trim4, trim3..trim0}")
