@@ -63,12 +63,31 @@ Mpull20 bad vss pull19 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0
 Cbad vdd bad sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Mbadrail bad rail_good vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* vref detector
+* vref_good needs vref above the lvt gate voltage plus the drop of one bias unit on Rvs, about
+* 0.54 V. That drop is PTAT and the gate voltage falls with temperature, so at tt, ss and ff the
+* threshold stays within 0.52 to 0.56 V from -20 to 85 C. Rvs is nine units of the bias resistor,
+* so the drop follows Rb over the resistor corners. Starved of bias, vref_low floats low, which
+* the bias_ok device in the good chain covers.
+Mvload vref_low pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mvin vref_low vref vsource vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Rvs1 vsource vs1 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvs2 vs1 vs2 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvs3 vs2 vs3 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvs4 vs3 vs4 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvs5 vs4 vs5 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvs6 vs5 vs6 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvs7 vs6 vs7 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvs8 vs7 vs8 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvs9 vs8 vss vss sky130_fd_pr__res_high_po w=0.35 l=66
+Mvgp vref_good vref_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mvgn vref_good vref_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * good chain
-* por_ok needs the rail, bias_ok, vref and a biased sink at once. The vref device is wide so that
-* it passes the pull-up current for vref above about 0.36 to 0.47 V.
+* por_ok needs the rail, bias_ok, vref_good and a biased sink at once.
 Mcrail bad rail_good c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Mcbias c1 bias_ok c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mcvref c2 vref c3 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Mcvref c2 vref_good c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Mcsink c3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output inverter
@@ -81,6 +100,8 @@ Cwire_rail_low rail_low vss 1f
 Cwire_rail_good rail_good vss 2f
 Cwire_hyst hyst vss 1f
 Cwire_bad bad vss 2f
+Cwire_vref_low vref_low vss 2f
+Cwire_vref_good vref_good vss 1f
 Cwire_por_ok por_ok vss 3f
 
 .ends lgw_por

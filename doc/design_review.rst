@@ -104,8 +104,10 @@ simulated. Where a finding is covered by a bench, that bench is part of ``signof
      - ``vref_ok`` was only required low below 0.3 V. With vref at 0.45 V during power-up the
        falling trip is 1.125 V, and reset can release near 1.35 V or lower.
      - serious
-     - ``vref_ok`` must be low below 0.5 V and high by 0.58 V at every corner.
-     - powerup bench, case 6 with vref held at 0.45 V (row late_reference)
+     - ``vref_ok`` must be low below 0.5 V and high by 0.58 V at every corner. A detector stage of
+       its own, with an lvt gate voltage and a PTAT resistor drop, switches at 0.525 to 0.566 V.
+     - vrefok bench (vref_ok_rise, vref_ok_fall, vref_ok_low_start) and powerup bench, case 6 with
+       vref held at 0.45 V (late_reference)
    * - DR14
      - The search ran on the two's-complement code. Its first trial, 10000, is -16 and the highest
        trip, so every part that needs a code of zero or above ended at 11111.

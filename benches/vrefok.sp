@@ -1,0 +1,49 @@
+lagrailwatch reference detector window
+
+.include fixture.sp
+.include ../cells/lagrailwatch.sp
+
+Vrail rail_source 0 pwl(0 0 10u {vdd})
+Rrail rail_source vdd 1
+
+* vref sweeps 1 mV/us up from 0.40 to 0.65 V and back, well below the detector's own time constant
+Vref_source vref_source 0 pwl(0 0.40 30u 0.40 280u 0.65 300u 0.65 550u 0.40)
+Rref vref_source vref 20k
+Ven en_source 0 1.8
+xen en_source en vdd 0 pin_driver
+Vhyst hyst_source 0 0
+xhyst hyst_source hyst_sel vdd 0 pin_driver
+Vpreset preset_source 0 0
+xpreset preset_source preset vdd 0 pin_driver
+Vtrim trim_source 0 0
+xtrim4 trim_source trim4 vdd 0 pin_driver
+xtrim3 trim_source trim3 vdd 0 pin_driver
+xtrim2 trim_source trim2 vdd 0 pin_driver
+xtrim1 trim_source trim1 vdd 0 pin_driver
+xtrim0 trim_source trim0 vdd 0 pin_driver
+
+xdut vdd 0 vref en hyst_sel trim4 trim3 trim2 trim1 trim0 preset cmp_out rst_n por_n lagrailwatch
+xcmp_load cmp_out vdd 0 output_load
+xrst_load rst_n vdd 0 output_load
+xpor_load por_n vdd 0 output_load
+
+.control
+save v(vref) v(por_n) v(vdd)
+tran 100n 560u
+
+* por_n must still be low before the sweep reaches the detector
+let rail = v(vdd)
+let half = 0.5 * rail[length(rail) - 1]
+let rise_time = 0
+let fall_time = 0
+let por_before = 1
+meas tran por_before find v(por_n) at=29u
+meas tran rise_time when v(por_n)=$&half rise=1 from=30u to=300u
+meas tran fall_time when v(por_n)=$&half fall=1 from=300u to=550u
+meas tran vref_rise_v find v(vref) at=$&rise_time
+meas tran vref_fall_v find v(vref) at=$&fall_time
+let low_por_n = por_before / (2 * half)
+print vref_rise_v vref_fall_v low_por_n
+.endc
+
+.end

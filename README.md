@@ -70,7 +70,7 @@ bench's 30 samples take about 50 CPU minutes.
 |---|---|---|
 | vdd | supply | Guarded rail, 1.62 to 1.98 V in operation, correct behaviour from 0.6 V |
 | vss | ground | |
-| vref | input | 0.60 V reference through its own source impedance |
+| vref | input | 0.60 V reference through its own source impedance. Reset is held while it is below 0.5 V |
 | en | input | 1 enables the brown-out path, 0 leaves the power-on reset alone |
 | hyst_sel | input | Hysteresis preset, 0 for 28 mV and 1 for 36 mV nominal |
 | trim[4:0] | input | Two's-complement trim code, 00000 for the nominal 1.50 V tap. Each step up lowers the trip by about 6 mV |
