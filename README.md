@@ -29,40 +29,49 @@ cell drawn under logic rules is found by bisection across supply.
 
 ## Results
 
-Every figure below comes from the schematic, from one run of `signoff run signoff/lagrailwatch.toml`
-made on 2026-12-25 on the sources of this checkout, which ended SIGNOFF OPEN. That run writes its
-table to `build/signoff/lagrailwatch/spec/table.md`. Nothing has been drawn or extracted yet, so no
-figure comes from a layout, and the real-number model does not exist yet.
+Every figure below comes from the schematic, from one run of `.ci/run` on a clean clone of commit
+a685288, made on 2026-12-25, whose `signoff run signoff/lagrailwatch.toml` ended SIGNOFF OPEN. Later
+commits change only documents. That run writes its table to `build/signoff/lagrailwatch/spec/table.md`.
+Nothing has been drawn or extracted yet, so no figure comes from a layout, and the real-number model
+does not exist yet.
 
 | Row | Limit | Worst at tt | Worst over tt, ss_cold and ff_hot | Status |
 |---|---|---|---|---|
 | trip_fall_trimmed, falling trip after one trim at 27 C, at -20, 27 and 85 C, 10 mismatch samples | 1.48 to 1.52 V | 1.4979 to 1.5049 V | 1.4978 to 1.5051 V | met |
 | trip_fall_untrimmed, falling trip at code 00000, 27 C, mean less and plus 3 sigma of 10 samples | reported | 1.462 to 1.555 V | 1.462 to 1.556 V | reported |
-| hysteresis, both presets | 20 to 50 mV | 30.2 and 38.6 mV | 26.8 to 44.7 mV | met |
-| sampled_hysteresis, hyst_sel 0 on the trim samples (project row) | 20 to 50 mV | 28.5 to 31.5 mV | 27.9 to 32.2 mV | met |
+| hysteresis, both presets | 20 to 50 mV | 30.3 and 38.6 mV | 26.7 to 44.6 mV | met |
+| sampled_hysteresis, hyst_sel 0 on the trim samples (project row) | 20 to 50 mV | 28.5 to 31.5 mV | 27.9 to 32.1 mV | met |
 | ripple_immunity, resets at 1.62 V with 1 and 50 MHz ripple | 0 | 0 | 0 | met |
 | ripple_flips, comparator flips in the same run (project row) | 0 | 0 | 0 | met |
-| dip_response, reset after the start of a 2 us dip to 1.40 V | at most 1 us | 0.64 us | 0.72 us (ss_cold) | met |
-| reset_hold, highest rst_n/vdd from 0.6 to 1.50 V | at most 0.3 | 9.7e-5 | 2.7e-4 | met |
+| dip_response, reset after the start of a 2 us dip to 1.40 V | at most 1 us | 0.63 us | 0.72 us (ss_cold) | met |
+| reset_hold, highest rst_n/vdd from 0.6 to 1.50 V | at most 0.3 | 1.1e-4 | 2.7e-4 (ss_cold) | met |
 | reset_release, rail at release | at least 1.50 V | 1.529 V | 1.526 V (ss_cold) | met |
-| release_margin, release less the comparator's rising crossing | at least 0 mV | 0.28 mV | 0.20 mV (ff_hot) | met |
-| bias_startup, release after the bias settles within 10 % | at least 0 us | 0.17 us | 0.17 us (tt) | met |
+| release_margin, release less the comparator's rising crossing | at least 0 mV | 0.24 mV | 0.24 mV (tt) | met |
+| bias_startup, release after the bias settles within 10 % | at least 0 us | 0.024 us | 0.024 us (tt) | met |
 | qcrit_ratio, Qcrit at 1.48 V over Qcrit at 1.80 V (also sf_hot and fs_cold) | at least 0.65 | 0.744 | 0.716 (ff_hot) | met |
 | cell_write_read, bits read wrong | 0 | 0 | 0 | met |
-| quiescent_current, tt only | at most 12 uA | 3.01 uA | | met |
+| quiescent_current, tt only | at most 12 uA | 3.26 uA | | met |
 | function_typical, whole-circuit sequence errors | 0 | 0 | | met |
 | function_corners, whole-circuit sequence errors | 0 | 0 | 0 | met |
-| stored_code_trip, trip after a power cycle with code +4 restored from the store (project row) | 1.48 to 1.52 V | 1.4994 V | 1.4985 V (ss_cold) | met |
-| late_reference, release with vref held at 0.45 V on a 1 ms ramp (project row) | at least 1.50 V | 1.398 V | 1.236 V (ff_hot) | missed, open |
+| stored_code_trip, trip after a power cycle with code +4 restored from the store (project row) | 1.48 to 1.52 V | 1.4995 V | 1.4985 to 1.5005 V | met |
+| vref_ok_rise, vref at which por_n rises on a slow sweep (project row) | 0.50 to 0.58 V | 0.546 V | 0.530 to 0.566 V | met |
+| vref_ok_fall, vref at which por_n falls on the same sweep (project row) | 0.50 to 0.58 V | 0.541 V | 0.525 to 0.560 V | met |
+| vref_ok_low_start, por_n over the rail with vref at 0.40 V (project row) | at most 0.1 | 6.3e-9 | 7.0e-9 (ff_hot) | met |
+| late_reference, release with vref held at 0.45 V on a 1 ms ramp (project row) | at least 1.50 V | 1.80 V | 1.62 V (ss_cold) | met |
 | model_agreement | -5 to 5 mV | | | not built |
 | logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations | | | | not built |
 
-The thin margins of bias_startup and release_margin come from the 1 ms ramps. There the bias current
-still rises with the rail when reset releases, and the release follows the comparator's crossing by
-one deglitch delay. Every open item, with its reason, is in `signoff/pending`.
+Two margins are thin. The release follows the comparator's rising crossing by one deglitch
+delay, which on a 1 ms ramp is a fraction of a millivolt of rail, so release_margin is small by
+construction. bias_startup reads the bias probe up to the release. About 0.2 us before `rst_n`
+rises, the comparator's output switches, pbias moves by about 3.5 mV, and the probe's reading
+spikes. The bias itself is within 6 % of its final current from a 1.3 V rail on and within 3 % from
+1.45 V, so the figure measures the decision's own kick rather than the settling. Every open item,
+with its reason, is in `signoff/pending`.
 
-The whole run took 15.6 minutes of wall time and 110 CPU minutes on 8 cores. Of these, the trim
-bench's 30 samples take about 50 CPU minutes.
+The whole of `.ci/run` took 15.2 minutes of wall time on 8 cores, of which the sign-off took
+15.1 minutes. An earlier whole sign-off on the same benches used 110 CPU minutes, about 50 of them
+in the trim bench's 30 samples.
 
 ## Ports
 
