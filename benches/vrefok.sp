@@ -6,8 +6,10 @@ lagrailwatch reference detector window
 Vrail rail_source 0 pwl(0 0 10u {vdd})
 Rrail rail_source vdd 1
 
-* vref sweeps 1 mV/us up from 0.40 to 0.65 V and back, well below the detector's own time constant
-Vref_source vref_source 0 pwl(0 0.40 30u 0.40 280u 0.65 300u 0.65 550u 0.40)
+* Hold vref at 0.40 V until 100 us, well past the latest power-on release (37 us at ss_cold), so
+* that the low start is read on the detector and not on the POR's own delay. The sweep of 1 mV/us
+* is far slower than the detector.
+Vref_source vref_source 0 pwl(0 0.40 100u 0.40 350u 0.65 370u 0.65 620u 0.40)
 Rref vref_source vref 20k
 Ven en_source 0 1.8
 xen en_source en vdd 0 pin_driver
@@ -29,17 +31,17 @@ xpor_load por_n vdd 0 output_load
 
 .control
 save v(vref) v(por_n) v(vdd)
-tran 100n 560u
+tran 100n 630u
 
-* por_n must still be low before the sweep reaches the detector
+* por_n must still be low just before the sweep
 let rail = v(vdd)
 let half = 0.5 * rail[length(rail) - 1]
 let rise_time = 0
 let fall_time = 0
 let por_before = 1
-meas tran por_before find v(por_n) at=29u
-meas tran rise_time when v(por_n)=$&half rise=1 from=30u to=300u
-meas tran fall_time when v(por_n)=$&half fall=1 from=300u to=550u
+meas tran por_before find v(por_n) at=99u
+meas tran rise_time when v(por_n)=$&half rise=1 from=100u to=370u
+meas tran fall_time when v(por_n)=$&half fall=1 from=370u to=620u
 meas tran vref_rise_v find v(vref) at=$&rise_time
 meas tran vref_fall_v find v(vref) at=$&fall_time
 let low_por_n = por_before / (2 * half)

@@ -64,11 +64,13 @@ Cbad vdd bad sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Mbadrail bad rail_good vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vref detector
-* vref_good needs vref above the lvt gate voltage plus the drop of one bias unit on Rvs, about
-* 0.54 V. That drop is PTAT and the gate voltage falls with temperature, so at tt, ss and ff the
-* threshold stays within 0.52 to 0.56 V from -20 to 85 C. Rvs is nine units of the bias resistor,
-* so the drop follows Rb over the resistor corners. Starved of bias, vref_low floats low, which
-* the bias_ok device in the good chain covers.
+* vref_good needs vref above the lvt gate voltage plus the drop of one bias unit of current on
+* Rvs, about 0.54 V. That drop is PTAT and the gate voltage falls with temperature, so at a 1.62 V
+* rail the threshold stays within 0.52 to 0.56 V at tt, ss and ff from -20 to 85 C. The 16/2 size
+* and the nine units came from a sweep of sizes and lengths for the flattest threshold near the
+* middle of the window. Rvs is built of bias resistor units, so the drop follows Rb over the
+* resistor corners. Without bias nothing pulls vref_low up and vref_good can read good, which the
+* bias_ok device in the good chain covers.
 Mvload vref_low pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Mvin vref_low vref vsource vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Rvs1 vsource vs1 vss sky130_fd_pr__res_high_po w=0.35 l=66

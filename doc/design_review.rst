@@ -105,7 +105,8 @@ simulated. Where a finding is covered by a bench, that bench is part of ``signof
        falling trip is 1.125 V, and reset can release near 1.35 V or lower.
      - serious
      - ``vref_ok`` must be low below 0.5 V and high by 0.58 V at every corner. A detector stage of
-       its own, with an lvt gate voltage and a PTAT resistor drop, switches at 0.525 to 0.566 V.
+       its own, with an lvt gate voltage and a PTAT resistor drop, switches at 0.525 to 0.566 V on
+       the schematic in the sign-off run that the README's results name.
      - vrefok bench (vref_ok_rise, vref_ok_fall, vref_ok_low_start) and powerup bench, case 6 with
        vref held at 0.45 V (late_reference)
    * - DR14
