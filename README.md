@@ -30,7 +30,7 @@ cell drawn under logic rules is found by bisection across supply.
 ## Results
 
 Every figure below comes from the schematic, from one run of `.ci/run` on a clean clone of commit
-a685288, made on 2026-12-25, whose `signoff run signoff/lagrailwatch.toml` ended SIGNOFF OPEN. Later
+0c8e420, made on 2026-12-25, whose `signoff run signoff/lagrailwatch.toml` ended SIGNOFF OPEN. Later
 commits change only documents. That run writes its table to `build/signoff/lagrailwatch/spec/table.md`.
 Nothing has been drawn or extracted yet, so no figure comes from a layout, and the real-number model
 does not exist yet.
@@ -56,7 +56,7 @@ does not exist yet.
 | stored_code_trip, trip after a power cycle with code +4 restored from the store (project row) | 1.48 to 1.52 V | 1.4995 V | 1.4985 to 1.5005 V | met |
 | vref_ok_rise, vref at which por_n rises on a slow sweep (project row) | 0.50 to 0.58 V | 0.546 V | 0.530 to 0.566 V | met |
 | vref_ok_fall, vref at which por_n falls on the same sweep (project row) | 0.50 to 0.58 V | 0.541 V | 0.525 to 0.560 V | met |
-| vref_ok_low_start, por_n over the rail with vref at 0.40 V (project row) | at most 0.1 | 6.3e-9 | 7.0e-9 (ff_hot) | met |
+| vref_ok_low_start, por_n over the rail with vref at 0.40 V (project row) | at most 0.1 | 2.8e-9 | 5.1e-9 (ff_hot) | met |
 | late_reference, release with vref held at 0.45 V on a 1 ms ramp (project row) | at least 1.50 V | 1.80 V | 1.62 V (ss_cold) | met |
 | model_agreement | -5 to 5 mV | | | not built |
 | logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations | | | | not built |
@@ -69,8 +69,8 @@ spikes. The bias itself is within 6 % of its final current from a 1.3 V rail on 
 1.45 V, so the figure measures the decision's own kick rather than the settling. Every open item,
 with its reason, is in `signoff/pending`.
 
-The whole of `.ci/run` took 15.2 minutes of wall time on 8 cores, of which the sign-off took
-15.1 minutes. An earlier whole sign-off on the same benches used 110 CPU minutes, about 50 of them
+The whole of `.ci/run` took 11.9 minutes of wall time on 8 cores, of which the sign-off took
+11.7 minutes. An earlier whole sign-off on the same benches used 110 CPU minutes, about 50 of them
 in the trim bench's 30 samples.
 
 ## Ports
