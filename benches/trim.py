@@ -24,7 +24,7 @@ Vref_source vref_source 0 0.600
 Rref vref_source vref 20k
 Ven en_source 0 1.8
 xen en_source en vdd 0 pin_driver
-Vhyst hyst_source 0 0
+Vhyst hyst_source 0 pwl({hyst})
 xhyst hyst_source hyst_sel vdd 0 pin_driver
 
 * the clock runs at 2 MHz only while the logic resets and while it searches
@@ -69,12 +69,12 @@ xpor_load por_n por_sensed vdd 0 sensed_output_load
 TRIM_RUN = """
 .control
 option temp={temperature}
-tran 100n 276u
+tran 100n 245u
 meas tran untrimmed_trip_v find v(vdd) when v(rst_n)=0.75 fall=1 from=52u to=112u
 meas tran done_level find v(done) at=165u
 {bits}
 meas tran trip_fall_v find v(vdd) when v(rst_n)=0.75 fall=1 from=169u to=229u
-meas tran trip_rise_v find v(vdd) when v(rst_n)=0.75 rise=1 from=229u to=274u
+{hysteresis}
 .endc
 .end
 """
@@ -82,16 +82,33 @@ meas tran trip_rise_v find v(vdd) when v(rst_n)=0.75 rise=1 from=229u to=274u
 HOLD_RUN = """
 .control
 option temp={temperature}
-tran 100n 114u
+tran 100n 129u
 {bits}
 meas tran trip_fall_v find v(vdd) when v(rst_n)=0.75 fall=1 from=53u to=113u
+{hysteresis}
 .endc
 .end
 """
 
+HYSTERESIS_NAMES = ["rail_off", "tap_off", "rail_on", "tap_on0", "tap_on1"]
+
 
 def bit_measures(time):
     return "\n".join(f"meas tran bit{bit} find v(trim{bit}) at={time}" for bit in (4, 3, 2, 1, 0))
+
+
+def hysteresis_measures(off_time, on_times):
+    lines = [f"meas tran rail_off find v(vdd) at={off_time}", f"meas tran tap_off find v(xdut.xcore.tap) at={off_time}",
+             f"meas tran rail_on find v(vdd) at={on_times[0]}"]
+    lines += [f"meas tran tap_on{preset} find v(xdut.xcore.tap) at={time}" for preset, time in enumerate(on_times)]
+    return "\n".join(lines)
+
+
+def static_hysteresis_mv(rail_off, tap_off, rail_on, tap_on):
+    """Rising less falling trip from the tap with the sink off and on, referred to the rail."""
+    if not 0 < tap_off < rail_off or not 0 < tap_on < rail_on:
+        raise MeasurementError(f"tap readings {tap_off}, {tap_on} do not fit rails {rail_off}, {rail_on}")
+    return (rail_on - tap_on * rail_off / tap_off) * 1000
 
 
 class MeasurementError(RuntimeError):
@@ -140,12 +157,15 @@ def pwl(points):
 
 def trim_deck(header, netlist, vdd):
     rail = pwl([(0, 0), (10, vdd), (50, vdd), (51, 1.56), (52, 1.56), (112, 1.44), (113, 1.50), (166, 1.50),
-                (167, 1.53), (169, 1.53), (229, 1.47), (274, 1.56)])
+                (167, 1.53), (169, 1.53), (229, 1.47)])
     start = pwl([(0, 0), (116, 0), (116.005, 1.8), (118, 1.8), (118.005, 0)])
     preset = pwl([(0, 0), (49.5, 0), (49.505, 1.8), (52, 1.8), (52.005, 0), (165.5, 0), (165.505, 1.8), (169, 1.8), (169.005, 0)])
-    circuit = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, rail=rail, start=start, preset=preset,
+    hyst = pwl([(0, 0), (237, 0), (237.005, 1.8)])
+    circuit = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, rail=rail, start=start, preset=preset, hyst=hyst,
                              search_clock="114u", search_cycles=110, load_store=0, store4=0, store3=0, store2=0, store1=0, store0=0)
-    return f"* trim search at {TRIM_TEMPERATURE} C\n" + circuit + TRIM_RUN.format(temperature=TRIM_TEMPERATURE, bits=bit_measures("165u"))
+    run = TRIM_RUN.format(temperature=TRIM_TEMPERATURE, bits=bit_measures("165u"),
+                          hysteresis=hysteresis_measures("168.9u", ["236.5u", "244.5u"]))
+    return f"* trim search at {TRIM_TEMPERATURE} C\n" + circuit + run
 
 
 def hold_deck(header, netlist, vdd, code, temperature):
@@ -153,9 +173,12 @@ def hold_deck(header, netlist, vdd, code, temperature):
     start = pwl([(0, 0), (1, 0)])
     preset = pwl([(0, 0), (49.5, 0), (49.505, 1.8), (53, 1.8), (53.005, 0)])
     levels = {f"store{4 - position}": 1.8 * bit for position, bit in enumerate(bits_from_code(code))}
-    circuit = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, rail=rail, start=start, preset=preset,
+    hyst = pwl([(0, 0), (121, 0), (121.005, 1.8)])
+    circuit = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, rail=rail, start=start, preset=preset, hyst=hyst,
                              search_clock="1", search_cycles=1, load_store=1.8, **levels)
-    return f"* trim code {code} held at {temperature} C\n" + circuit + HOLD_RUN.format(temperature=temperature, bits=bit_measures("52u"))
+    run = HOLD_RUN.format(temperature=temperature, bits=bit_measures("52u"),
+                          hysteresis=hysteresis_measures("52.9u", ["120.5u", "128.5u"]))
+    return f"* trim code {code} held at {temperature} C\n" + circuit + run
 
 
 def simulate(folder, name, deck):
@@ -180,25 +203,31 @@ def main():
     logic.unlink(missing_ok=True)
     logic.symlink_to(ROOT / "build" / "rtl" / "trim_harness.vvp")
 
-    names = ["untrimmed_trip_v", "done_level", "bit4", "bit3", "bit2", "bit1", "bit0", "trip_fall_v", "trip_rise_v"]
+    names = ["untrimmed_trip_v", "done_level", "bit4", "bit3", "bit2", "bit1", "bit0", "trip_fall_v"] + HYSTERESIS_NAMES
     trimmed = read_values(simulate(folder, "trim_27", trim_deck(header, netlist, vdd)), names)
     if trimmed["done_level"] < 0.75:
         raise MeasurementError("the search never raised done")
     code = code_from_bits([trimmed[f"bit{bit}"] for bit in (4, 3, 2, 1, 0)], 1.50)
 
     trips = {TRIM_TEMPERATURE: trimmed["trip_fall_v"]}
+    readings = {TRIM_TEMPERATURE: trimmed}
     for temperature in HOLD_TEMPERATURES:
-        names = ["bit4", "bit3", "bit2", "bit1", "bit0", "trip_fall_v"]
+        names = ["bit4", "bit3", "bit2", "bit1", "bit0", "trip_fall_v"] + HYSTERESIS_NAMES
         held = read_values(simulate(folder, f"hold_{temperature}", hold_deck(header, netlist, vdd, code, temperature)), names)
         if code_from_bits([held[f"bit{bit}"] for bit in (4, 3, 2, 1, 0)], 1.53) != code:
             raise MeasurementError(f"the held code changed at {temperature} C")
         trips[temperature] = held["trip_fall_v"]
+        readings[temperature] = held
 
     print(f"trim_code = {code}")
     print(f"untrimmed_trip_v = {trimmed['untrimmed_trip_v']:.5f}")
     for temperature in (-20, 27, 85):
         print(f"trip_fall_v = {trips[temperature]:.5f}")
-    print(f"sampled_hysteresis_mv = {(trimmed['trip_rise_v'] - trimmed['trip_fall_v']) * 1000:.2f}")
+    for temperature in (-20, 27, 85):
+        reading = readings[temperature]
+        for preset in (0, 1):
+            hysteresis = static_hysteresis_mv(reading["rail_off"], reading["tap_off"], reading["rail_on"], reading[f"tap_on{preset}"])
+            print(f"sampled_hysteresis_mv = {hysteresis:.2f}")
 
 
 if __name__ == "__main__":

@@ -64,3 +64,27 @@ def test_wrong_bit_count_fails():
 def test_code_outside_range_fails():
     with pytest.raises(ValueError):
         trim_bench.bits_from_code(16)
+
+
+def test_static_hysteresis_known_answer():
+    # divider ratio 0.4 and a sink that pulls the tap 12 mV down, which is 30 mV at the rail
+    hysteresis = trim_bench.static_hysteresis_mv(1.53, 0.612, 1.47, 0.4 * 1.47 - 0.012)
+    assert hysteresis == pytest.approx(30.0, abs=0.01)
+
+
+def test_static_hysteresis_sign_follows_the_sink():
+    raised = trim_bench.static_hysteresis_mv(1.53, 0.612, 1.47, 0.4 * 1.47 + 0.012)
+    assert raised == pytest.approx(-30.0, abs=0.01)
+
+
+def test_static_hysteresis_off_and_on_not_interchangeable():
+    forward = trim_bench.static_hysteresis_mv(1.53, 0.612, 1.47, 0.576)
+    swapped = trim_bench.static_hysteresis_mv(1.47, 0.576, 1.53, 0.612)
+    assert forward == pytest.approx(30.0, abs=0.01)
+    assert swapped == pytest.approx(-31.875, abs=0.01)
+
+
+@pytest.mark.parametrize("tap_off, tap_on", [(0.0, 0.576), (-0.6, 0.576), (0.612, 0.0), (1.6, 0.576)])
+def test_static_hysteresis_garbled_reading_fails(tap_off, tap_on):
+    with pytest.raises(trim_bench.MeasurementError):
+        trim_bench.static_hysteresis_mv(1.53, tap_off, 1.47, tap_on)

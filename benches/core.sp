@@ -1,0 +1,41 @@
+lgw_core hysteresis for both presets
+
+.include fixture.sp
+
+* rail parked at 1.52 V, between the trips of the nominal code
+Vrail rail_source 0 pwl(0 0 10u 1.52)
+Rrail rail_source vdd 1
+
+Vref_source vref_source 0 0.600
+Rref vref_source vref 20k
+Vlogic logic 0 1.8
+xen logic en vdd 0 pin_driver
+Vtrim trim_source 0 0
+xtrim4 trim_source trim4 vdd 0 pin_driver
+xtrim3 trim_source trim3 vdd 0 pin_driver
+xtrim2 trim_source trim2 vdd 0 pin_driver
+xtrim1 trim_source trim1 vdd 0 pin_driver
+xtrim0 trim_source trim0 vdd 0 pin_driver
+Vpreset preset_source 0 0
+xpreset preset_source preset_int vdd 0 pin_driver
+Vhyst_on hyst_on_source 0 pwl(0 0 60u 0 60.005u 1.8)
+xhyst_on hyst_on_source hyst_on vdd 0 pin_driver
+Vhyst_sel hyst_sel_source 0 pwl(0 0 80u 0 80.005u 1.8)
+xhyst_sel hyst_sel_source hyst_sel vdd 0 pin_driver
+
+xbias pbias nbias bias_ok vdd 0 lgw_bias
+xcore vref trim4 trim3 trim2 trim1 trim0 hyst_sel hyst_on preset_int en pbias nbias cmp_good vdd 0 lgw_core
+xcmp_load cmp_good vdd 0 output_load
+
+.tran 100n 100u
+
+* nbias carries the sinks' gates and settles about 50 us after power-up.
+* The tap's static shift with the sink on, referred to the rail through the divider ratio.
+.meas tran rail find v(vdd) at=59.5u
+.meas tran tap_off find v(xcore.tap) at=59.5u
+.meas tran tap_on0 find v(xcore.tap) at=79.5u
+.meas tran tap_on1 find v(xcore.tap) at=99.5u
+.meas tran hysteresis_mv param='(1 - tap_on0 / tap_off) * rail * 1000'
+.meas tran hysteresis_mv param='(1 - tap_on1 / tap_off) * rail * 1000'
+
+.end
