@@ -10,12 +10,14 @@ Mtail0 tail_source pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58
 Mtail1 tail_source pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Mtail_switch tail en_b tail_source vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair, common-centroid quad
+* input pair, common-centroid quad between shorted dummies
 * Wide lvt devices in weak inversion keep the tail saturated at a 1.4 V rail, ss, -20 C.
+Mdummy0 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Mref0 mirror vref tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Mtap0 first tap tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Mtap1 first tap tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Mref1 mirror vref tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Mdummy1 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * mirror load
 * Small loads keep the gate charge on first low for a fast dip response, since the offset is trimmed.
@@ -42,11 +44,5 @@ Mgate_p0 good_b second vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 Mgate_p1 good_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Mout_n good good_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Mout_p good good_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* estimated wire loads
-Cwire_tail tail vss 2f
-Cwire_first first vss 2f
-Cwire_second second vss 2f
-Cwire_good good vss 2f
 
 .ends lgw_comparator

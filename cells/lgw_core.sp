@@ -88,10 +88,4 @@ Mor_p1 good_b good or_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 Mout_n cmp_good good_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Mout_p cmp_good good_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-* estimated wire loads
-Cwire_tap tap vss 3f
-Cwire_ladder_top ladder_top vss 3f
-Cwire_sink sink vss 2f
-Cwire_cmp_good cmp_good vss 2f
-
 .ends lgw_core

@@ -41,6 +41,11 @@ lines.append("* lower string")
 lines += string("low", "tap0", "lower", "vss", LOW_UNITS)
 lines.append("")
 
+lines.append("* shorted dummies at both ends of the string array")
+lines.append(res("dummy_string_left", "vss", "vss", BIG_L))
+lines.append(res("dummy_string_right", "vss", "vss", BIG_L))
+lines.append("")
+
 lines.append("* select lines, tap index u = {~trim4, trim3..trim0}")
 selects = [("trim0", "trim0_b"), ("trim1", "trim1_b"), ("trim2", "trim2_b"),
            ("trim3", "trim3_b"), ("trim4_b", "trim4")]
@@ -68,12 +73,6 @@ for level in range(5):
     lines.append("")
     level_in = level_out
 
-lines.append("* estimated wire loads")
-lines.append("Cwire_tap tap vss 5f")
-lines.append("Cwire_ladder_top ladder_top vss 3f")
-for j in range(2):
-    lines.append(f"Cwire_branch4_{j} branch4_{j} vss 3f")
-lines.append("")
 lines.append(".ends lgw_divider")
 
 Path(__file__).with_suffix(".sp").write_text("\n".join(lines) + "\n")

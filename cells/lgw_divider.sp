@@ -75,6 +75,10 @@ Rlow10 lower10 lower11 vss sky130_fd_pr__res_high_po w=0.35 l=33.74
 Rlow11 lower11 lower12 vss sky130_fd_pr__res_high_po w=0.35 l=33.74
 Rlow12 lower12 vss vss sky130_fd_pr__res_high_po w=0.35 l=33.74
 
+* shorted dummies at both ends of the string array
+Rdummy_string_left vss vss vss sky130_fd_pr__res_high_po w=0.35 l=33.74
+Rdummy_string_right vss vss vss sky130_fd_pr__res_high_po w=0.35 l=33.74
+
 * select lines, tap index u = {~trim4, trim3..trim0}
 Mtrim0_n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Mtrim0_p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -155,11 +159,5 @@ Msel4_3 branch3_3 trim3 branch4_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 a
 
 Msel5_0 branch4_0 trim4 tap vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Msel5_1 branch4_1 trim4_b tap vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* estimated wire loads
-Cwire_tap tap vss 5f
-Cwire_ladder_top ladder_top vss 3f
-Cwire_branch4_0 branch4_0 vss 3f
-Cwire_branch4_1 branch4_1 vss 3f
 
 .ends lgw_divider
