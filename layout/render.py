@@ -1,0 +1,24 @@
+import os
+from pathlib import Path
+
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parent.parent
+PROPERTIES = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+SHOWN = {"64/20", "65/20", "65/44", "66/20", "66/13", "67/20", "68/20", "69/20", "70/20"}
+
+view = lay.LayoutView()
+view.load_layout(str(ROOT / "build/gds/lgw_core.gds"), True)
+view.load_layer_props(str(PROPERTIES))
+view.max_hier()
+
+# only the drawing layers, so that implants and markers don't hide the devices
+for layer in view.each_layer():
+    layer.visible = f"{layer.source_layer}/{layer.source_datatype}" in SHOWN
+
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.zoom_fit()
+output = ROOT / "doc/lgw_core_layout.png"
+view.save_image(str(output), 900, 1030)
+print(f"{output.relative_to(ROOT)} {output.stat().st_size // 1024} kB")
