@@ -264,9 +264,9 @@ def plan_rows(devices):
     rows = [(dummies[:1] + symmetric_order(upper, lower) + dummies[1:], "res"),
             (ladder, "res"),
             (tree_order(switches, "tap"), "strip"),
-            (take(lambda d: d["kind"] == "nmos"), "strip"),
+            (quad, "ring"),
             (take(lambda d: d["kind"] == "pmos"), "strip"),
-            (quad, "ring")]
+            (take(lambda d: d["kind"] == "nmos"), "strip")]
     rows += [(sinks[i:i + share], "strip") for i in range(0, len(sinks), share)]
     missing = [d["path"] for d in devices if d["path"] not in placed]
     assert not missing, f"devices without a row: {missing}"
