@@ -13,8 +13,8 @@ LAYERS = {
 }
 
 # hysteresis sink strings, interleaved over the sink rows
-SINK_STRINGS = [("Mbase0_", 13), ("Mbase1_", 13), ("Mstep", 21)]
-SINK_ROWS = 2
+SINK_STRINGS = [("Mbase_standard_", 12), ("Mbase_lvt_", 14), ("Mstep_standard_", 23), ("Mstep_lvt_", 24)]
+SINK_ROWS = 4
 
 BIG_L = 33.74
 COLUMN = 0.6
@@ -251,8 +251,6 @@ def plan_rows(devices):
     upper = [d for d in big if d["name"].startswith("Rtop")]
     lower = [d for d in big if d["name"].startswith("Rlow")]
     ladder = take(lambda d: d["kind"] == "res")[::-1]
-    switches = take(lambda d: d["model"].endswith("nfet_01v8_lvt"))
-    quad = take(lambda d: d["model"].endswith("pfet_01v8_lvt"))
 
     by_name = {d["path"]: d for d in devices}
     units = [((u + 0.5) / count, s, by_name[f"{prefix}{u}"])
@@ -260,6 +258,9 @@ def plan_rows(devices):
     sinks = [d for *_, d in sorted(units, key=lambda t: t[:2])]
     placed.update(d["path"] for d in sinks)
     share = -(-len(sinks) // SINK_ROWS)
+
+    switches = take(lambda d: d["model"].endswith("nfet_01v8_lvt"))
+    quad = take(lambda d: d["model"].endswith("pfet_01v8_lvt"))
 
     rows = [(dummies[:1] + symmetric_order(upper, lower) + dummies[1:], "res"),
             (ladder, "res"),
