@@ -24,6 +24,7 @@ RES_PITCH = 1.4
 TRACK_PITCH = 0.7
 TRUNK_PITCH = 0.8
 CHANNEL_MARGIN = 0.9
+FINGER_W = 4
 
 
 def read_netlist(names):
@@ -171,8 +172,14 @@ def draw_row(devices, style):
             shapes.add(layer, left - margin, bottom - margin, right + margin, top + margin)
         return shapes
 
-    x, diffs, previous = 1.0, [], None
+    # wide devices are drawn as parallel fingers, which LVS merges again
+    fingers = []
     for device in devices:
+        count = -int(-device["w"] // FINGER_W)
+        fingers += [dict(device, w=round(device["w"] / count / 0.005) * 0.005)] * count
+
+    x, diffs, previous = 1.0, [], None
+    for device in fingers:
         if previous is not None:
             x += DEVICE_GAP if flavour(device) == flavour(previous) else FLAVOUR_GAP
         start = x
@@ -189,7 +196,7 @@ def draw_row(devices, style):
         marked = [b for d, b in diffs if flavour(d) == name]
         if marked:
             implant_band(shapes, "lvtn" if name == "lvt" else "hvtp", marked, 0.18)
-    height = max(d["w"] for d in devices)
+    height = max(d["w"] for d in fingers)
 
     # body tie, a strip above the row or a guard ring around it
     if style == "strip":
