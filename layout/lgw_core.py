@@ -257,7 +257,7 @@ def plan_rows(devices):
     dummies = [d for d in big if "dummy" in d["name"]]
     upper = [d for d in big if d["name"].startswith("Rtop")]
     lower = [d for d in big if d["name"].startswith("Rlow")]
-    ladder = take(lambda d: d["kind"] == "res")[::-1]
+    ladder = take(lambda d: d["kind"] == "res" and d["path"].startswith("xdivider_"))[::-1]
 
     by_name = {d["path"]: d for d in devices}
     units = [((u + 0.5) / count, s, by_name[f"{prefix}{u}"])
@@ -268,17 +268,20 @@ def plan_rows(devices):
 
     switches = take(lambda d: d["model"].endswith("nfet_01v8_lvt"))
     quad = take(lambda d: d["model"].endswith("pfet_01v8_lvt"))
+    tree = tree_order(switches, "tap")
+    assert len(tree) == len(switches), "the tap tree does not end on tap"
 
     rows = [(dummies[:1] + symmetric_order(upper, lower) + dummies[1:], "res"),
             (ladder, "res"),
-            (tree_order(switches, "tap"), "strip"),
+            (tree, "strip"),
             (quad, "ring"),
             (take(lambda d: d["kind"] == "pmos"), "strip"),
             (take(lambda d: d["kind"] == "nmos"), "strip")]
     rows += [(sinks[i:i + share], "strip") for i in range(0, len(sinks), share)]
+    rows.append((take(lambda d: d["kind"] == "res"), "res"))
+    rows = [row for row in rows if row[0]]
     missing = [d["path"] for d in devices if d["path"] not in placed]
     assert not missing, f"devices without a row: {missing}"
-    assert len(rows[2][0]) == len(switches), "the tap tree does not end on tap"
     return rows
 
 
