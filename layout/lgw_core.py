@@ -41,6 +41,8 @@ def read_netlist(names):
                 current = None
             elif current is not None and words[0][0] in "MRX":
                 current["lines"].append(words)
+            elif current is not None and not words[0].startswith("."):
+                raise ValueError(f"{name}: no drawing for {words[0]}")
     return subckts
 
 
