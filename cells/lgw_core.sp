@@ -12,7 +12,7 @@ Menable_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 Mdivider_switch top en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 Xdivider top tap ladder_top trim4 trim3 trim2 trim1 trim0 vdd vss lgw_divider
-Xcomparator tap vref en pbias good vdd vss lgw_comparator
+Xcomparator tap vref en pbias nbias good vdd vss lgw_comparator
 
 * hysteresis control
 Mhyst_inv_n hyst_on_b hyst_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
