@@ -3,9 +3,9 @@ IVERILOG ?= iverilog
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl venv demo test check signoff clean
+.PHONY: all rtl venv layout bias render demo test check signoff clean
 
-all: rtl
+all: rtl layout bias
 
 rtl: build/rtl/trim_harness.vvp
 
@@ -21,13 +21,30 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-demo: rtl
+layout: build/gds/lgw_core.gds
+
+build/gds/lgw_core.gds: layout/lgw_core.py cells/lgw_core.sp cells/lgw_comparator.sp cells/lgw_divider.sp | venv
+	$(PYTHON) layout/lgw_core.py
+
+# The core's configuration simulates lgw_bias from this copy, in which every kit device is a
+# subcircuit call, because signoff types out only the cells of a configuration's library.
+bias: build/netlists/lgw_bias.spice
+
+build/netlists/lgw_bias.spice: cells/lgw_bias.sp
+	mkdir -p build/netlists
+	sed -E 's/^([MRC][^ ]* .*sky130_fd_pr__)/X\1/' $< > $@
+
+render: build/gds/lgw_core.gds
+	$(PYTHON) layout/render.py
+
+demo: rtl layout
 	signoff sim $(CONFIG) system --corner tt
 
 test: rtl venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout bias
+	signoff run signoff/lgw_core.toml
 	signoff run $(CONFIG)
 
 check: test signoff

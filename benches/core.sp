@@ -2,8 +2,8 @@ lgw_core hysteresis for both presets
 
 .include fixture.sp
 
-* rail parked at 1.52 V, between the trips of the nominal code
-Vrail rail_source 0 pwl(0 0 10u 1.52)
+* rail up to the corner's supply, then parked at 1.52 V between the trips of the nominal code
+Vrail rail_source 0 pwl(0 0 10u {vdd} 20u {vdd} 21u 1.52)
 Rrail rail_source vdd 1
 
 Vref_source vref_source 0 0.600
