@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl venv layout bias render demo test check signoff clean
+.PHONY: all rtl venv layout bias render crossings demo test check signoff clean
 
 all: rtl layout bias
 
@@ -36,6 +36,10 @@ build/netlists/lgw_bias.spice: cells/lgw_bias.sp
 
 render: build/gds/lgw_core.gds
 	$(PYTHON) layout/render.py
+
+# a record outside CI, written to doc/crossings.rst
+crossings: rtl layout
+	python3 crossings/run.py
 
 demo: rtl layout
 	signoff sim $(CONFIG) system --corner tt
