@@ -29,6 +29,42 @@ Hysteresis above target
    The first sinks (two strings of 12 units and one of 24) gave 30.1 and 37.3 mV at tt. Strings of
    13 and 21 units give 27.9 and 36.2 mV.
 
+Hysteresis read high on a ramp
+   hyst.sp first read the trips on ramps of 2 mV/us at ``rst_n``, so the comparator's and the
+   deglitch's lag added 2.5 to 5 mV to every figure. The bench now reads the tap's static shift
+   with the sink on, at a rail parked below the trip, and refers it to the rail through the divider
+   ratio taken with the sink off. On the first circuit this gives 26.8 and 35.3 mV at tt, and
+   22.4 and 29.6 mV at ss_cold. A ramp of 0.2 mV/us at tt on the repaired circuit read 31.0 mV
+   against 30.7 mV static for preset 0, the difference being the remaining lag.
+
+Hysteresis steeper than PTAT
+   Static readings of the first sinks over the sign-off corners at -20, 27 and 85 C ran from 22.2
+   to 32.6 mV for preset 0, a ratio of 1.47 where PTAT alone gives 1.41. Twenty mismatch samples
+   at tt spread by 12 % at 3 sigma. Three strings of 17 units and a step string of 35 raised
+   preset 0 to 30.4 mV at tt but left 24.2 to 37.2 mV over temperature, which can't hold 22 and
+   48 mV at 3 sigma with any pair of presets. A DC study of sink strings on nbias showed that an
+   lvt string, which runs in strong inversion there, loses current with temperature (63 to 58 nA
+   from 27 to 85 C at tt), where a standard string gains (64 to 74 nA). Each sink is now half a
+   standard and half an lvt string. Over the three corners at -20, 27 and 85 C preset 0 reads 28.6
+   to 33.2 mV and preset 1 34.7 to 41.4 mV, and twenty samples spread by 8 to 10 % at 3 sigma.
+
+nbias settles slowly
+   The sinks put about 380 um² of gate on nbias, which its quarter-current leg charges in about
+   50 us from power-up. The first core bench read the tap 20 us after the ramp and found 28.5 mV
+   where the macro read 30.7 mV. The core bench now reads 50 us after the ramp.
+
+Dip response on the extracted core
+   With the drawn core extracted, the dip at ss_cold asserted reset after 0.973 us, of which the
+   comparator took 0.456 us against 0.254 us on the schematic. The extracted first and second
+   nets carry 18 to 22 fF of wiring each, against the 2 fF estimated. Four tail units (1 uA) and
+   four output-stage units bring the comparator to 0.33 us and the dip to 0.85 us at ss_cold,
+   for 0.57 uA more quiescent current.
+
+Output stage on the shared line
+   The comparator's second stage took its load current from pbias, and its rail-to-rail swing
+   kicked pbias by about 3.5 mV at every decision. The load now mirrors a local line, made by a
+   quarter-current leg of four diode-connected units sunk from nbias, and the kick lands there.
+
 Bias and power-on reset
 -----------------------
 
@@ -167,6 +203,18 @@ Low start read on the POR delay
    not from the detector. vref is now held at 0.40 V until 100 us and read at 99 us. With the gate
    of the good chain's vref device tied to the rail in a copy of the tt deck, the bench reads
    ``por_n`` at the rail and both crossings fail, as they must.
+
+Ringing under trapezoidal integration
+   A copy of the dip deck at ss_cold read ``rst_n`` 45 mV above the rail just after its release
+   under the default trapezoidal integration, and 8 mV with Gear. Both configurations now set
+   ``method=gear`` for every bench.
+
+Core bench without the bias schematic
+   The core's configuration lists only the drawn core, and signoff types out only listed cells,
+   so a deck that included cells/lgw_bias.sp stopped at the kit's first device, whose model is a
+   subcircuit. Listing lgw_bias there held the core's row until lgw_bias had a layout. The
+   Makefile now writes a copy of lgw_bias in which each kit device is a subcircuit call, and the
+   configuration includes it through its spice settings.
 
 Trim bench eight minutes long
    The first trim bench took 8 minutes at tt, because ngspice takes the print step (5 ns) as its
