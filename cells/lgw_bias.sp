@@ -25,9 +25,9 @@ Rb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=66
 Rb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=66
 Rb4 rb3 vss vss sky130_fd_pr__res_high_po w=0.35 l=66
 
-* nbias leg
-* Four units in series on both sides run this leg at a quarter of the unit current and still give
-* the unit gate voltage on nbias.
+* nbias legs
+* Four units in series on both sides run each leg at a quarter of the unit current and still give
+* the unit gate voltage on nbias. The second leg is there to charge Cnbias at start-up.
 Mnp1 np1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Mnp2 np2 pbias np1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Mnp3 np3 pbias np2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -36,6 +36,25 @@ Mnn1 nbias nbias nn1 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 Mnn2 nn1 nbias nn2 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Mnn3 nn2 nbias nn3 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Mnn4 nn3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mnp5 np5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mnp6 np6 pbias np5 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mnp7 np7 pbias np6 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mnp8 nbias pbias np7 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mnn5 nbias nbias nn5 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mnn6 nn5 nbias nn6 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mnn7 nn6 nbias nn7 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mnn8 nn7 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bias line decoupling
+* pbias hangs from the rail and nbias from vss, so that a 100 ns rail edge keeps every source's
+* gate-source voltage. The four pbias plates give 5 pF, 4.4 pF at the low cap corner, and hold
+* vdd minus pbias to about 3 % of the edge at ff_hot. nbias couples to the rail through about
+* 80 fF and moves by 5.6 % of that edge on its own gate load, and 1.25 pF brings it to 3 %.
+Cpbias1 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+Cpbias2 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+Cpbias3 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+Cpbias4 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+Cnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * start-up sense
 * The half-size copy of M1 beats the lvt pull-up stack (30 to 110 nA) once the core conducts.
@@ -70,18 +89,30 @@ Csense vdd sense sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * start-up injector
 * Pulling pbias low turns the whole core on; sense falls to about 10 mV once it conducts,
-* which leaves the injector fully off.
-Minject pbias sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* which leaves the injector fully off. It must also pull the pbias decoupling away from a rising
+* rail, about 1 uA on a 10 us ramp, hence 2/0.5.
+Minject pbias sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* headroom reference leg
+* A quarter-size copy of M1 draws a quarter of the core current through four pmos units in
+* series, which puts hgate at the pbias level. The wide lvt gate below loads this leg and not pbias.
+Mhcopy hgate gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Mhg1 hg1 hgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mhg2 hg2 hgate hg1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mhg3 hg3 hgate hg2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mhg4 hgate hgate hg3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The injector's sense also holds hgate low, so the detector reads bad until the core runs on its own.
+Mhinject hgate sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * headroom detector
-* pbias rises above the lvt threshold only once M2 is well in saturation, about 0.15 V above
+* hgate rises above the lvt threshold only once M2 is well in saturation, about 0.15 V above
 * the core's knee. The pull-up is cut while ready is high, so a dip to 1.40 V keeps bias_ok.
-Mhp1 hp1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Mhp2 hp2 pbias hp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Mhp3 hp3 pbias hp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Mhp4 hp4 pbias hp3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mhp1 hp1 hgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mhp2 hp2 hgate hp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mhp3 hp3 hgate hp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mhp4 hp4 hgate hp3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Mhold headroom ready hp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mhead headroom pbias vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+Mhead headroom hgate vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * ready gate
 Mrdyp1 rdyp sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -113,6 +144,7 @@ Moutn bias_ok delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122
 Cwire_gate gate vss 3f
 Cwire_tail tail vss 2f
 Cwire_sense sense vss 2f
+Cwire_hgate hgate vss 2f
 Cwire_headroom headroom vss 1f
 Cwire_ready ready vss 2f
 Cwire_delay delay vss 2f
