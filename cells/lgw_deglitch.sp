@@ -10,12 +10,24 @@ Mpor_p por_b por_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 Mpre_n preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Mpre_p preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* local starve lines
+* The starved sources below switch their drains rail to rail, so they take their gate voltage from
+* unit legs of their own that copy the pbias and nbias diodes, and the switching charge stays off
+* the shared lines. A quarter-current leg with 1 pF took about 40 us to charge its line at ss_cold,
+* so each leg runs at the full unit with 0.4 pF.
+Mpstarve_diode pstarve pstarve vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mpstarve_sink pstarve nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cpstarve pstarve vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+Mnstarve_diode nstarve nstarve vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mnstarve_source nstarve pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cnstarve nstarve vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
 * starved charge and discharge of the delay node
 * One bias unit each way swings 56 fF to the Schmitt thresholds in about 300 ns at tt.
-Mup_source up_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mup_source up_mid pstarve vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Mup_switch delay cmp_bad up_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Mdown_switch delay cmp_bad down_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Mdown_source down_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mdown_source down_mid nstarve vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 
 * clear to bad while por_ok is low, hold good while en is low
@@ -43,10 +55,10 @@ Mhyst_p hyst_on bor_good vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872
 * enable settle window
 * Four units in series give about a quarter of the bias, which holds 150 fF below the inverter
 * threshold for more than 1 us at ff_hot.
-Msettle_source1 settle_s1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Msettle_source2 settle_s2 pbias settle_s1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Msettle_source3 settle_s3 pbias settle_s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Msettle_source4 settle_s4 pbias settle_s3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Msettle_source1 settle_s1 pstarve vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Msettle_source2 settle_s2 pstarve settle_s1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Msettle_source3 settle_s3 pstarve settle_s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Msettle_source4 settle_s4 pstarve settle_s3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Msettle_switch settle en_b settle_s4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Csettle settle vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
@@ -72,6 +84,8 @@ Mpreset_n1 preset_int preset_b preset_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0
 Mpreset_n2 preset_mid window_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * estimated wire loads
+Cwire_pstarve pstarve vss 3f
+Cwire_nstarve nstarve vss 3f
 Cwire_delay delay vss 2f
 Cwire_settle settle vss 2f
 Cwire_bor_good bor_good vss 3f
