@@ -34,4 +34,12 @@ xpor_load por_n vdd 0 output_load
 .meas tran reset_delay_us param='(asserted_time - 50u) * 1e6'
 .meas tran recovered find v(rst_n) at=61.9u
 
+* headroom of the pmos bias line through both edges
+* The window runs from just before the falling edge to 2 us after the rising edge.
+.meas tran headroom_before find par('v(vdd) - v(xdut.pbias)') at=49.9u
+.meas tran headroom_high max par('v(vdd) - v(xdut.pbias)') from=49.9u to=54.2u
+.meas tran headroom_low min par('v(vdd) - v(xdut.pbias)') from=49.9u to=54.2u
+.meas tran headroom_floor find par('v(vdd) - v(xdut.pbias)') at=52.05u
+.meas tran bias_step_ratio param='max(headroom_high - headroom_before, headroom_before - headroom_low) / (vdd - 1.40)'
+
 .end
