@@ -1,17 +1,11 @@
 .subckt lgw_por vref bias_ok pbias nbias por_ok vdd vss
 
 * rail detector
-* A long pmos with its gate at vss against a long lvt nmos stack with its gate at vdd. The pmos
-* threshold sets the release near 1.2 V and neither side needs the bias. While the rail reads
-* good, five more pmos join the pull-up, which moves the falling threshold down by about 0.2 V.
-* nfet_01v8 at w=0.42 l=20 makes the operating point fail at ss, so the stack uses l=15.
-Mrail detect vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=13 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mhyst1 hyst vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=13 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mhyst2 hyst vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=13 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mhyst3 hyst vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=13 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mhyst4 hyst vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=13 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mhyst5 hyst vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=13 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mhystsw detect rail_low hyst vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* One diode-connected nmos from the rail into a long lvt pull-down with its gate at the rail. The
+* diode sits in its own p-well over deep n-well with its body at its source, so its drop carries no
+* body effect. Release is the diode drop plus the Schmitt trigger's rising threshold. The lvt
+* pull-down outruns the diode below about 0.7 V and holds detect near vss there.
+Mdiode vdd vdd detect detect sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Mpd1 detect vdd pd1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Mpd2 pd1 vdd pd2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Mpd3 pd2 vdd pd3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -27,14 +21,36 @@ Mpd12 pd11 vdd pd12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.12
 Mpd13 pd12 vdd pd13 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Mpd14 pd13 vdd pd14 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Mpd15 pd14 vdd pd15 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd16 pd15 vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd16 pd15 vdd pd16 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd17 pd16 vdd pd17 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd18 pd17 vdd pd18 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd19 pd18 vdd pd19 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd20 pd19 vdd pd20 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd21 pd20 vdd pd21 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd22 pd21 vdd pd22 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd23 pd22 vdd pd23 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mpd24 pd23 vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* The diode's gate-source capacitance couples the rail into detect on a fast ramp, and the pull-down
+* is too weak to drain it at a low rail. About 200 fF to vss holds detect below the trigger after
+* a step to 0.7 V at ff and 85 C, where 100 fF let it through.
+Cdetect detect vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* schmitt trigger
+* rail_low falls when the rail is good. The pmos side sees only the diode drop, so its input
+* devices are lvt, which keeps rail_low high at 0.6 V and -20 C, and the outer one is long, which
+* bounds the current through the feedback pmos at 1.98 V. A strong lvt pmos side lifts the rising
+* threshold at ff and hot, which takes up part of the diode's own spread.
+Mschmitt_n1 schmitt_n detect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Mschmitt_n2 rail_low detect schmitt_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Mschmitt_n3 vdd rail_low schmitt_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mschmitt_p1 schmitt_p detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mschmitt_p2 rail_low detect schmitt_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mschmitt_p3 vss rail_low schmitt_p vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * detector buffer
-* The lvt pull-up on rail_low is what still drives rail_good low at 0.6 V and -20 C.
-Mb1p rail_low detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mb1n rail_low detect vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mb2p rail_good rail_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mb2n rail_good rail_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mbufp rail_good rail_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mbufn rail_good rail_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * weak pull-up of the good chain
 * About 40 nA at 1.8 V, so the biased sink below wins by six times at every corner.
@@ -98,9 +114,10 @@ Moutn por_ok bad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd
 
 * estimated wire loads
 Cwire_detect detect vss 2f
-Cwire_rail_low rail_low vss 1f
+Cwire_schmitt_n schmitt_n vss 1f
+Cwire_schmitt_p schmitt_p vss 1f
+Cwire_rail_low rail_low vss 2f
 Cwire_rail_good rail_good vss 2f
-Cwire_hyst hyst vss 1f
 Cwire_bad bad vss 2f
 Cwire_vref_low vref_low vss 2f
 Cwire_vref_good vref_good vss 1f
