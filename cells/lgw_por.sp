@@ -38,15 +38,15 @@ Cdetect detect vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * schmitt trigger
 * rail_low falls when the rail is good. The pmos side sees only the diode drop, so its input
-* devices are lvt, which keeps rail_low high at 0.6 V and -20 C, and the outer one is long, which
-* bounds the current through the feedback pmos at 1.98 V. A strong lvt pmos side lifts the rising
-* threshold at ff and hot, which takes up part of the diode's own spread.
+* devices are lvt and short, which flips rail_low back within about 11 us of a brown-out to 0.6 V
+* at -20 C. The feedback pmos is long, which bounds the current of that side at 1.98 V. A strong
+* lvt pmos side lifts the rising threshold at ff and hot, which takes up part of the diode's spread.
 Mschmitt_n1 schmitt_n detect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Mschmitt_n2 rail_low detect schmitt_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Mschmitt_n3 vdd rail_low schmitt_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mschmitt_p1 schmitt_p detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mschmitt_p1 schmitt_p detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Mschmitt_p2 rail_low detect schmitt_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mschmitt_p3 vss rail_low schmitt_p vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Mschmitt_p3 vss rail_low schmitt_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * detector buffer
 Mbufp rail_good rail_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
