@@ -3,10 +3,10 @@ lagrailwatch power-on detector thresholds
 .include fixture.sp
 .include ../cells/lagrailwatch.sp
 
-* The rail steps to 0.7 V and sweeps at 1 mV/us through the rising switch point, steps to the
+* The rail rises to 0.7 V in 100 us and sweeps at 1 mV/us through the rising switch point, steps to the
 * corner's rail, then steps to 1.2 V and sweeps down through the falling one. A switch point outside
 * the slow part is still caught on the steps.
-Vrail rail_source 0 pwl(0 0 20u 0.7 770u 1.45 790u {vdd} 820u {vdd} 840u 1.2 1340u 0.7)
+Vrail rail_source 0 pwl(0 0 100u 0.7 850u 1.45 870u {vdd} 900u {vdd} 920u 1.2 1420u 0.7)
 Rrail rail_source vdd 1
 
 Vref_source vref_source 0 0.600
@@ -31,14 +31,14 @@ xpor_load por_n vdd 0 output_load
 
 .control
 save v(vdd) v(xdut.xpor.rail_good)
-tran 100n 1340u
+tran 100n 1420u
 
 * switch points at half the rail, a release below 0.7 V reads as 0
 let good_margin = v(xdut.xpor.rail_good) - 0.5 * v(vdd)
 let rise_time = 0
 let fall_time = 0
-meas tran rise_time when good_margin=0 rise=1 from=20u to=790u
-meas tran fall_time when good_margin=0 fall=1 from=840u to=1340u
+meas tran rise_time when good_margin=0 rise=1 from=100u to=870u
+meas tran fall_time when good_margin=0 fall=1 from=920u to=1420u
 meas tran por_release_v find v(vdd) at=$&rise_time
 meas tran por_fall_v find v(vdd) at=$&fall_time
 let por_hysteresis_mv = (por_release_v - por_fall_v) * 1000

@@ -25,6 +25,13 @@ Msink_on_p1 sink_on_p1 preset_int sink_on_p0 vdd sky130_fd_pr__pfet_01v8 w=0.84 
 Msink_on_p2 sink_on en_b sink_on_p1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * hysteresis sink switches
+* The sink current is steered to the rail while the hysteresis is off, so the strings keep their
+* node voltages and turning them on does not kick nbias. Both paths are off while en is low.
+Mdump_n0 sink_dump sink_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Mdump_n1 sink_dump en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Mdump_p0 dump_p0 sink_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Mdump_p1 sink_dump en_b dump_p0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Msink_dump vdd sink_dump sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Msink_switch ladder_top sink_on sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Mstep_switch sink hyst_sel step_sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

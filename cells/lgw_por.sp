@@ -31,11 +31,6 @@ Mpd22 pd21 vdd pd22 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.12
 Mpd23 pd22 vdd pd23 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Mpd24 pd23 vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* The diode's gate-source capacitance couples the rail into detect on a fast ramp, and the pull-down
-* is too weak to drain it at a low rail. About 200 fF to vss holds detect below the trigger after
-* a step to 0.7 V at ff and 85 C, where 100 fF let it through.
-Cdetect detect vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
 * schmitt trigger
 * rail_low falls when the rail is good. The pmos side sees only the diode drop, so its input
 * devices are lvt and short, which flips rail_low back within about 11 us of a brown-out to 0.6 V
