@@ -122,7 +122,15 @@ foreach case 1 2 3 4 5 6
   meas tran compare_time when v(cmp_out)=0.75 rise=last from=$&rise_start to=$&release_time
   meas tran compare_rail find v(vdd) at=$&compare_time
   let release_v = release_rail
-  let release_margin_mv = (release_rail - compare_rail) * 1000
+
+  * The margin reads the ramp ahead of the 1 Ohm source impedance. Where the bias starts after a
+  * 10 us ramp, both events fall on the flat rail, and v(vdd) would compare the macro's own
+  * switching current at two instants, a few tens of uV either way.
+  let release_source = 0
+  let compare_source = 10
+  meas tran release_source find v(rail_source) at=$&release_time
+  meas tran compare_source find v(rail_source) at=$&compare_time
+  let release_margin_mv = (release_source - compare_source) * 1000
 
   * bias settled within 10 % of its final current
   let bias = abs(i(Vprobe))

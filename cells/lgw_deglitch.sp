@@ -53,14 +53,15 @@ Mhyst_n hyst_on bor_good vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436
 Mhyst_p hyst_on bor_good vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * enable settle window
-* Four units in series give about a quarter of the bias, which holds 150 fF below the inverter
-* threshold for more than 1 us at ff_hot.
+* Four units in series give about a quarter of the bias. After en rises at a 1.62 V rail the
+* divider and the comparator take 1.5 us (ff_hot) to 3.5 us (ss_cold) to settle, and 0.5 pF keeps
+* the window open for 2.9 to 7.2 us.
 Msettle_source1 settle_s1 pstarve vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Msettle_source2 settle_s2 pstarve settle_s1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Msettle_source3 settle_s3 pstarve settle_s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Msettle_source4 settle_s4 pstarve settle_s3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Msettle_switch settle en_b settle_s4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Csettle settle vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+Csettle settle vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * The window opens only when en rises while por_ok is high, so power-up never presets the
 * comparator good.

@@ -43,6 +43,16 @@ Mschmitt_p1 schmitt_p detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0
 Mschmitt_p2 rail_low detect schmitt_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Mschmitt_p3 vss rail_low schmitt_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* fall assist
+* On a fast power-down the Schmitt trigger's pmos side sees only the diode drop, which at ss and
+* -20 C is close to the lvt threshold, so rail_low stayed low down to 0 V on a 2 us fall. A MIM
+* node charged through an lvt diode keeps the rail's last level, and a long lvt pmos from it pulls
+* rail_low up once the rail has fallen well below that level. On a slow sweep the node follows the
+* rail and the assist carries only leakage. Both devices sit in a well of the held node's own.
+Mhold_charge hold hold vdd hold sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Chold hold vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Massist rail_low detect hold hold sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * detector buffer
 Mbufp rail_good rail_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Mbufn rail_good rail_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -114,6 +124,7 @@ Cwire_schmitt_p schmitt_p vss 1f
 Cwire_rail_low rail_low vss 2f
 Cwire_rail_good rail_good vss 2f
 Cwire_bad bad vss 2f
+Cwire_hold hold vss 1f
 Cwire_vref_low vref_low vss 2f
 Cwire_vref_good vref_good vss 1f
 Cwire_por_ok por_ok vss 3f

@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first circuit was built, with its cause and the fix. The
-figures come from schematic simulations at the corner named, made with ``signoff sim`` on scratch
+Each entry is a failure met while the circuit was built, with its cause and the fix. The
+figures come from simulations of the schematics, with the extracted core once it was drawn, at
+the corner named, made with ``signoff sim`` on scratch
 benches of each block or on the project's benches, or with ngspice on copies of the decks that
 ``signoff sim`` wrote, where a corner outside the configuration or a waveform was needed.
 
@@ -140,6 +141,48 @@ Bias resistor
    Rb is 248 kOhm rather than 215 kOhm. The pair runs at 68 mV, above VT·ln(8), because the devices
    sit in moderate rather than deep weak inversion. A 32/2 pair moved this by only 1 mV.
 
+Decoupling counted twice
+   The first nbias capacitor was sized at 4 fF per um² of MIM and counted as 2.5 pF. The kit's
+   MIM gives about 2 fF per um², so the 25 by 25 um plate is 1.25 pF, and the pbias plates were
+   sized again on that figure (four plates, 5 pF).
+
+Late release with one nbias leg
+   With 1.25 pF on nbias and a single leg at a quarter of the unit current, nbias charged slowly
+   and the release on the 10 us ramp came late. A second leg of the same kind charges the
+   capacitor at start-up.
+
+Headroom check bypassed
+   With the headroom detector on a leg of its own, its gate could rise before the core ran, and
+   ``bias_ok`` read good while the core was still starved. The injector's sense now also holds
+   the headroom gate low (Mhinject) until the core conducts on its own.
+
+Late core start with the decoupling
+   The start-up injector must pull the 5 pF pbias decoupling away from a rising rail, about 1 uA
+   on the 10 us ramp, and a unit-size injector started the core late. It is 2/0.5.
+
+Rebuilt rail detector
+   The first diode stack was of diode-connected PMOS devices, and it released above the window.
+   A single NMOS diode with its body at vss carried the body effect in its drop, so the diode sits
+   in its own p-well over deep n-well with its body at its source. With regular PMOS inputs the
+   Schmitt trigger read good at a steady 0.6 V rail, so its inputs are lvt. Its PMOS side sees the
+   diode drop in the good state and conducts, and a long feedback PMOS (0.42/15) bounds that
+   current at 1.98 V. With lvt PMOS inputs of 0.42/8 the detector did not read bad within a
+   brown-out to 0.6 V at ss_cold, and inputs of 0.42/2 flip it back within about 11 us. A MIM
+   from the rail to the bad node makes it start at the rail on fast ramps.
+
+Power-down not caught
+   On a 2 us fall from 1.62 V to 0 V the Schmitt trigger's PMOS side has only the diode drop as
+   its drive, which at ss and -20 C is close to the lvt threshold. ``rail_low`` stayed low to
+   0 V at ss_cold, ``bias_ok`` and ``bor_good`` followed the rail down, and ``por_n`` and
+   ``rst_n`` were left at about 0.5 V with the rail at 0 V, held by their PMOS drain junctions.
+   At tt the detector flipped near 0.8 V, too late for the output stages, and ``por_n`` was left
+   at 0.39 V. A MIM node now keeps the rail's last level through an lvt diode, and a long lvt
+   PMOS from it pulls ``rail_low`` up once the rail has fallen well below that level. On a scratch
+   fall bench the detector now flips near 0.9 V at ss_cold and both outputs reach 0 V at every
+   sign-off corner. On the slow sweep the assist carries only leakage, and the por bench reads a
+   release of 1.173, 1.297 and 1.016 V with 181, 286 and 78 mV of hysteresis at tt, ss_cold and
+   ff_hot (86 mV at ff_hot before).
+
 Deglitch and enable window
 --------------------------
 
@@ -147,6 +190,18 @@ Window reopened during power-up
    After ``por_ok`` rose on a 10 us ramp, the closed settle node was left floating at its old
    level while the rail kept rising, and ``preset_int`` pulsed high near 1.56 V. A weak keeper
    (pfet 0.42/4) driven by the node's own inverter now holds the closed window.
+
+Local starve lines too slow
+   The starved sources first took their gate voltage from quarter-current legs with 1 pF each,
+   which took about 40 us to charge their lines at ss_cold. Each leg now runs at the full unit
+   with 0.4 pF.
+
+Window shorter than the settling
+   The comparator settled 2.3 us after ``en`` rose at a 1.62 V rail at tt (1.55 us at ff_hot, 3.46 us at ss_cold), while the window closed after 1.25 us (0.78 and
+   2.0 us). ``bor_good`` fell for about 1 us and the system bench's enable step failed. The first
+   circuit had passed that step. The failure came with the drawn core and its wider tail, whose
+   shares were not separated. Csettle
+   is now 16 by 16 um instead of 8.5 by 8.5 um, which holds the window for 4.6, 2.9 and 7.2 us.
 
 Benches and trim logic
 ----------------------
@@ -181,6 +236,12 @@ Pass and fail rows crossed
    measure, so the case with vref held at 0.45 V was judged by reset_release as well. The measures
    now use names of their own, and only the judged figures are printed under a row's name.
 
+Release margin read through the source impedance
+   On the 10 us ramps the comparator's last rising crossing came 7 us or more after the ramp had
+   ended (17.1 us at tt), so it and the release both fell on the flat rail. release_margin read -0.055 mV at tt, -0.007 mV at ss_cold and -0.064 mV at ff_hot in those
+   cases, which is the macro's own switching current on the bench's 1 Ohm at two instants. The
+   margin now reads the ramp ahead of that impedance, and reset_release still reads ``vdd``.
+
 Bias lead lost on slow ramps
    The bias probe, a unit mirror with its drain at 0 V, read about 11 % more current at 1.98 V than
    at 1.5 V through its own output conductance, so on 1 ms ramps the current seemed to settle just
@@ -194,8 +255,10 @@ Bias lead read at the comparator's decision
    drain goes to the rail, and pbias moves by about 3.5 mV, some 10 % of the current. The probe's
    own reading spikes at that edge, and under trapezoidal integration it rings by about 17 % from
    step to step. With Gear integration the ringing goes but the spike at the edge stays. The
-   figure therefore measures the decision's own kick, not the settling. The row is met as
-   measured, and the kick is left for the comparator work at the corners.
+   figure therefore measures the decision's own kick, not the settling. The second stage now
+   takes its load current from a local line, so the decision no longer reaches pbias, and the
+   probe reads the settling itself. The lead is 3.3 us at tt and ff_hot and 6.1 us at ss_cold on
+   the schematic.
 
 Low start read on the POR delay
    The vrefok bench first read ``por_n`` at 29 us with vref at 0.40 V, but the power-on release

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and a second reading of the plan against the
 specification added three more findings. The table keeps each finding with its failing case, its
-severity, the fix taken and the bench or row that covers it. Nothing in the review itself was
-simulated. Where a finding is covered by a bench, that bench is part of ``signoff run``.
+severity, the fix taken and the bench or row that covers it. Nothing in those two readings was
+simulated. DR15 to DR18 come from a review of the first circuit, which used short simulations of
+its schematic and a reading of the dip and ripple waveforms. Where a finding is covered by a
+bench, that bench is part of ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -116,3 +118,42 @@ simulated. Where a finding is covered by a bench, that bench is part of ``signof
      - The search runs in offset binary and the MSB is inverted only at the pins.
      - trim bench with mismatch samples, which need codes of both signs (trip_fall_trimmed); the
        logic's own bench is not built yet
+   * - DR15
+     - lgw_por was a long PMOS against an lvt NMOS stack with a switched pull-up, not the diode
+       stack with a Schmitt trigger that the specification names. Its threshold could only be read
+       at ``por_n``, which on a slow sweep follows ``bias_ok`` (1.39, 1.52 and 1.23 V at tt,
+       ss_cold and ff_hot) and so hides the detector and any fault in it.
+     - serious
+     - A diode-connected NMOS in its own p-well, body at its source, feeds ``detect`` into a
+       bias-free lvt pull-down with its gate at the rail. A CMOS Schmitt trigger turns ``detect``
+       into ``rail_low``, and the ``bias_ok`` and ``vref_ok`` gating is kept. The thresholds are
+       read at the detector's buffered output (``rail_good``), not at ``por_n``.
+     - por bench at the inner net (por_release_v, por_hysteresis_mv); powerup bench (reset_hold);
+       system bench, step ``power_cycle``
+   * - DR16
+     - About half of pbias's capacitance went to vss, 0.27 pF of it the gate of the lvt headroom
+       device, so vdd minus pbias followed about 30 % of a fast rail step. At ff_hot the 580 mV
+       dip edge cut every PMOS source nearly to zero during the decision. The comparator's own
+       decision kicked pbias by 3.5 mV, which bias_startup read instead of the settling.
+     - serious
+     - The headroom detector has a leg of its own. pbias hangs from the rail on 5 pF of MIM and
+       nbias from vss on 1.25 pF. The comparator's second stage and the deglitch's starved sources
+       run from local lines.
+     - dip bench (bias_step_ratio, dip_response); powerup bench (bias_startup)
+   * - DR17
+     - hyst.sp ramped at 2 mV/us, so the comparator and deglitch lag added 2.5 to 5 mV to each
+       reading. Read statically, preset 0 at ss_cold was 21.7 mV, which the sinks' 10 % 3-sigma
+       mismatch takes below 20 mV, and the sampled row ran only at 27 C.
+     - serious
+     - The hysteresis is read as the static tap shift divided by k. Preset 0 is raised and the
+       sink's temperature slope flattened, and both presets are read on every trim sample at -20,
+       27 and 85 C.
+     - hyst bench (hysteresis), trim bench (sampled_hysteresis), core bench on the extracted core
+       (core_hysteresis)
+   * - DR18
+     - Under trapezoidal integration every logic output rang from step to step in steady state
+       (55 mV peak to peak on ``rst_n`` at ss_cold in the dip bench).
+     - minor
+     - Both configurations run every bench with Gear integration through their ``[spice]``
+       options.
+     - every bench of both configurations
