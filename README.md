@@ -29,49 +29,75 @@ cell drawn under logic rules is found by bisection across supply.
 
 ## Results
 
-Every figure below comes from the schematic, from one run of `.ci/run` on a clean clone of commit
-0c8e420, made on 2026-12-25, whose `signoff run signoff/lagrailwatch.toml` ended SIGNOFF OPEN. Later
-commits change only documents. That run writes its table to `build/signoff/lagrailwatch/spec/table.md`.
-Nothing has been drawn or extracted yet, so no figure comes from a layout, and the real-number model
-does not exist yet.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit c5d93cb, made on
+2026-12-25 with an empty HOME. Its `signoff run signoff/lgw_core.toml` ended SIGNOFF PASS, and its
+`signoff run signoff/lagrailwatch.toml` ended SIGNOFF OPEN with only the rows of `signoff/pending`
+failing. Later commits change only documents. Each run writes its table to
+`build/signoff/NAME/spec/table.md`.
 
-| Row | Limit | Worst at tt | Worst over tt, ss_cold and ff_hot | Status |
-|---|---|---|---|---|
-| trip_fall_trimmed, falling trip after one trim at 27 C, at -20, 27 and 85 C, 10 mismatch samples | 1.48 to 1.52 V | 1.4979 to 1.5049 V | 1.4978 to 1.5051 V | met |
-| trip_fall_untrimmed, falling trip at code 00000, 27 C, mean less and plus 3 sigma of 10 samples | reported | 1.462 to 1.555 V | 1.462 to 1.556 V | reported |
-| hysteresis, both presets | 20 to 50 mV | 30.3 and 38.6 mV | 26.7 to 44.6 mV | met |
-| sampled_hysteresis, hyst_sel 0 on the trim samples (project row) | 20 to 50 mV | 28.5 to 31.5 mV | 27.9 to 32.1 mV | met |
-| ripple_immunity, resets at 1.62 V with 1 and 50 MHz ripple | 0 | 0 | 0 | met |
-| ripple_flips, comparator flips in the same run (project row) | 0 | 0 | 0 | met |
-| dip_response, reset after the start of a 2 us dip to 1.40 V | at most 1 us | 0.63 us | 0.72 us (ss_cold) | met |
-| reset_hold, highest rst_n/vdd from 0.6 to 1.50 V | at most 0.3 | 1.1e-4 | 2.7e-4 (ss_cold) | met |
-| reset_release, rail at release | at least 1.50 V | 1.529 V | 1.526 V (ss_cold) | met |
-| release_margin, release less the comparator's rising crossing | at least 0 mV | 0.24 mV | 0.24 mV (tt) | met |
-| bias_startup, release after the bias settles within 10 % | at least 0 us | 0.024 us | 0.024 us (tt) | met |
-| qcrit_ratio, Qcrit at 1.48 V over Qcrit at 1.80 V (also sf_hot and fs_cold) | at least 0.65 | 0.744 | 0.716 (ff_hot) | met |
-| cell_write_read, bits read wrong | 0 | 0 | 0 | met |
-| quiescent_current, tt only | at most 12 uA | 3.26 uA | | met |
-| function_typical, whole-circuit sequence errors | 0 | 0 | | met |
-| function_corners, whole-circuit sequence errors | 0 | 0 | 0 | met |
-| stored_code_trip, trip after a power cycle with code +4 restored from the store (project row) | 1.48 to 1.52 V | 1.4995 V | 1.4985 to 1.5005 V | met |
-| vref_ok_rise, vref at which por_n rises on a slow sweep (project row) | 0.50 to 0.58 V | 0.546 V | 0.530 to 0.566 V | met |
-| vref_ok_fall, vref at which por_n falls on the same sweep (project row) | 0.50 to 0.58 V | 0.541 V | 0.525 to 0.560 V | met |
-| vref_ok_low_start, por_n over the rail with vref at 0.40 V (project row) | at most 0.1 | 2.8e-9 | 5.1e-9 (ff_hot) | met |
-| late_reference, release with vref held at 0.45 V on a 1 ms ramp (project row) | at least 1.50 V | 1.80 V | 1.62 V (ss_cold) | met |
-| model_agreement | -5 to 5 mV | | | not built |
-| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations | | | | not built |
+The Netlist column says what was simulated. In every bench of the macro, lgw_core is the Magic
+extraction of its drawn layout and the other blocks are their schematics with estimated wire loads
+(written "extracted core"). signoff's own table words these rows "met on the schematic", because
+not every block is drawn. The Qcrit rows simulate the 6T cell's schematic alone. core_hysteresis
+simulates the extracted core alone, with lgw_bias's schematic for its bias. The real-number model
+does not exist yet, so no figure comes from it.
 
-Two margins are thin. The release follows the comparator's rising crossing by one deglitch
-delay, which on a 1 ms ramp is a fraction of a millivolt of rail, so release_margin is small by
-construction. bias_startup reads the bias probe up to the release. About 0.2 us before `rst_n`
-rises, the comparator's output switches, pbias moves by about 3.5 mV, and the probe's reading
-spikes. The bias itself is within 6 % of its final current from a 1.3 V rail on and within 3 % from
-1.45 V, so the figure measures the decision's own kick rather than the settling. Every open item,
-with its reason, is in `signoff/pending`.
+| Row | Limit | tt | tt, ss_cold and ff_hot | Netlist | Status |
+|---|---|---|---|---|---|
+| trip_fall_trimmed, falling trip after one trim at 27 C, at -20, 27 and 85 C, 10 mismatch samples | 1.48 to 1.52 V | 1.496 to 1.504 V | 1.496 to 1.505 V | extracted core | met |
+| trip_fall_untrimmed, falling trip at code 00000, 27 C, mean less and plus 3 sigma of 10 samples | reported | 1.458 to 1.541 V | 1.457 to 1.541 V | extracted core | reported |
+| hysteresis, both presets, static | 20 to 50 mV | 30.5 and 37.5 mV | 28.4 to 41.3 mV | extracted core | met |
+| sampled_hysteresis, both presets at -20, 27 and 85 C on the trim samples (project row) | 20 to 50 mV | 28.0 to 43.0 mV | 27.1 to 44.0 mV | extracted core | met |
+| core_hysteresis, both presets, lgw_core configuration | 20 to 50 mV | 30.7 and 37.4 mV | 28.6 to 41.1 mV | extracted core alone | met |
+| ripple_immunity, resets at 1.62 V with 1 and 50 MHz ripple | 0 | 0 | 0 | extracted core | met |
+| ripple_flips, comparator flips in the same run (project row) | 0 | 0 | 0 | extracted core | met |
+| dip_response, reset after the start of a 2 us dip to 1.40 V | at most 1 us | 0.51 us | 0.65 us (ss_cold) | extracted core | met |
+| bias_step_ratio, largest step of vdd less pbias over the dip edge's height (project row) | at most 0.05 | 0.029 | 0.030 (ff_hot) | extracted core | met |
+| reset_hold, highest rst_n/vdd from 0.6 to 1.50 V | at most 0.3 | 1.0e-4 | 2.9e-4 (ss_cold) | extracted core | met |
+| reset_release, rail at release | at least 1.50 V | 1.533 V | 1.531 V (ss_cold) | extracted core | met |
+| release_margin, release less the comparator's rising crossing | at least 0 mV | 0 mV | 0 mV | extracted core | met |
+| bias_startup, release after the bias settles within 10 % | at least 0 us | 3.1 us | 1.6 us (ff_hot) | extracted core | met |
+| late_reference, release with vref held at 0.45 V on a 1 ms ramp (project row) | at least 1.50 V | 1.80 V | 1.62 V (ss_cold) | extracted core | met |
+| vref_ok_rise, vref at which por_n rises on a slow sweep (project row) | 0.50 to 0.58 V | 0.546 V | 0.530 to 0.566 V | extracted core | met |
+| vref_ok_fall, vref at which por_n falls on the same sweep (project row) | 0.50 to 0.58 V | 0.541 V | 0.525 to 0.560 V | extracted core | met |
+| vref_ok_low_start, por_n over the rail with vref at 0.40 V (project row) | at most 0.1 | 2.9e-9 | 4.8e-9 (ff_hot) | extracted core | met |
+| por_release_v, rail at which the detector's Schmitt output rises on a slow sweep (project row) | 0.9 to 1.35 V | 1.173 V | 1.016 to 1.297 V | extracted core | met |
+| por_hysteresis_mv, rising less falling switch point of the detector (project row) | at least 50 mV | 181 mV | 78 mV (ff_hot) | extracted core | met |
+| qcrit_ratio, Qcrit at 1.48 V over Qcrit at 1.80 V (also sf_hot and fs_cold) | at least 0.65 | 0.743 | 0.716 (ff_hot) | schematic | met |
+| cell_write_read, bits read wrong | 0 | 0 | 0 | schematic | met |
+| quiescent_current, tt only | at most 12 uA | 4.60 uA | | extracted core | met |
+| function_typical, whole-circuit sequence errors | 0 | 0 | | extracted core | met |
+| function_corners, whole-circuit sequence errors | 0 | 0 | 0 | extracted core | met |
+| stored_code_trip, trip after a power cycle with code +4 restored from the store (project row) | 1.48 to 1.52 V | 1.498 V | 1.497 to 1.499 V | extracted core | met |
+| model_agreement | -5 to 5 mV | | | | not built |
+| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations | | | | | not built |
 
-The whole of `.ci/run` took 11.9 minutes of wall time on 8 cores, of which the sign-off took
-11.7 minutes. An earlier whole sign-off on the same benches used 110 CPU minutes, about 50 of them
-in the trim bench's 30 samples.
+The release follows the comparator's rising crossing by one deglitch delay, which on a 1 ms ramp is
+a fraction of a millivolt of rail. On the 10 us ramps the comparator's crossing and the release
+both come after the ramp has ended, on the flat rail, so release_margin reads 0 mV there.
+bias_startup reads a unit mirror of pbias. Over the 10 us and 1 ms ramps, reset is released at
+least 3.1 us (tt), 5.7 us (ss_cold) and 1.6 us (ff_hot) after the bias current has settled within
+10 % of its final value. Every open item, with its reason, is in `signoff/pending`.
+
+Each block's shortest bench was also run once, outside CI, at the four crossings of process,
+temperature, rail and passives that the specification's ranges allow (`make crossings`). Every row
+was met there, and `doc/crossings.rst` lists them.
+
+The whole of `.ci/run` took 31.4 minutes of wall time on 8 cores, of which the macro's spec check
+took 25.6 minutes.
+
+## Drawn core
+
+![lgw_core as drawn](doc/lgw_core_layout.png)
+
+`layout/lgw_core.py` draws lgw_core with the klayout.db module and writes
+`build/gds/lgw_core.gds`. From the top are the upper string and the trim ladder, common-centroid
+with dummies at both ends, then the tap tree, the lvt input quad with its dummies inside a guard
+ring, the comparator's rows, and the hysteresis sink strings, interleaved in four rows. Pins are
+labelled on metal in the top cell. The cell is 147.67 by 173.31 um, and lgw_core.area_um2 is
+25593 um². In the run above it is clean in DRC, matches its schematic in LVS, and its planted
+fault (a missing source and drain contact, tests/faults/missing_contact.patch) fails LVS as it
+must. The picture is drawn from the GDS by `layout/render.py` (`make render`).
 
 ## Ports
 
@@ -81,7 +107,7 @@ in the trim bench's 30 samples.
 | vss | ground | |
 | vref | input | 0.60 V reference through its own source impedance. Reset is held while it is below 0.5 V |
 | en | input | 1 enables the brown-out path, 0 leaves the power-on reset alone |
-| hyst_sel | input | Hysteresis preset, 0 for 28 mV and 1 for 36 mV nominal |
+| hyst_sel | input | Hysteresis preset, 0 for 30.5 mV and 1 for 37.5 mV at tt |
 | trim[4:0] | input | Two's-complement trim code, 00000 for the nominal 1.50 V tap. Each step up lowers the trip by about 6 mV |
 | preset | input | 1 forces the comparator to rail-good with the hysteresis off |
 | cmp_out | output | Raw comparator decision, 1 when the rail is above the trip |
@@ -95,19 +121,24 @@ Digital pins swing between vss and vdd. In normal use a non-volatile store outsi
 ## Tools
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with its
-XSPICE code models and the Icarus shim `ivlng`, Icarus Verilog 13, Python 3.11 with pytest, and the
-SKY130 kit under `$PDK_ROOT`. The project's sign-off is `signoff run signoff/lagrailwatch.toml`.
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`, which CI prints.
+XSPICE code models and the Icarus shim `ivlng`, Icarus Verilog 13, GNU Make, Python 3.11 and the
+SKY130 kit under `$PDK_ROOT`. The make targets build a virtual environment in `build/venv` from the
+pinned packages of `requirements.txt`, which holds pytest and the klayout Python module that draws
+the core, so a new clone needs no other set-up. The project's sign-off is
+`signoff run signoff/lagrailwatch.toml` for the macro and `signoff run signoff/lgw_core.toml` for
+the drawn core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the trim logic and its bench store for d_cosim (`build/rtl/trim_harness.vvp`) |
+| `make` | Builds the trim logic for d_cosim (`build/rtl/trim_harness.vvp`), draws the core (`build/gds/lgw_core.gds`) and writes the netlist copy of lgw_bias that the core's configuration simulates |
 | `make test` | Runs the pytest tests (the README's test command) |
 | `make demo` | Runs the whole-circuit bench at tt |
-| `make check` | Runs the tests and the whole sign-off |
+| `make check` | Runs the tests and both sign-offs |
+| `make render` | Draws `doc/lgw_core_layout.png` from the GDS |
+| `make crossings` | Runs each block's shortest bench at the crossings and writes `doc/crossings.rst`, outside CI |
 
 One bench at one corner runs with `signoff sim signoff/lagrailwatch.toml BENCH --corner tt`.
 `python3 -m lagrailwatch.qcrit --sweep 1.2 1.98 0.06 --csv FILE` writes the Qcrit curve when
@@ -118,9 +149,11 @@ SIGNOFF_HEADER and SIGNOFF_NETLIST name a model header and the cell netlist.
 | Folder | Content |
 |---|---|
 | cells/ | One SPICE subcircuit a file, with the top `lagrailwatch`. `lgw_divider.sp` is typed out by `lgw_divider.py` |
+| layout/ | `lgw_core.py`, the klayout.db script that draws the core, and `render.py`, which draws its picture |
 | benches/ | ngspice decks, the trim bench command, the bench fixture and the bench model of the trim store |
 | rtl/ | lgw_trim in SystemVerilog |
 | lagrailwatch/ | The Qcrit bisection |
-| signoff/ | The configuration, the copy of the locked limits, and the list of open items |
-| tests/ | pytest tests, tests/cases/ for inputs written here |
-| doc/ | Design review table and design notes |
+| crossings/ | The crossing corners and the script behind `make crossings` |
+| signoff/ | Both configurations, the copies of the locked limits, and the list of open items |
+| tests/ | pytest tests, tests/cases/ for inputs written here, tests/faults/ for planted faults |
+| doc/ | Design review table, design notes, the crossings record and the picture of the drawn core |
