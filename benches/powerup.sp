@@ -113,23 +113,19 @@ foreach case 1 2 3 4 5 6
   let hold_ratio = vecmax(rising * v(rst_n) / (v(vdd) + 1e-3))
 
   * release, and the comparator's last rising crossing before it
+  * The margin reads the ramp ahead of the 1 Ohm source. On the 10 us ramps both events come on
+  * the flat rail, where v(vdd) would only compare the macro's own switching current at two instants.
   let release_time = 0
   let release_rail = 0
+  let release_source = 0
   let compare_time = 1
-  let compare_rail = 10
+  let compare_source = 10
   meas tran release_time when v(rst_n)=0.75 rise=1 from=$&rise_start
   meas tran release_rail find v(vdd) at=$&release_time
-  meas tran compare_time when v(cmp_out)=0.75 rise=last from=$&rise_start to=$&release_time
-  meas tran compare_rail find v(vdd) at=$&compare_time
-  let release_v = release_rail
-
-  * The margin reads the ramp ahead of the 1 Ohm source impedance. Where the bias starts after a
-  * 10 us ramp, both events fall on the flat rail, and v(vdd) would compare the macro's own
-  * switching current at two instants, a few tens of uV either way.
-  let release_source = 0
-  let compare_source = 10
   meas tran release_source find v(rail_source) at=$&release_time
+  meas tran compare_time when v(cmp_out)=0.75 rise=last from=$&rise_start to=$&release_time
   meas tran compare_source find v(rail_source) at=$&compare_time
+  let release_v = release_rail
   let release_margin_mv = (release_source - compare_source) * 1000
 
   * bias settled within 10 % of its final current

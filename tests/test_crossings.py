@@ -1,12 +1,8 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("crossings", ROOT / "crossings" / "run.py")
-crossings = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(crossings)
+from scripts import ROOT, load
+
+crossings = load("crossings", "crossings/run.py")
 
 TABLE = (ROOT / "tests" / "cases" / "crossing_table.md").read_text()
 

@@ -1,12 +1,8 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
-trim_bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(trim_bench)
+from scripts import ROOT, load
+
+trim_bench = load("trim_bench", "benches/trim.py")
 
 LOG = (ROOT / "tests" / "cases" / "trim_hold.txt").read_text()
 
