@@ -59,11 +59,19 @@ def run(bench, corner):
         return [{"Row": "(the table could not be read)", "Limit": "", "Worst": "", "Unit": "", "Status": str(error)}]
 
 
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
+    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True, check=True)
+    return head.stdout.strip() + (" with uncommitted changes" if changes.stdout.strip() else "")
+
+
 def cell(text):
     return text.replace("|", "/") if text else " "
 
 
 def main():
+    made_at = commit()
     jobs = sorted({bench for _, bench in BENCHES})
     with ThreadPoolExecutor(max_workers=8) as pool:
         futures = {(bench, corner): pool.submit(run, bench, corner) for bench in jobs for corner in CROSSINGS}
@@ -79,7 +87,7 @@ def main():
         "passives that the specification's ranges allow, beyond the three corners of the sign-off. The",
         "benches simulate the extracted core and the schematics of the other blocks. signoff sim words",
         "every status as on the schematic, the extracted core's rows too. A run that failed or a row that",
-        "was missed is listed as it came out.",
+        f"was missed is listed as it came out. The runs were made at commit {made_at}.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
