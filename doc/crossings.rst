@@ -7,7 +7,7 @@ Each block's shortest bench was run once at the crossings of process, supply, te
 passives that the specification's ranges allow, beyond the three corners of the sign-off. The
 benches simulate the extracted core and the schematics of the other blocks. signoff sim words
 every status as on the schematic, the extracted core's rows too. A run that failed or a row that
-was missed is listed as it came out.
+was missed is listed as it came out. The runs were made at commit 1926310.
 
 .. list-table::
    :header-rows: 1

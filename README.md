@@ -29,11 +29,11 @@ cell drawn under logic rules is found by bisection across supply.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit c5d93cb, made on
+Every figure below comes from one run of `.ci/run` on a clean clone of commit b8317fe, made on
 2026-12-25 with an empty HOME. Its `signoff run signoff/lgw_core.toml` ended SIGNOFF PASS, and its
 `signoff run signoff/lagrailwatch.toml` ended SIGNOFF OPEN with only the rows of `signoff/pending`
-failing. Later commits change only documents. Each run writes its table to
-`build/signoff/NAME/spec/table.md`.
+failing. Later commits change only documents and the crossings script, which CI does not run. Each
+run writes its table to `build/signoff/NAME/spec/table.md`.
 
 The Netlist column says what was simulated. In every bench of the macro, lgw_core is the Magic
 extraction of its drawn layout and the other blocks are their schematics with estimated wire loads
@@ -80,11 +80,12 @@ least 3.1 us (tt), 5.7 us (ss_cold) and 1.6 us (ff_hot) after the bias current h
 10 % of its final value. Every open item, with its reason, is in `signoff/pending`.
 
 Each block's shortest bench was also run once, outside CI, at the four crossings of process,
-temperature, rail and passives that the specification's ranges allow (`make crossings`). Every row
-was met there, and `doc/crossings.rst` lists them.
+temperature, rail and passives that the specification's ranges allow (`make crossings`), at commit
+1926310, whose circuits and benches are those of the run above. Every row was met there, and
+`doc/crossings.rst` lists them.
 
-The whole of `.ci/run` took 31.4 minutes of wall time on 8 cores, of which the macro's spec check
-took 25.6 minutes.
+The whole of `.ci/run` took 27.8 minutes of wall time on 8 cores, of which the macro's spec check
+took 23.2 minutes.
 
 ## Drawn core
 
