@@ -1,0 +1,176 @@
+`timescale 1ns / 1ps
+
+module lgw_model #(
+    parameter PARAMETERS = "",
+    parameter real OFFSET = 0.0,
+    parameter real RATIO_ERROR = 0.0
+) (
+    input  real        vdd,
+    input  real        vref,
+    input  logic       en,
+    input  logic       hyst_sel,
+    input  logic [4:0] trim,
+    input  logic       preset,
+    output logic       cmp_out,
+    output logic       rst_n,
+    output logic       por_n
+);
+
+  localparam int Codes = 32;
+  localparam real LowerSteps = 234.0;
+  localparam real TotalSteps = 625.0;
+  localparam real LowestRail = 0.6;
+
+  // block figures, in volts at the rail and nanoseconds, typical unless a file sets them
+  real tap_ratio[Codes];
+  real offset;
+  real hysteresis[2];
+  real deglitch_delay;
+  real settle_window;
+  real por_rise;
+  real por_fall;
+  real bias_ok_rise;
+  real vref_ok_rise;
+  real vref_ok_fall;
+
+  logic rail_detected;
+  logic vref_present;
+  logic bias_ok;
+  logic por_ok;
+  logic settle;
+  logic preset_int;
+  logic tap_good;
+  logic cmp_good;
+  logic settled;
+  logic hyst_on;
+  logic bor_good;
+  real  last_change;
+
+  // nominal figures and the parameter file
+  initial begin
+    for (int u = 0; u < Codes; u++) tap_ratio[u] = (LowerSteps + u) / TotalSteps * (1.0 + RATIO_ERROR);
+    offset         = OFFSET;
+    hysteresis[0]  = 0.0305;
+    hysteresis[1]  = 0.0375;
+    deglitch_delay = 300.0;
+    settle_window  = 4600.0;
+    por_rise       = 1.17;
+    por_fall       = 0.99;
+    bias_ok_rise   = 1.30;
+    vref_ok_rise   = 0.546;
+    vref_ok_fall   = 0.541;
+    if (PARAMETERS != "") read_parameters(PARAMETERS);
+  end
+
+  task automatic read_parameters(input string path);
+    int    file;
+    int    fields;
+    int    index;
+    string name;
+    real   value;
+
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "lgw_model: cannot open %s", path);
+    while (!$feof(file)) begin
+      fields = $fscanf(file, "%s %f\n", name, value);
+      if (fields != 2) $fatal(1, "lgw_model: unreadable line in %s", path);
+      if ($sscanf(name, "tap_ratio_%d", index) == 1 && index >= 0 && index < Codes) tap_ratio[index] = value;
+      else if (name == "offset") offset = value;
+      else if (name == "hysteresis_0") hysteresis[0] = value;
+      else if (name == "hysteresis_1") hysteresis[1] = value;
+      else if (name == "deglitch_delay_ns") deglitch_delay = value;
+      else if (name == "settle_window_ns") settle_window = value;
+      else if (name == "por_rise") por_rise = value;
+      else if (name == "por_fall") por_fall = value;
+      else if (name == "bias_ok_rise") bias_ok_rise = value;
+      else if (name == "vref_ok_rise") vref_ok_rise = value;
+      else if (name == "vref_ok_fall") vref_ok_fall = value;
+      else $fatal(1, "lgw_model: unknown parameter %s in %s", name, path);
+    end
+    $fclose(file);
+  endtask
+
+  // tap index, with the msb inverted so that 00000 is the nominal tap
+  function automatic int tap_index(input logic [4:0] code);
+    return {~code[4], code[3:0]};
+  endfunction
+
+  // falling trip at the rail, (vref + offset) / k
+  function automatic real falling_trip(input logic [4:0] code, input real reference);
+    return (reference + offset) / tap_ratio[tap_index(code)];
+  endfunction
+
+  // the hysteresis sink lowers the tap, which raises the rising trip by its preset
+  function automatic real rising_trip(input logic [4:0] code, input real reference, input logic preset_select);
+    return falling_trip(code, reference) + hysteresis[preset_select];
+  endfunction
+
+  // power-on detector and good flags, each a schmitt trigger
+  always @(vdd) begin
+    if (vdd >= por_rise) rail_detected = 1'b1;
+    else if (vdd < por_fall) rail_detected = 1'b0;
+    bias_ok = vdd >= bias_ok_rise;
+  end
+
+  always @(vref) begin
+    if (vref >= vref_ok_rise) vref_present = 1'b1;
+    else if (vref < vref_ok_fall) vref_present = 1'b0;
+  end
+
+  initial begin
+    rail_detected = 1'b0;
+    vref_present  = 1'b0;
+    bias_ok       = 1'b0;
+  end
+
+  assign por_ok = rail_detected & vref_present & bias_ok;
+
+  // enable settle window, which holds preset_int after en rises
+  initial settle = 1'b0;
+
+  always @(posedge en) begin
+    settle = 1'b1;
+    #(settle_window);
+    settle = 1'b0;
+  end
+
+  assign preset_int = preset | settle;
+
+  // comparator, good when the tap is above vref plus the offset
+  always @(vdd, vref, trim, hyst_on, hyst_sel, en, bias_ok) begin
+    if (!en || !bias_ok) tap_good = 1'b0;
+    else if (hyst_on) tap_good = vdd >= rising_trip(trim, vref, hyst_sel);
+    else tap_good = vdd >= falling_trip(trim, vref);
+  end
+
+  assign cmp_good = preset_int | tap_good;
+
+  // deglitch, which passes a level only once it has held for the delay
+  // Every edge of the state or of its clears restarts the delay, so a por_ok pulse or a short
+  // comparator flip never reaches bor_good.
+  initial begin
+    settled     = 1'b0;
+    last_change = 0.0;
+  end
+
+  always @(cmp_good, por_ok, en) last_change = $realtime;
+
+  always begin
+    @(cmp_good, por_ok, en);
+    #0;
+    while (por_ok && en && settled !== cmp_good && $realtime < last_change + deglitch_delay)
+      #(last_change + deglitch_delay - $realtime);
+    if (!por_ok) settled = 1'b0;
+    else if (!en) settled = 1'b1;
+    else settled = cmp_good;
+  end
+
+  assign bor_good = por_ok & (settled | ~en);
+  assign hyst_on  = ~bor_good & ~preset_int & en;
+
+  // outputs
+  assign rst_n   = por_ok & (bor_good | ~en);
+  assign por_n   = por_ok;
+  assign cmp_out = cmp_good & (vdd >= LowestRail);
+
+endmodule

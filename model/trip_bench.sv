@@ -1,0 +1,62 @@
+`timescale 1ns / 1ps
+
+module trip_bench #(
+    parameter PARAMETERS = "",
+    parameter real RAIL = 1.8,
+    parameter int CODE = 0
+);
+
+  localparam real StepTime = 10.0;
+  localparam real FallRate = 1.0e-6;
+  localparam real RampEnd = 1.44;
+
+  real        vdd;
+  real        vref;
+  logic       en;
+  logic       hyst_sel;
+  logic [4:0] trim;
+  logic       preset;
+  logic       cmp_out;
+  logic       rst_n;
+  logic       por_n;
+  real        trip;
+
+  lgw_model #(.PARAMETERS(PARAMETERS)) dut (.*);
+
+  task automatic ramp(input real target, input real duration);
+    real start = vdd;
+    int  steps = int'(duration / StepTime);
+    for (int i = 1; i <= steps; i++) begin
+      #(StepTime);
+      vdd = start + (target - start) * i / steps;
+    end
+  endtask
+
+  // rail to the corner, then to 1.53 V with preset held, then down at 1 mV/us as on the transistors
+  initial begin
+    vdd      = 0.0;
+    vref     = 0.600;
+    en       = 1'b1;
+    hyst_sel = 1'b0;
+    trim     = CODE[4:0];
+    preset   = 1'b0;
+    trip     = 0.0;
+
+    ramp(RAIL, 10_000.0);
+    #(39_500.0);
+    preset = 1'b1;
+    #(500.0);
+    ramp(1.53, 1000.0);
+    #(2000.0);
+    preset = 1'b0;
+    ramp(RampEnd, (1.53 - RampEnd) / FallRate);
+    #(StepTime);
+    if (trip == 0.0) $fatal(1, "trip_bench: rst_n never fell on the ramp");
+    $display("falling_trip_v = %.6f", trip);
+    $display("por_n = %0d", por_n);
+    $finish;
+  end
+
+  always @(negedge rst_n) if ($realtime > 53_000.0 && trip == 0.0) trip = vdd;
+
+endmodule
