@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl venv layout bias render crossings demo test check signoff clean
+.PHONY: all rtl venv layout bias render crossings records demo test check signoff clean
 
 all: rtl layout bias
 
@@ -40,6 +40,10 @@ render: build/gds/lgw_core.gds
 # a record outside CI, written to doc/crossings.rst
 crossings: rtl layout
 	python3 crossings/run.py
+
+# records through the model, with parameters from the model bench at three corners, outside CI
+records: layout
+	$(PYTHON) -m lagrailwatch.records
 
 demo: rtl layout
 	signoff sim $(CONFIG) system --corner tt

@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn, and a second reading of the 
 specification added three more findings. The table keeps each finding with its failing case, its
 severity, the fix taken and the bench or row that covers it. Nothing in those two readings was
 simulated. DR15 to DR18 come from a review of the first circuit, which used short simulations of
-its schematic and a reading of the dip and ripple waveforms. Where a finding is covered by a
-bench, that bench is part of ``signoff run``.
+its schematic and a reading of the dip and ripple waveforms. DR19 comes from a review of the
+plan for the model bench, before the bench was written. Where a finding is covered by a bench,
+that bench is part of ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +158,13 @@ bench, that bench is part of ``signoff run``.
      - Both configurations run every bench with Gear integration through their ``[spice]``
        options.
      - every bench of both configurations
+   * - DR19
+     - Two tap-tree select lines swapped (trim0 driving the second level and trim1 the first) give
+       trip steps of about +12 and -6 mV from one code to the next. The model takes its tap ratios
+       from the same netlist and is compared with the transistors at one code, so
+       model_agreement cannot see it.
+     - serious
+     - The model bench reads the tap ratio at all 32 codes and prints the smallest and largest
+       step of the falling trip at the rail, judged as project rows of 3 to 9 mV at tt, ss_cold
+       and ff_hot. A planted fault swaps the two select lines.
+     - model bench (trim_step_min, trim_step_max), planted fault swapped_tap_select

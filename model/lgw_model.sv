@@ -60,6 +60,13 @@ module lgw_model #(
     vref_ok_rise   = 0.546;
     vref_ok_fall   = 0.541;
     if (PARAMETERS != "") read_parameters(PARAMETERS);
+
+    // A rail or reference that is already set at time 0 raises no event, so both are read here.
+    rail_detected = 1'b0;
+    vref_present  = 1'b0;
+    #0;
+    sense_rail();
+    sense_reference();
   end
 
   task automatic read_parameters(input string path);
@@ -106,22 +113,19 @@ module lgw_model #(
   endfunction
 
   // power-on detector and good flags, each a schmitt trigger
-  always @(vdd) begin
+  task automatic sense_rail();
     if (vdd >= por_rise) rail_detected = 1'b1;
     else if (vdd < por_fall) rail_detected = 1'b0;
     bias_ok = vdd >= bias_ok_rise;
-  end
+  endtask
 
-  always @(vref) begin
+  task automatic sense_reference();
     if (vref >= vref_ok_rise) vref_present = 1'b1;
     else if (vref < vref_ok_fall) vref_present = 1'b0;
-  end
+  endtask
 
-  initial begin
-    rail_detected = 1'b0;
-    vref_present  = 1'b0;
-    bias_ok       = 1'b0;
-  end
+  always @(vdd) sense_rail();
+  always @(vref) sense_reference();
 
   assign por_ok = rail_detected & vref_present & bias_ok;
 
@@ -137,7 +141,7 @@ module lgw_model #(
   assign preset_int = preset | settle;
 
   // comparator, good when the tap is above vref plus the offset
-  always @(vdd, vref, trim, hyst_on, hyst_sel, en, bias_ok) begin
+  always @(vdd, vref, trim, hyst_on, hyst_sel, en, bias_ok, offset) begin
     if (!en || !bias_ok) tap_good = 1'b0;
     else if (hyst_on) tap_good = vdd >= rising_trip(trim, vref, hyst_sel);
     else tap_good = vdd >= falling_trip(trim, vref);

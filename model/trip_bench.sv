@@ -3,12 +3,13 @@
 module trip_bench #(
     parameter PARAMETERS = "",
     parameter real RAIL = 1.8,
-    parameter int CODE = 0
+    parameter int CODE = 0,
+    parameter real RAMP_START = 1.53,
+    parameter real RAMP_END = 1.44
 );
 
   localparam real StepTime = 10.0;
   localparam real FallRate = 1.0e-6;
-  localparam real RampEnd = 1.44;
 
   real        vdd;
   real        vref;
@@ -32,7 +33,7 @@ module trip_bench #(
     end
   endtask
 
-  // rail to the corner, then to 1.53 V with preset held, then down at 1 mV/us as on the transistors
+  // rail to the corner, then to the ramp's start with preset held, then down at 1 mV/us as on the transistors
   initial begin
     vdd      = 0.0;
     vref     = 0.600;
@@ -46,10 +47,10 @@ module trip_bench #(
     #(39_500.0);
     preset = 1'b1;
     #(500.0);
-    ramp(1.53, 1000.0);
+    ramp(RAMP_START, 1000.0);
     #(2000.0);
     preset = 1'b0;
-    ramp(RampEnd, (1.53 - RampEnd) / FallRate);
+    ramp(RAMP_END, (RAMP_START - RAMP_END) / FallRate);
     #(StepTime);
     if (trip == 0.0) $fatal(1, "trip_bench: rst_n never fell on the ramp");
     $display("falling_trip_v = %.6f", trip);
