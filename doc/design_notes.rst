@@ -302,3 +302,21 @@ Metastable cell at 1.2 V
    At ss_cold and 1.2 V a 6.918 fC strike left the cell balanced after 12 ns, and the sweep
    stopped. The decision window is tried at 3, 6 and 12 ns, and a cell still balanced after that
    counts as upset, which errs low by less than 0.2 %.
+
+Real-number model
+-----------------
+
+A rail set at time 0 was never sensed
+   The model's power-on and reference flags were Schmitt triggers woken by a change of ``vdd`` or
+   ``vref``. A bench that set the forced 1.50 V at time 0 raised no change that the model saw
+   after its own start-up, so ``por_ok`` stayed low, the deglitch state stayed bad and the
+   hysteresis stayed on through every decision. A search of the model then kept the last bit
+   wherever the answer was the code below it. The model now reads both inputs once after it has
+   read its parameter file.
+
+Offset changed without a decision
+   The spread record sets each part's offset by a hierarchical write. The comparator was not
+   sensitive to the offset, so the first decision of a part at code 00000 used the previous
+   part's offset. The offset is now in the comparator's sensitivity list, and the spread record
+   reads the code half a clock after ``done``, because ``done`` and the last bit change on one
+   edge.
