@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl venv layout bias render crossings demo test check signoff clean
+.PHONY: all rtl venv layout bias render crossings demo flow test check signoff clean
 
 all: rtl layout bias
 
@@ -43,6 +43,9 @@ crossings: rtl layout
 
 demo: rtl layout
 	signoff sim $(CONFIG) system --corner tt
+
+flow:
+	python3 flow/run.py
 
 test: rtl venv
 	$(PYTHON) -m pytest -q tests
