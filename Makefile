@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl venv layout bias render crossings records demo test check signoff clean
+.PHONY: all rtl venv layout bias render crossings records demo flow test check signoff clean
 
 all: rtl layout bias
 
@@ -47,6 +47,9 @@ records: layout
 
 demo: rtl layout
 	signoff sim $(CONFIG) system --corner tt
+
+flow:
+	python3 flow/run.py
 
 test: rtl venv
 	$(PYTHON) -m pytest -q tests
