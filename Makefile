@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl venv layout bias render crossings demo test check signoff clean
+.PHONY: all rtl venv layout bias render crossings demo trimbench test check signoff clean
 
 all: rtl layout bias
 
@@ -43,6 +43,10 @@ crossings: rtl layout
 
 demo: rtl layout
 	signoff sim $(CONFIG) system --corner tt
+
+trimbench:
+	mkdir -p build/trimbench
+	SIGNOFF_DIR=build/trimbench python3 benches/trimbench.py --check
 
 test: rtl venv
 	$(PYTHON) -m pytest -q tests

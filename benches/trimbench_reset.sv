@@ -1,0 +1,108 @@
+`timescale 1ns / 1ps
+
+module trimbench_reset;
+
+  localparam real ClockPeriod = 500.0;
+  localparam int Outputs = 7;
+
+  logic       clk;
+  logic       por_n;
+  logic       start;
+  logic       cmp_out;
+  logic [4:0] trim;
+  logic       preset;
+  logic       done;
+  logic [Outputs-1:0] unknown;
+  logic       clock_on;
+
+  lgw_trim logic_under_test (
+      .clk(clk),
+      .por_n(por_n),
+      .start(start),
+      .cmp_out(cmp_out),
+      .trim(trim),
+      .preset(preset),
+      .done(done)
+  );
+
+  // the clock is unknown until it starts
+  initial clock_on = 1'b0;
+  always begin
+    wait (clock_on);
+    #(ClockPeriod / 2) clk = 1'b0;
+    #(ClockPeriod / 2) clk = 1'b1;
+  end
+
+  // outputs in the order trim[4:0], preset, done
+  function automatic string output_name(input int index);
+    string name;
+    if (index >= 2) name = $sformatf("trim[%0d]", index - 2);
+    else if (index == 1) name = "preset";
+    else name = "done";
+    return name;
+  endfunction
+
+  task automatic check(input string step);
+    logic [Outputs-1:0] levels = {trim, preset, done};
+    for (int i = Outputs - 1; i >= 0; i--) begin
+      if (levels[i] !== 1'b0 && levels[i] !== 1'b1) begin
+        unknown[i] = 1'b1;
+        $display("UNKNOWN %0s: %0s is %b", step, output_name(i), levels[i]);
+      end
+    end
+  endtask
+
+  task automatic clocks(input int count, input string step);
+    repeat (count) begin
+      @(posedge clk);
+      #1;
+      check(step);
+    end
+  endtask
+
+  initial begin
+    unknown = '0;
+    clk = 1'bx;
+    por_n = 1'bx;
+    start = 1'bx;
+    cmp_out = 1'bx;
+
+    // por_n low with every input unknown and no clock
+    #(100.0);
+    por_n = 1'b0;
+    #(1.0);
+    check("por_n low, every input unknown, no clock");
+
+    // clock running, start and cmp_out still unknown
+    clock_on = 1'b1;
+    clocks(4, "por_n low, start and cmp_out unknown");
+
+    // every input driven, then reset released
+    @(negedge clk);
+    start = 1'b1;
+    cmp_out = 1'b0;
+    clocks(3, "por_n low, every input driven");
+    @(negedge clk);
+    start = 1'b0;
+    cmp_out = 1'b1;
+    por_n = 1'b1;
+    clocks(8, "reset released, start low");
+
+    // a search, then por_n low in it as every input turns unknown
+    @(negedge clk);
+    start = 1'b1;
+    cmp_out = 1'b0;
+    clocks(45, "search");
+    #(ClockPeriod / 4);
+    start = 1'bx;
+    cmp_out = 1'bx;
+    por_n = 1'b0;
+    #(1.0);
+    check("por_n low in a search, every input unknown");
+    clocks(4, "por_n low after a search, every input unknown");
+
+    $display("unknown_outputs = %0d", $countones(unknown));
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,69 @@
+import pytest
+
+from scripts import ROOT, load
+
+trimbench = load("trimbench", "benches/trimbench.py")
+
+CASES = ROOT / "tests" / "cases"
+LOG = (CASES / "trimbench.log").read_text()
+RESET_LOG = (CASES / "trimbench_reset.log").read_text()
+
+
+def test_reads_known_counts():
+    assert trimbench.read_count(LOG, "failures") == 37
+    assert trimbench.read_count(RESET_LOG, "unknown_outputs") == 2
+
+
+def test_count_inside_a_message_is_not_read():
+    text = LOG.replace("failures = 37\n", "")
+    with pytest.raises(trimbench.BenchError, match="0 lines of failures"):
+        trimbench.read_count(text, "failures")
+
+
+def test_missing_count_fails():
+    with pytest.raises(trimbench.BenchError, match="unknown_outputs"):
+        trimbench.read_count(LOG, "unknown_outputs")
+
+
+def test_repeated_count_fails():
+    with pytest.raises(trimbench.BenchError, match="2 lines of failures"):
+        trimbench.read_count(LOG + "failures = 0\n", "failures")
+
+
+@pytest.mark.parametrize("word", ["x", "-1", "2.5", "", "3 of 5", "0x10"])
+def test_garbled_count_fails(word):
+    text = LOG.replace("failures = 37", f"failures = {word}")
+    with pytest.raises(trimbench.BenchError, match="not a count"):
+        trimbench.read_count(text, "failures")
+
+
+def test_bench_that_stops_early_fails(tmp_path):
+    log = trimbench.run_bench(tmp_path, "trimbench_early", ["tests/cases/trimbench_early.sv"])
+    with pytest.raises(trimbench.BenchError, match="failures"):
+        trimbench.read_count(log, "failures")
+
+
+def test_fatal_bench_fails(tmp_path):
+    with pytest.raises(trimbench.BenchError, match="vvp failed"):
+        trimbench.run_bench(tmp_path, "trimbench_fatal", ["tests/cases/trimbench_fatal.sv"])
+
+
+def test_compile_error_fails(tmp_path):
+    with pytest.raises(trimbench.BenchError, match="iverilog failed"):
+        trimbench.run_bench(tmp_path, "trimbench_missing", ["tests/cases/trimbench_missing.sv"])
+
+
+def test_check_fails_on_counts(tmp_path, monkeypatch, capsys):
+    sources = ["tests/cases/trimbench_counts.sv"]
+    monkeypatch.setattr(trimbench, "BENCHES", [("failures", "trimbench_counts", sources),
+                                               ("unknown_outputs", "trimbench_counts", sources)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert trimbench.main([]) == 0
+    assert capsys.readouterr().out == "failures = 2\nunknown_outputs = 1\n"
+    assert trimbench.main(["--check"]) == 1
+
+
+def test_clean_logic_passes(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert trimbench.main(["--check"]) == 0
+    assert capsys.readouterr().out == "failures = 0\nunknown_outputs = 0\n"

@@ -87,6 +87,34 @@ temperature, rail and passives that the specification's ranges allow (`make cros
 The whole of `.ci/run` took 27.8 minutes of wall time on 8 cores, of which the macro's spec check
 took 23.2 minutes.
 
+## Trim logic bench
+
+`benches/trimbench.sv` runs lgw_trim around the real-number model in Icarus, with a 2 MHz clock, the
+rail forced to 1.50 V, vref at 0.600 V and en high. The model's por_n, together with a tester's,
+resets the logic. Eleven parts, set by the model's OFFSET and RATIO_ERROR, give codes from -16 to
++15, among them a part whose every trip lies below 1.50 V and one whose every trip lies above it.
+Each part computes its expected code from its own divider equation. It runs a plain search, a search
+with start pulses inside it, a search with start held high across done, and two searches that por_n
+cuts short, once from the tester and once through the model as vref dips to 0.50 V. A new search
+follows each reset. Every clock of a search is compared with the bench's own search. The trial code
+must stand at the pins, preset must be high for the first 2 clocks of each decision and low while it
+samples, and done must rise 92 clocks after the first edge that sees start. After the first search
+the rail falls at 1 mV/us to read the trimmed part's falling trip, which must lie within one step at
+or above 1.50 V for a part in range.
+
+`benches/trimbench_reset.sv` holds por_n low with every input of lgw_trim unknown, then with every
+input driven, and again in the middle of a search, and counts the output bits that are x or z.
+
+`python3 benches/trimbench.py` compiles and runs both benches and prints `failures` and
+`unknown_outputs`, the figures of the rows logic_bench and logic_reset. A part that does not finish
+within 4000 clocks and a search without done within 200 clocks count as failures. A failed compile
+or run, a run that stops before its count and a missing or garbled count make the command fail. The planted fault
+`tests/faults/kept_bit_inverted.patch` keeps the trial bit on a good decision and drops it on a bad
+one, and logic_bench must catch it. These benches came after the run above. On their own,
+`signoff sim signoff/lagrailwatch.toml trimbench --corner tt` met both rows with 0 failures and 0
+unknown outputs, and `signoff run signoff/lagrailwatch.toml --only faults` caught the planted fault
+with 5170 failures.
+
 ## Drawn core
 
 ![lgw_core as drawn](doc/lgw_core_layout.png)
@@ -137,6 +165,7 @@ that failed is listed in `signoff/pending`, which CI prints.
 | `make` | Builds the trim logic for d_cosim (`build/rtl/trim_harness.vvp`), draws the core (`build/gds/lgw_core.gds`) and writes the netlist copy of lgw_bias that the core's configuration simulates |
 | `make test` | Runs the pytest tests (the README's test command) |
 | `make demo` | Runs the whole-circuit bench at tt |
+| `make trimbench` | Runs the Icarus benches of the trim logic into `build/trimbench` and fails unless both counts are 0 |
 | `make check` | Runs the tests and both sign-offs |
 | `make render` | Draws `doc/lgw_core_layout.png` from the GDS |
 | `make crossings` | Runs each block's shortest bench at the crossings and writes `doc/crossings.rst`, outside CI |
@@ -151,7 +180,7 @@ SIGNOFF_HEADER and SIGNOFF_NETLIST name a model header and the cell netlist.
 |---|---|
 | cells/ | One SPICE subcircuit a file, with the top `lagrailwatch`. `lgw_divider.sp` is typed out by `lgw_divider.py` |
 | layout/ | `lgw_core.py`, the klayout.db script that draws the core, and `render.py`, which draws its picture |
-| benches/ | ngspice decks, the trim bench command, the bench fixture and the bench model of the trim store |
+| benches/ | ngspice decks, the trim bench command, the bench fixture, the bench model of the trim store, and the Icarus benches of the trim logic with their command |
 | rtl/ | lgw_trim in SystemVerilog |
 | lagrailwatch/ | The Qcrit bisection |
 | crossings/ | The crossing corners and the script behind `make crossings` |
