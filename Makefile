@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl venv layout bias render crossings records demo flow test check signoff clean
+.PHONY: all rtl venv layout bias render crossings records demo flow trimbench test check signoff clean
 
 all: rtl layout bias
 
@@ -50,6 +50,10 @@ demo: rtl layout
 
 flow:
 	python3 flow/run.py
+
+trimbench:
+	mkdir -p build/trimbench
+	SIGNOFF_DIR=build/trimbench python3 benches/trimbench.py --check
 
 test: rtl venv
 	$(PYTHON) -m pytest -q tests
