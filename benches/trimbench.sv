@@ -240,6 +240,22 @@ module trimbench_part #(
     check_idle({step, ", after done"}, 6, 5'(expected), 1'b1);
   endtask
 
+  // a start already high when reset ends is no rising edge, so no search may follow
+  task automatic start_through_reset();
+    string step = "start high through reset";
+
+    @(negedge clk);
+    start = 1'b1;
+    tester_por_n = 1'b0;
+    check_reset_hold(step);
+    @(negedge clk);
+    tester_por_n = 1'b1;
+    check_idle(step, 4 * DecisionClocks, 5'b00000, 1'b0);
+    @(negedge clk);
+    start = 1'b0;
+    check_idle({step, ", start low"}, 4, 5'b00000, 1'b0);
+  endtask
+
   // The rail first rises above the rising trip, so the comparator is good and its hysteresis off.
   // The ramp stops above the model's bias_ok level, as below it the model resets the logic.
   task automatic measure_trip();
@@ -329,6 +345,8 @@ module trimbench_part #(
     search(TesterReset);
     search(Plain);
     search(ReferenceReset);
+    search(Plain);
+    start_through_reset();
     search(Plain);
 
     finished = 1'b1;

@@ -320,3 +320,11 @@ Offset changed without a decision
    part's offset. The offset is now in the comparator's sensitivity list, and the spread record
    reads the code half a clock after ``done``, because ``done`` and the last bit change on one
    edge.
+
+Search launched by reset release
+   The start synchroniser reset to 000, so a ``start`` already high when ``por_n`` rose looked like
+   a rising edge two clocks later, and a search ran on whatever rail the part was on. In use a
+   store that writes on ``done`` would then take that code. The trim bench holds ``start`` high
+   through a reset and checks that the logic stays idle, which failed (2514 failed checks over the
+   eleven parts). The synchroniser now resets to 111, so only an edge seen after reset starts a
+   search.

@@ -34,9 +34,11 @@ module lgw_trim (
   assign launch = start_sync[1] & ~start_sync[2];
 
   // synchronisers
+  // start_sync resets high, so that a start already high when por_n rises is not taken as an edge
+  // and no search runs on a rail that is not the tester's.
   always_ff @(posedge clk or negedge por_n) begin
     if (!por_n) begin
-      start_sync <= 3'b000;
+      start_sync <= 3'b111;
       cmp_sync   <= 2'b00;
     end else begin
       start_sync <= {start_sync[1:0], start};
