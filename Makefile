@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl venv layout bias render crossings demo test check signoff clean
+.PHONY: all rtl venv layout bias render crossings qcrit-curve demo test check signoff clean
 
 all: rtl layout bias
 
@@ -41,8 +41,16 @@ render: build/gds/lgw_core.gds
 crossings: rtl layout
 	python3 crossings/run.py
 
-demo: rtl layout
-	signoff sim $(CONFIG) system --corner tt
+# the Qcrit sweep of the 6T cell's schematic, one corner after another, and its plot
+qcrit-curve: venv
+	set -e; for corner in tt ss_cold ff_hot; do \
+	  signoff sim plots/qcrit_curve.toml qcrit_curve --corner $$corner --out build/plots/qcrit/$$corner; \
+	done
+	$(PYTHON) plots/qcrit_curve.py
+
+demo: rtl layout venv
+	signoff sim $(CONFIG) system --corner tt -j 2 --out build/demo
+	$(PYTHON) plots/demo.py
 
 test: rtl venv
 	$(PYTHON) -m pytest -q tests

@@ -57,6 +57,12 @@ xpor_load por_n por_sensed vdd 0 sensed_output_load
 
 .control
 run
+
+* waveforms for the demo plot, written into the run's folder
+set wr_singlescale
+set wr_vecnames
+wrdata waveforms.txt v(vdd) v(rst_n) v(por_n) v(cmp_out) v(done)
+
 let errors = 0
 
 * code 00000 releases reset at 1.62 V

@@ -136,10 +136,11 @@ that failed is listed in `signoff/pending`, which CI prints.
 |---|---|
 | `make` | Builds the trim logic for d_cosim (`build/rtl/trim_harness.vvp`), draws the core (`build/gds/lgw_core.gds`) and writes the netlist copy of lgw_bias that the core's configuration simulates |
 | `make test` | Runs the pytest tests (the README's test command) |
-| `make demo` | Runs the whole-circuit bench at tt |
+| `make demo` | Runs the whole-circuit bench at tt into `build/demo` and draws its waveforms to `build/demo.png` |
 | `make check` | Runs the tests and both sign-offs |
 | `make render` | Draws `doc/lgw_core_layout.png` from the GDS |
 | `make crossings` | Runs each block's shortest bench at the crossings and writes `doc/crossings.rst`, outside CI |
+| `make qcrit-curve` | Sweeps the 6T cell's Qcrit from 1.20 to 1.98 V at tt, ss_cold and ff_hot, draws `doc/qcrit_curve.png`, writes its figures to `build/plots/qcrit_curve.csv` and prints the ratio at each corner, outside CI |
 
 One bench at one corner runs with `signoff sim signoff/lagrailwatch.toml BENCH --corner tt`.
 `python3 -m lagrailwatch.qcrit --sweep 1.2 1.98 0.06 --csv FILE` writes the Qcrit curve when
