@@ -1,4 +1,3 @@
-import io
 import math
 import sys
 from pathlib import Path
@@ -72,7 +71,7 @@ def draw(waves, path):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
-    from PIL import Image
+    from pictures import save_png
 
     time = [t * 1e6 for t in waves["time"]]
     figure, panels = pyplot.subplots(len(SIGNALS), 1, sharex=True, figsize=(10, 7.5), dpi=100)
@@ -96,11 +95,7 @@ def draw(waves, path):
                     "(extracted core)", fontsize=11)
     figure.tight_layout(rect=(0, 0, 1, 0.99))
 
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png", dpi=100)
-    pyplot.close(figure)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    Image.open(buffer).convert("RGB").quantize(64).save(path, optimize=True)
+    save_png(figure, path)
 
 
 def main():

@@ -1,4 +1,3 @@
-import io
 import math
 import sys
 import tomllib
@@ -113,7 +112,7 @@ def draw(curves, temperatures, ratio_limit, path):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
-    from PIL import Image
+    from pictures import save_png
 
     figure, axes = pyplot.subplots(figsize=(8, 5), dpi=100)
     for supply in (LOW_SUPPLY, NOMINAL_SUPPLY):
@@ -144,13 +143,7 @@ def draw(curves, temperatures, ratio_limit, path):
     figure.text(0.01, 0.01, "Lower Qcrit of the two strike polarities. Drawn by plots/qcrit_curve.py "
                 "(make qcrit-curve) from the sweep of lagrailwatch.qcrit.", fontsize=7, color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png", dpi=100)
-    pyplot.close(figure)
-
-    # A palette of 64 colours keeps the committed picture near a quarter of its full-colour size.
-    path.parent.mkdir(parents=True, exist_ok=True)
-    Image.open(buffer).convert("RGB").quantize(64).save(path, optimize=True)
+    save_png(figure, path)
 
 
 def main():
