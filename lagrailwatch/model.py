@@ -1,9 +1,3 @@
-"""Parameters of the real-number model, taken from block simulations, and its falling trip.
-
-The falling trip at tap index u is (vref + offset) / k(u), the rising trip adds the hysteresis of
-the preset, and rst_n follows the comparator after the deglitch delay.
-"""
-
 from __future__ import annotations
 
 import argparse
@@ -81,6 +75,7 @@ def tap_ratios(values: Mapping[str, float]) -> list[float]:
 
 
 def falling_trips(ratios: Sequence[float], offset: float, reference: float = REFERENCE) -> list[float]:
+    """(vref + offset) / k at every tap, in volts at the rail."""
     if len(ratios) != CODES:
         raise ModelError(f"{CODES} tap ratios expected, got {len(ratios)}")
     return [(reference + offset) / ratio for ratio in ratios]

@@ -1,5 +1,3 @@
-"""Records too long for CI, run through the real-number model with parameters from the model bench."""
-
 from __future__ import annotations
 
 import argparse

@@ -1,0 +1,491 @@
+lagrailwatch datasheet
+======================
+
+lagrailwatch is a trimmed brown-out and power-on-reset macro for the SKY130 process. It guards
+the 1.8 V rail of a frame-buffer SRAM and is powered from that rail. The reset output ``rst_n`` is
+held low from a 0.6 V rail until the rail passes the rising trip, and is asserted again within
+1 us when the rail falls below the falling trip of 1.50 V. The falling trip is set once at 27 C by
+a 5-bit code, which the trim logic finds while a tester forces the rail to 1.50 V. Below 1.50 V
+the bit cells of the SRAM lose soft-error margin, and the critical charge of the protected cell is
+given below against the supply.
+
+The macro contains a beta-multiplier bias with start-up, a res_high_po divider with a 5-bit trim
+ladder and tap tree, a two-stage comparator with a pfet_01v8_lvt input pair and switched-current
+hysteresis, a current-starved deglitch delay with an enable settle window, and a power-on
+detector that also waits for the bias and the reference. The divider, tap tree, comparator and
+hysteresis sink form the drawn core ``lgw_core``. The trim search ``lgw_trim`` is synthesised
+logic on sky130_fd_sc_hd and belongs to the test set-up, not to the macro.
+
+Sources of the figures
+----------------------
+
+Every figure below names the run that made it and the netlist that was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Name
+     - Run
+   * - CI
+     - ``signoff run signoff/lagrailwatch.toml`` and ``signoff run signoff/lgw_core.toml`` in
+       ``.ci/run`` on a clean clone of commit fa94f71 with an empty HOME. The macro's benches
+       simulate lgw_core from the Magic extraction of its layout and the other blocks from their
+       schematics with estimated wire loads (written "extracted core" below).
+   * - records
+     - ``make records`` at commit 985d478, outside CI. It runs the model bench at tt,
+       ss_cold and ff_hot for the model's parameters, then the real-number model alone.
+   * - qcrit curve
+     - ``make qcrit-curve`` at commit a23c1dc, outside CI. It runs the Qcrit bisection on
+       the 6T cell's schematic over supply at tt, ss_cold and ff_hot.
+
+The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, high resistance and capacitance) and
+ff_hot (1.98 V, 85 C, low resistance and capacitance). The skewed corners sf_hot and fs_cold are
+used for the protected cell alone.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - Guarded rail and the macro's supply
+   * - vss
+     - ground
+     -
+   * - vref
+     - input
+     - 0.600 V reference, fed through its own source impedance. Reset is held while it is below
+       0.50 V
+   * - en
+     - input
+     - 1 enables the brown-out path. With 0 only the power-on reset acts and the divider,
+       comparator and hysteresis draw no current
+   * - hyst_sel
+     - input
+     - Hysteresis preset, 0 for the lower and 1 for the higher value
+   * - trim[4:0]
+     - input
+     - Two's-complement trim code. 00000 selects the nominal tap, and each step up lowers the
+       trip by about 6 mV
+   * - preset
+     - input
+     - 1 forces the comparator's output to rail-good with the hysteresis off. Driven by the trim
+       logic during a search, 0 in use
+   * - cmp_out
+     - output
+     - Raw comparator decision, 1 when the rail is above the trip
+   * - rst_n
+     - output
+     - Reset, low when asserted
+   * - por_n
+     - output
+     - Power-on part of the reset alone, low while the power-on detector holds. It resets the
+       trim logic
+
+Digital inputs and outputs swing between vss and vdd.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - Condition
+     - Range
+     - Note
+   * - Rail in operation
+     - 1.62 to 1.98 V
+     -
+   * - Rail for correct reset behaviour
+     - 0.6 to 1.98 V
+     - ``rst_n`` is held low below the trip
+   * - Temperature
+     - -20 to 85 C
+     -
+   * - Reference
+     - 0.600 V
+     - Benches feed it through 20 kOhm
+   * - Trim clock
+     - at most 2 MHz
+     - Benches feed it through 1 kOhm with 5 ns edges
+   * - Output load
+     - one sky130_fd_sc_hd__buf_2 input and 20 fF
+     - as in every bench
+
+Characteristics
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 14 18 12
+
+   * - Parameter
+     - Condition
+     - Limit
+     - Figure
+     - Run, netlist
+   * - Falling trip after trim
+     - trimmed at 27 C, read at -20, 27 and 85 C, 10 mismatch samples at each corner
+     - 1.48 to 1.52 V
+     - 1.496 to 1.505 V
+     - CI, extracted core
+   * - Falling trip at code 00000
+     - 27 C, mean less and plus 3 sigma of 10 samples
+     - reported
+     - 1.457 to 1.541 V
+     - CI, extracted core
+   * - Hysteresis, hyst_sel 0 and 1
+     - static, all corners
+     - 20 to 50 mV
+     - 30.5 and 37.5 mV at tt, 28.4 to 41.3 mV overall
+     - CI, extracted core
+   * - Hysteresis on the trim samples
+     - both presets at -20, 27 and 85 C
+     - 20 to 50 mV
+     - 27.1 to 44.0 mV
+     - CI, extracted core
+   * - False resets under ripple
+     - 1.62 V, 100 mV peak to peak, 1 and 50 MHz, 1 ns edges
+     - 0
+     - 0, with no comparator flip
+     - CI, extracted core
+   * - Dip response
+     - 2 us dip to 1.40 V, from the start of the dip
+     - at most 1 us
+     - 0.51 us at tt, 0.65 us at ss_cold
+     - CI, extracted core
+   * - Rail at reset release
+     - 10 us and 1 ms ramps
+     - at least 1.50 V
+     - 1.531 V lowest
+     - CI, extracted core
+   * - Reset held during power-up
+     - highest ``rst_n`` over the rail from 0.6 to 1.50 V
+     - at most 0.3
+     - 2.9e-4
+     - CI, extracted core
+   * - Bias settled before release
+     - 10 us and 1 ms ramps
+     - at least 0 us
+     - 1.6 us shortest (ff_hot)
+     - CI, extracted core
+   * - Power-on detector release
+     - slow rail sweep, detector output
+     - 0.9 to 1.35 V
+     - 1.016 to 1.297 V
+     - CI, extracted core
+   * - Power-on detector hysteresis
+     - same sweep
+     - at least 50 mV
+     - 78 mV lowest (ff_hot)
+     - CI, extracted core
+   * - Reference detector
+     - slow vref sweep with the rail good
+     - 0.50 to 0.58 V
+     - 0.525 to 0.566 V
+     - CI, extracted core
+   * - Quiescent current
+     - tt, 1.8 V, 27 C, enabled, rail good
+     - at most 12 uA
+     - 4.60 uA
+     - CI, extracted core
+   * - Qcrit at 1.48 V over Qcrit at 1.80 V
+     - same corner, five corners
+     - at least 0.65
+     - 0.716 lowest (ff_hot)
+     - CI, 6T cell schematic
+   * - Model's falling trip less the transistors'
+     - code 00000, 1 mV/us
+     - -5 to 5 mV
+     - 1.22 mV at tt, 0.94 to 1.22 mV overall
+     - CI, model and extracted core
+   * - Trim step
+     - each code to the next, 32 tap ratios
+     - 3 to 9 mV
+     - 5.36 to 6.82 mV at tt, 5.34 to 6.87 mV overall
+     - CI, extracted core
+
+Trim procedure
+--------------
+
+The falling trip is trimmed once, at 27 C, on the tester. The trim logic ``lgw_trim`` searches
+the code by successive approximation while the tester holds the rail at exactly 1.50 V, and the
+code that it latches is then kept in a non-volatile store outside the macro, which drives
+``trim[4:0]`` from then on.
+
+1. Hold the part at 27 C. Apply vref at 0.600 V, ``en`` at 1 and ``hyst_sel`` at either level,
+   and force the rail to 1.50 V.
+2. Wait until ``por_n`` is high. ``por_n`` resets the trim logic, which starts at code 00000 with
+   ``preset`` and ``done`` at 0.
+3. Run the clock at 2 MHz or less, hold ``start`` low for at least one clock, then raise it for at
+   least two clock periods. The logic starts on a rising edge of ``start`` seen after reset and
+   ignores ``start`` until the search is over, so a ``start`` already high when ``por_n`` rises
+   starts nothing.
+4. Wait for ``done``, which rises 92 clocks after the first clock edge that sees ``start``, 46 us
+   at 2 MHz.
+5. Write ``trim[4:0]`` into the store on the clock after ``done`` rises, because ``done`` and the
+   last bit change on the same edge. From then on the store drives ``trim[4:0]``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Step of the search
+     - Clocks
+     - At 2 MHz
+   * - Start synchroniser
+     - 2
+     - 1.0 us
+   * - ``preset`` high for each trial bit
+     - 2
+     - 1.0 us
+   * - Settling before the decision
+     - 16
+     - 8.0 us
+   * - Each of the five bits
+     - 18
+     - 9.0 us
+   * - Whole search
+     - 92
+     - 46.0 us
+
+For each bit, from the most significant down, the logic sets the trial bit and holds ``preset``
+for 2 clocks, so that the comparator starts from rail-good with the hysteresis off and every
+decision tests the falling threshold. It then samples ``cmp_out`` through a two-stage
+synchroniser after 16 clocks. A bad decision means that the trip of the trial code is above
+1.50 V, so the bit stays. The result is the highest code whose falling trip is still above
+1.50 V, which leaves the trimmed trip up to one step (5.3 to 6.9 mV) above 1.50 V. Because the
+preset outlasts the longest deglitch delay, no decision waits on the deglitch.
+
+The code must survive every power-on event, because ``por_n`` returns the trim logic to 00000.
+With the code restored from the store after a power cycle, the falling trip read 1.497 to
+1.499 V over the three corners with a reference 1.6 % high (row stored_code_trip, CI, extracted
+core).
+
+Trip spread before and after trim
+---------------------------------
+
+The specification binds the trimmed trip and asks for the untrimmed spread to be reported. On
+the transistors the trim bench trims 10 mismatch samples at each corner and reads each falling
+trip at -20, 27 and 85 C (CI, extracted core). Before trim the trip at code 00000 spread from
+1.457 to 1.541 V (mean less and plus 3 sigma), and after trim every sample lay between 1.496 and
+1.505 V at every temperature.
+
+A longer record runs through the model (``make records``). The model takes its tap ratios,
+offset, hysteresis and deglitch delay from the model bench at tt. Each of 1000 parts is given a
+comparator offset drawn from a normal distribution of 5.5 mV sigma at the tap, the spread that
+the trim bench's 10 samples show, and is trimmed at 1.50 V by the RTL of ``lgw_trim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - 1000 model parts, tt, 27 C
+     - Code 00000
+     - Trimmed
+   * - Mean
+     - 1.5001 V
+     - 1.5030 V
+   * - Sigma
+     - 14.05 mV
+     - 1.76 mV
+   * - Lowest to highest
+     - 1.4520 to 1.5418 V
+     - 1.5000 to 1.5061 V
+
+The trim transfer over all 32 codes comes from the same record, through the model's falling trip
+on a 1 mV/us ramp at each code. At tt the trip runs from 1.6028 V at
+code -16 to 1.4152 V at code +15. The step from one code to the next lies between 5.36 and
+6.82 mV at tt, 5.39 and 6.87 mV at ss_cold and 5.33 and 6.78 mV at ff_hot, and the curve is
+monotonic at all three corners. The trimmed parts took codes from -8 to +6, so the range of -16
+to +15 leaves room for a spread about twice as wide.
+
+.. figure:: trim_records.png
+
+   Trim transfer at tt, ss_cold and ff_hot, and the falling trip of 1000 model parts before and
+   after trim at tt (records, model with parameters from the extracted core).
+
+Hysteresis
+----------
+
+The hysteresis sink draws a current from the node between the upper string and the ladder while
+the deglitched state is bad, which raises the rising trip and leaves the falling trip alone. It
+is read statically, as the tap's shift with the sink on divided by the tap ratio, so that it
+holds no comparator or deglitch lag. Both presets stay inside 20 to 50 mV at every corner, over
+-20 to 85 C and on every mismatch sample (see Characteristics).
+
+Ripple immunity and dip response
+--------------------------------
+
+With the rail at its lowest operating level of 1.62 V, a square ripple of 100 mV peak to peak
+with 1 ns edges, first at 1 MHz and then at 50 MHz, gave no reset and no comparator flip at any
+corner, with the higher hysteresis preset. A 2 us dip to 1.40 V with 100 ns edges asserts
+``rst_n`` 0.51 us after the start of the dip at tt and 0.65 us at ss_cold, against 1 us. In that
+dip the PMOS bias line moves by at most 3.0 % of the edge's height, so the comparator keeps its
+bias while it decides. All these figures are from CI on the extracted core.
+
+Power-up behaviour
+------------------
+
+``rst_n`` is held low from a 0.6 V rail until the rail has passed the rising trip and one
+deglitch delay has run. ``por_n`` waits for the rail detector, for the bias and for the
+reference, so a rail that rises before vref is present keeps the part in reset. With vref held
+at 0.45 V through a 1 ms ramp, release came at 1.62 V or above (row late_reference). On 10 us
+and 1 ms ramps from 0 V, and on recovery from a brown-out to 0.6 V, the highest ``rst_n`` below
+1.50 V was 2.9e-4 of the rail, and release came at 1.531 V or above, at least 1.6 us after the
+bias current had settled within 10 % (CI, extracted core).
+
+Quiescent current
+-----------------
+
+The macro draws 4.60 uA from the rail at tt, 1.8 V and 27 C with ``en`` at 1 and the rail good,
+read from a transient after every start-up has settled (CI, extracted core). The limit is 12 uA.
+
+Critical charge of the protected cell
+-------------------------------------
+
+The protected cell is a 6T cell drawn under logic rules, ``lgw_sram6t``. A double-exponential
+strike current with time constants of 10 and 100 ps is injected at its storage node, and the
+critical charge Qcrit is found by bisection for both stored levels. The lower one is shown.
+
+.. figure:: qcrit_curve.png
+
+   Qcrit against supply at tt, ss_cold and ff_hot (qcrit curve run, 6T cell schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Qcrit at 1.20 V
+     - Qcrit at 1.48 V
+     - Qcrit at 1.80 V
+     - Ratio 1.48 to 1.80 V
+   * - tt, 27 C
+     - 7.88 fC
+     - 11.02 fC
+     - 14.82 fC
+     - 0.743
+   * - ss_cold, -20 C
+     - 6.91 fC
+     - 10.15 fC
+     - 13.77 fC
+     - 0.737
+   * - ff_hot, 85 C
+     - 8.66 fC
+     - 11.85 fC
+     - 16.55 fC
+     - 0.716
+
+The figures come from the qcrit curve run. The lower Qcrit is always the strike that pulls a
+stored 1 down. At 1.48 V, just below the falling trip, the cell keeps at least 71.6 % of its
+critical charge at 1.80 V, against the specification's 65 %. The sign-off's own Qcrit run in CI
+also covers sf_hot and fs_cold, and its lowest ratio over the five corners is given in
+Characteristics.
+
+Layout
+------
+
+.. figure:: lgw_core_layout.png
+
+   lgw_core as drawn by ``layout/lgw_core.py``.
+
+lgw_core is 147.67 by 173.31 um, 25593 um². From the top are the upper string and the trim
+ladder, common-centroid with dummies at both ends, then the tap tree, the lvt input quad with
+its dummies inside a guard ring, the comparator's rows, and the hysteresis sink strings,
+interleaved in four rows. In CI it is clean in DRC and matches its schematic in LVS, and its
+extraction gave 28.6 to 41.1 mV of hysteresis on the core bench. The other blocks are not drawn.
+
+Real-number model
+-----------------
+
+``model/lgw_model.sv`` models the macro as its equations read. The falling trip at tap index u
+is (vref + offset) / k(u), the rising trip adds the hysteresis of the selected preset, the
+deglitch passes a level only once it has held for the deglitch delay, and ``por_n`` is the AND
+of the rail detector, the bias and the reference detector, each a Schmitt trigger. ``vdd`` and
+``vref`` are real inputs. The model bench takes the tap ratio at all 32 codes from DC operating
+points of lgw_core, the offset from a slow vref ramp, the static hysteresis of both presets, and
+the delay from a comparator edge to ``rst_n`` through lgw_deglitch and lgw_reset, each at the
+corner under test. The power-on and reference thresholds keep their typical values. The model's
+falling trip at code 00000 agrees with the transistors' within the figure in Characteristics.
+
+Trim logic implementation
+-------------------------
+
+``lgw_trim`` goes through the kit's stock OpenROAD flow for sky130_fd_sc_hd (``make flow``, run
+in CI as the flow bench). The clock is 2 MHz. Every input and output is given 100 ns, a fifth of
+the period, for the tester, with minimum delays of 0. A derate of 5 % (0.95 early, 1.05 late) acts
+on every cell and net. The flow repairs the slow corner (ss_100C_1v40) and the fast one
+(ff_n40C_1v95), and the routed design is then timed at each of them on its own with the flow's
+parasitics. The platform has one set of extraction rules, so both corners use nominal wire
+parasitics. Synthesis gives 117 cells of 1225 um², and the placed design takes 1403 um² at 35 %
+utilisation (CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Limit
+     - CI
+   * - Worst setup slack, slow and fast
+     - at least 0 ns
+     - 396.1 ns, at the slow corner
+   * - Worst hold slack, slow and fast
+     - at least 0 ns
+     - 0.132 ns, at the fast corner
+   * - Detailed-route violations
+     - 0
+     - 0
+
+``por_n`` reaches the logic's asynchronous resets without a synchroniser. At its release the next
+state of every register equals its reset state until ``start`` rises, so a release that reaches
+the registers on different clocks leaves the logic idle.
+
+Verification of the logic and the faults
+----------------------------------------
+
+The trim bench (``benches/trimbench.sv``, rows logic_bench and logic_reset) runs ``lgw_trim``
+around the real-number model in Icarus with a 2 MHz clock and the rail forced to 1.50 V. Eleven
+model parts, set by their offset and tap-ratio error, call for codes from -16 to +15, and two of
+them lie out of range at either end. Each part's expected code comes from the bench's own divider
+equation. Every part runs a plain search, searches with ``start`` pulsed or held high during
+them, two searches cut short by ``por_n`` (from the tester and from a reference dip), and a reset
+with ``start`` held high, which must start nothing. A second bench holds ``por_n`` low with the
+inputs unknown and then driven, and counts the output bits that are x or z. In CI both counts
+were 0.
+
+Each planted fault is a patch applied by the sign-off to a copy of the project, and must fail the
+row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 44 28
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - swapped_tap_select
+     - The first two levels of the tap tree take trim1 and trim0 in the wrong order, so the trip
+       steps by about +12 and -6 mV. The model, which takes its ratios from the same netlist,
+       still agrees with the transistors at code 00000.
+     - trim_step_min (-6.8 to -6.7 mV at tt, ss_cold and ff_hot)
+   * - shorted_por_diode
+     - The power-on detector's diode has its source on the rail, so the diode is shorted and the
+       detector never releases.
+     - por_release_v (no release at any of the three corners)
+   * - kept_bit_inverted
+     - The search keeps the trial bit on a good decision and drops it on a bad one.
+     - logic_bench (6039 failed checks)
+   * - missing_contact
+     - The layout script starts its source and drain contact columns at the second contact, so a
+       narrow device is left open.
+     - LVS of lgw_core (mismatch)

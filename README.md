@@ -6,7 +6,9 @@ output `rst_n` is held low from a 0.6 V rail until the rail passes the rising tr
 within 1 us when the rail drops below 1.50 V. The falling trip is set once at 27 C by a 5-bit
 two's-complement code, which a successive-approximation search finds while a tester forces the rail
 to 1.50 V. The threshold is proven against the cell that it protects: the critical charge of a 6T
-cell drawn under logic rules is found by bisection across supply.
+cell drawn under logic rules is found by bisection across supply. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the trim procedure, the characteristics and the
+curves.
 
 ## Block diagram
 
@@ -29,18 +31,19 @@ cell drawn under logic rules is found by bisection across supply.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit b8317fe, made on
+Every figure below comes from one run of `.ci/run` on a clean clone of commit fa94f71, made on
 2026-12-25 with an empty HOME. Its `signoff run signoff/lgw_core.toml` ended SIGNOFF PASS, and its
-`signoff run signoff/lagrailwatch.toml` ended SIGNOFF OPEN with only the rows of `signoff/pending`
-failing. Later commits change only documents and the crossings script, which CI does not run. Each
-run writes its table to `build/signoff/NAME/spec/table.md`.
+`signoff run signoff/lagrailwatch.toml` ended SIGNOFF PASS, with nothing failing and no row of the specification left open. Later commits change only documents.
+Each run writes its table to `build/signoff/NAME/spec/table.md`.
 
 The Netlist column says what was simulated. In every bench of the macro, lgw_core is the Magic
 extraction of its drawn layout and the other blocks are their schematics with estimated wire loads
 (written "extracted core"). signoff's own table words these rows "met on the schematic", because
 not every block is drawn. The Qcrit rows simulate the 6T cell's schematic alone. core_hysteresis
-simulates the extracted core alone, with lgw_bias's schematic for its bias. The real-number model
-does not exist yet, so no figure comes from it.
+simulates the extracted core alone, with lgw_bias's schematic for its bias. model_agreement
+compares the real-number model, with parameters from block simulations of the extracted core,
+with the whole macro on transistors. The logic rows come from Icarus runs of the RTL around the
+model and from the routed trim logic.
 
 | Row | Limit | tt | tt, ss_cold and ff_hot | Netlist | Status |
 |---|---|---|---|---|---|
@@ -69,8 +72,13 @@ does not exist yet, so no figure comes from it.
 | function_typical, whole-circuit sequence errors | 0 | 0 | | extracted core | met |
 | function_corners, whole-circuit sequence errors | 0 | 0 | 0 | extracted core | met |
 | stored_code_trip, trip after a power cycle with code +4 restored from the store (project row) | 1.48 to 1.52 V | 1.498 V | 1.497 to 1.499 V | extracted core | met |
-| model_agreement | -5 to 5 mV | | | | not built |
-| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations | | | | | not built |
+| model_agreement, model's falling trip less the transistors' at code 00000 | -5 to 5 mV | 1.22 mV | 0.94 to 1.22 mV | model and extracted core | met |
+| trim_step_min and trim_step_max, fall of the trip from each code to the next, 32 tap ratios (project rows) | 3 to 9 mV | 5.36 to 6.82 mV | 5.34 to 6.87 mV | extracted core | met |
+| logic_bench, failed checks of the trim bench | 0 | 0 | | RTL and model in Icarus | met |
+| logic_reset, output bits x or z after reset | 0 | 0 | | RTL in Icarus | met |
+| logic_setup_slack, slow and fast, 5 % derate | at least 0 ns | 396.1 ns (slow) | | routed trim logic | met |
+| logic_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.132 ns (fast) | | routed trim logic | met |
+| logic_route_violations | 0 | 0 | | routed trim logic | met |
 
 The release follows the comparator's rising crossing by one deglitch delay, which on a 1 ms ramp is
 a fraction of a millivolt of rail. On the 10 us ramps the comparator's crossing and the release
@@ -79,41 +87,27 @@ bias_startup reads a unit mirror of pbias. Over the 10 us and 1 ms ramps, reset 
 least 3.1 us (tt), 5.7 us (ss_cold) and 1.6 us (ff_hot) after the bias current has settled within
 10 % of its final value. Every open item, with its reason, is in `signoff/pending`.
 
-Each block's shortest bench was also run once, outside CI, at the four crossings of process,
-temperature, rail and passives that the specification's ranges allow (`make crossings`), at commit
-1926310, whose circuits and benches are those of the run above. Every row was met there, and
-`doc/crossings.rst` lists them.
+The four planted faults of `signoff/lagrailwatch.toml` and `signoff/lgw_core.toml` were caught
+in the same run: swapped tap-tree select lines by trim_step_min (-6.8 to -6.7 mV at the three corners), a shorted
+power-on detector diode by por_release_v (no release below the 1.45 V top of the sweep at any corner), an inverted kept bit in the trim logic by
+logic_bench (6039 failed checks), and a missing source and drain contact in the core's layout by LVS.
 
-The whole of `.ci/run` took 27.8 minutes of wall time on 8 cores, of which the macro's spec check
-took 23.2 minutes.
+The whole of `.ci/run` took 31.8 minutes of wall time on 8 cores, of which the macro's
+sign-off took 26.3 minutes.
 
-## Trim logic bench
+## Records outside CI
 
-`benches/trimbench.sv` runs lgw_trim around the real-number model in Icarus, with a 2 MHz clock, the
-rail forced to 1.50 V, vref at 0.600 V and en high. The model's por_n, together with a tester's,
-resets the logic. Eleven parts, set by the model's OFFSET and RATIO_ERROR, give codes from -16 to
-+15, among them a part whose every trip lies below 1.50 V and one whose every trip lies above it.
-Each part computes its expected code from its own divider equation. It runs a plain search, a search
-with start pulses inside it, a search with start held high across done, and two searches that por_n
-cuts short, once from the tester and once through the model as vref dips to 0.50 V. A new search
-follows each reset. Every clock of a search is compared with the bench's own search. The trial code
-must stand at the pins, preset must be high for the first 2 clocks of each decision and low while it
-samples, and done must rise 92 clocks after the first edge that sees start. After the first search
-the rail falls at 1 mV/us to read the trimmed part's falling trip, which must lie within one step at
-or above 1.50 V for a part in range.
+Sweeps too long for CI are make targets whose results are kept in the datasheet, with the
+commit that made them.
 
-`benches/trimbench_reset.sv` holds por_n low with every input of lgw_trim unknown, then with every
-input driven, and again in the middle of a search, and counts the output bits that are x or z.
+| Command | Record |
+|---|---|
+| `make records` | Runs the model bench at tt, ss_cold and ff_hot, then the real-number model alone: the trim transfer over all 32 codes at each corner, and 1000 model parts trimmed by the RTL of lgw_trim, before and after trim. Draws `doc/trim_records.png` |
+| `make qcrit-curve` | Sweeps the 6T cell's Qcrit from 1.20 to 1.98 V at tt, ss_cold and ff_hot and draws `doc/qcrit_curve.png` |
+| `make crossings` | Runs each block's shortest bench at the four crossings of process, temperature, rail and passives that the specification's ranges allow, and writes `doc/crossings.rst` |
 
-`python3 benches/trimbench.py` compiles and runs both benches and prints `failures` and
-`unknown_outputs`, the figures of the rows logic_bench and logic_reset. A part that does not finish
-within 4000 clocks and a search without done within 200 clocks count as failures. A failed compile
-or run, a run that stops before its count and a missing or garbled count make the command fail. The planted fault
-`tests/faults/kept_bit_inverted.patch` keeps the trial bit on a good decision and drops it on a bad
-one, and logic_bench must catch it. These benches came after the run above. On their own,
-`signoff sim signoff/lagrailwatch.toml trimbench --corner tt` met both rows with 0 failures and 0
-unknown outputs, and `signoff run signoff/lagrailwatch.toml --only faults` caught the planted fault
-with 5170 failures.
+The crossings were run at commit 1926310, whose circuits, and the benches that the crossings
+use, are those of the run above. Every row was met there.
 
 ## Drawn core
 
@@ -150,10 +144,11 @@ Digital pins swing between vss and vdd. In normal use a non-volatile store outsi
 ## Tools
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with its
-XSPICE code models and the Icarus shim `ivlng`, Icarus Verilog 13, GNU Make, Python 3.11 and the
-SKY130 kit under `$PDK_ROOT`. The make targets build a virtual environment in `build/venv` from the
-pinned packages of `requirements.txt`, which holds pytest and the klayout Python module that draws
-the core, so a new clone needs no other set-up. The project's sign-off is
+XSPICE code models and the Icarus shim `ivlng`, Icarus Verilog 13, OpenROAD and Yosys with its
+slang front end, GNU Make, Python 3.11, the SKY130 kit under `$PDK_ROOT` and OpenROAD-flow-scripts
+under `$FLOW_HOME`. The make targets build a virtual environment in `build/venv` from the pinned
+packages of `requirements.txt`, which holds pytest, the klayout Python module that draws the core
+and matplotlib for the plots, so a new clone needs no other set-up. The project's sign-off is
 `signoff run signoff/lagrailwatch.toml` for the macro and `signoff run signoff/lgw_core.toml` for
 the drawn core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`, which CI prints.
@@ -166,6 +161,8 @@ that failed is listed in `signoff/pending`, which CI prints.
 | `make test` | Runs the pytest tests (the README's test command) |
 | `make demo` | Runs the whole-circuit bench at tt into `build/demo` and draws its waveforms to `build/demo.png` |
 | `make trimbench` | Runs the Icarus benches of the trim logic into `build/trimbench` and fails unless both counts are 0 |
+| `make flow` | Runs the OpenROAD flow of lgw_trim in `build/flow` and prints its slack and route violations |
+| `make records` | Writes the model's records of the trim transfer and the trip spread, and draws `doc/trim_records.png`, outside CI |
 | `make check` | Runs the tests and both sign-offs |
 | `make render` | Draws `doc/lgw_core_layout.png` from the GDS |
 | `make crossings` | Runs each block's shortest bench at the crossings and writes `doc/crossings.rst`, outside CI |
@@ -183,8 +180,11 @@ SIGNOFF_HEADER and SIGNOFF_NETLIST name a model header and the cell netlist.
 | layout/ | `lgw_core.py`, the klayout.db script that draws the core, and `render.py`, which draws its picture |
 | benches/ | ngspice decks, the trim bench command, the bench fixture, the bench model of the trim store, and the Icarus benches of the trim logic with their command |
 | rtl/ | lgw_trim in SystemVerilog |
-| lagrailwatch/ | The Qcrit bisection |
+| model/ | The real-number model `lgw_model.sv` and its Icarus benches for the falling trip and the trip spread |
+| flow/ | The OpenROAD flow configuration, SDC and script of lgw_trim |
+| plots/ | The scripts and configuration behind the Qcrit curve and the demo picture |
+| lagrailwatch/ | The Qcrit bisection, the model bench with its parameter extraction, and the model's records |
 | crossings/ | The crossing corners and the script behind `make crossings` |
 | signoff/ | Both configurations, the copies of the locked limits, and the list of open items |
 | tests/ | pytest tests, tests/cases/ for inputs written here, tests/faults/ for planted faults |
-| doc/ | Design review table, design notes, the crossings record and the picture of the drawn core |
+| doc/ | The datasheet, design review table, design notes, the crossings record and the pictures |
