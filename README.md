@@ -32,9 +32,10 @@ curves.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit fa94f71, made on
-2026-12-25 with an empty HOME. Its `signoff run signoff/lgw_core.toml` ended SIGNOFF PASS, and its
-`signoff run signoff/lagrailwatch.toml` ended SIGNOFF PASS, with nothing failing and no row of the specification left open. Later commits change only documents.
-Each run writes its table to `build/signoff/NAME/spec/table.md`.
+2026-12-25 with an empty HOME. Both `signoff run signoff/lgw_core.toml` and
+`signoff run signoff/lagrailwatch.toml` ended SIGNOFF PASS, with nothing failing and no row of the
+specification left open. Later commits change only documents, two docstrings and the line that CI
+prints when no item is open. Each run writes its table to `build/signoff/NAME/spec/table.md`.
 
 The Netlist column says what was simulated. In every bench of the macro, lgw_core is the Magic
 extraction of its drawn layout and the other blocks are their schematics with estimated wire loads
@@ -85,15 +86,16 @@ a fraction of a millivolt of rail. On the 10 us ramps the comparator's crossing 
 both come after the ramp has ended, on the flat rail, so release_margin reads 0 mV there.
 bias_startup reads a unit mirror of pbias. Over the 10 us and 1 ms ramps, reset is released at
 least 3.1 us (tt), 5.7 us (ss_cold) and 1.6 us (ff_hot) after the bias current has settled within
-10 % of its final value. Every open item, with its reason, is in `signoff/pending`.
+10 % of its final value. No item is open, so `signoff/pending` is empty.
 
 The four planted faults of `signoff/lagrailwatch.toml` and `signoff/lgw_core.toml` were caught
-in the same run: swapped tap-tree select lines by trim_step_min (-6.8 to -6.7 mV at the three corners), a shorted
-power-on detector diode by por_release_v (no release below the 1.45 V top of the sweep at any corner), an inverted kept bit in the trim logic by
-logic_bench (6039 failed checks), and a missing source and drain contact in the core's layout by LVS.
+in the same run. Swapped tap-tree select lines failed trim_step_min (-6.8 to -6.7 mV at the three
+corners), a shorted power-on detector diode failed por_release_v (no release at any of the three
+corners), an inverted kept bit in the trim logic failed logic_bench (6039 failed checks), and a
+missing source and drain contact in the core's layout failed LVS.
 
-The whole of `.ci/run` took 31.8 minutes of wall time on 8 cores, of which the macro's
-sign-off took 26.3 minutes.
+The whole of `.ci/run` took 31.8 minutes of wall time on 8 cores, of which the macro's sign-off
+took 26.2 minutes (24.2 for its rows and 2.0 for its faults).
 
 ## Records outside CI
 
