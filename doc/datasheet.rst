@@ -262,8 +262,9 @@ for 2 clocks, so that the comparator starts from rail-good with the hysteresis o
 decision tests the falling threshold. It then samples ``cmp_out`` through a two-stage
 synchroniser after 16 clocks. A bad decision means that the trip of the trial code is above
 1.50 V, so the bit stays. The result is the highest code whose falling trip is still above
-1.50 V, which leaves the trimmed trip up to one step (5.3 to 6.9 mV) above 1.50 V. Because the
-preset outlasts the longest deglitch delay, no decision waits on the deglitch.
+1.50 V, which leaves the trimmed trip up to one step above 1.50 V. The steps are 5.3 to 6.9 mV
+(records, model with tap ratios from the extracted core). Because the preset outlasts the
+longest deglitch delay, no decision waits on the deglitch.
 
 The code must survive every power-on event, because ``por_n`` returns the trim logic to 00000.
 With the code restored from the store after a power cycle, the falling trip read 1.497 to

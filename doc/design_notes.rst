@@ -321,10 +321,17 @@ Offset changed without a decision
    reads the code half a clock after ``done``, because ``done`` and the last bit change on one
    edge.
 
+Trip bench ramp too short
+   The model's trip bench first let the rail fall only from 1.53 to 1.47 V. A parameter file
+   with 2 mV of offset and a raised tap ratio at code +5 put that trip at 1.468 V, below the end
+   of the ramp, and the bench stopped with no trip. The ramp now runs to 1.44 V, the transistors'
+   deck falls to the same level, and both ends are parameters, which the transfer record sets to
+   1.65 and 1.38 V to reach every code.
+
 Search launched by reset release
    The start synchroniser reset to 000, so a ``start`` already high when ``por_n`` rose looked like
    a rising edge two clocks later, and a search ran on whatever rail the part was on. In use a
    store that writes on ``done`` would then take that code. The trim bench holds ``start`` high
    through a reset and checks that the logic stays idle, which failed (2514 failed checks over the
-   eleven parts). The synchroniser now resets to 111, so only an edge seen after reset starts a
+   eleven parts, in Icarus on the RTL around the model). The synchroniser now resets to 111, so only an edge seen after reset starts a
    search.

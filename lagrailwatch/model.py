@@ -293,20 +293,28 @@ def simulate(folder: Path, name: str, deck: str) -> str:
     return log
 
 
-def model_trip(folder: Path, parameters: Path, rail: float, code: int) -> float:
-    """Falling trip of the model in Icarus, on the transistors' stimulus."""
-    binary = folder / "trip_bench.vvp"
-    compile_command = ["iverilog", "-g2012", "-o", str(binary), f"-Ptrip_bench.PARAMETERS=\"{parameters}\"",
-                       f"-Ptrip_bench.RAIL={rail}", f"-Ptrip_bench.CODE={code & 0x1F}"]
-    compile_command += [str(ROOT / source) for source in MODEL_SOURCES]
-    built = subprocess.run(compile_command, capture_output=True, text=True)
+def icarus(folder: Path, top: str, sources: Sequence[str], parameters: Mapping[str, object]) -> str:
+    """Compiles a bench with its top-level parameters and runs it in folder. A failed step raises."""
+    binary = folder / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(binary)]
+    command += [f"-P{top}.{name}={value}" for name, value in parameters.items()]
+    built = subprocess.run(command + [str(ROOT / source) for source in sources], capture_output=True, text=True)
     if built.returncode != 0:
-        raise ModelError("the model did not compile: " + built.stderr.strip())
+        raise ModelError(f"{top} did not compile: " + built.stderr.strip())
     ran = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
     log = ran.stdout + ran.stderr
-    (folder / "trip_bench.log").write_text(log)
+    (folder / f"{top}.log").write_text(log)
     if ran.returncode != 0 or "FATAL" in log or "ERROR" in log:
-        raise ModelError("the model's trip bench failed: " + log.strip())
+        raise ModelError(f"{top} failed: " + log.strip()[-2000:])
+    return log
+
+
+def model_trip(folder: Path, parameters: Path, rail: float, code: int,
+               ramp_start: float = 1.53, ramp_end: float = 1.44) -> float:
+    """Falling trip of the model in Icarus, on the transistors' stimulus."""
+    log = icarus(folder, "trip_bench", MODEL_SOURCES,
+                 {"PARAMETERS": f'"{parameters}"', "RAIL": rail, "CODE": code & 0x1F,
+                  "RAMP_START": ramp_start, "RAMP_END": ramp_end})
     return read_values(log, ["falling_trip_v"])["falling_trip_v"]
 
 

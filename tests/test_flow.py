@@ -8,7 +8,7 @@ CASES = ROOT / "tests" / "cases"
 SLOW = (CASES / "flow_timing_slow.txt").read_text()
 FAST = (CASES / "flow_timing_fast.txt").read_text()
 DRC = (CASES / "flow_route_drc.rpt").read_text()
-ROUTE_LOG = (CASES / "flow_route.log").read_text()
+ROUTE_LOG = (CASES / "flow_route_log.txt").read_text()
 
 
 def test_reads_known_slacks():

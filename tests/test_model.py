@@ -9,9 +9,9 @@ NOMINAL = [(234 + u) / 625 for u in range(32)]
 
 def test_reads_known_figures():
     found = model.read_values(LOG, ["flip_tap", "flip_vref", "tap_on1"])
-    assert found["flip_tap"] == pytest.approx(0.6002171)
-    assert found["flip_vref"] == pytest.approx(0.6003002)
-    assert found["tap_on1"] == pytest.approx(0.5841282)
+    assert found["flip_tap"] == pytest.approx(0.601)
+    assert found["flip_vref"] == pytest.approx(0.603)
+    assert found["tap_on1"] == pytest.approx(0.585)
 
 
 def test_missing_figure_fails():
@@ -27,7 +27,7 @@ def test_failed_measure_fails():
 
 def test_garbled_figure_fails():
     with pytest.raises(model.ModelError, match="not a number"):
-        model.read_values(LOG.replace("5.997583e-01", "5.99x7583e-01"), ["tap_off"])
+        model.read_values(LOG.replace("6.000000e-01", "6.0x0000e-01"), ["tap_off"])
 
 
 @pytest.mark.parametrize("code, bits", [(0, [0, 0, 0, 0, 0]), (-1, [1, 1, 1, 1, 1]), (15, [0, 1, 1, 1, 1]),

@@ -5,8 +5,8 @@ from scripts import ROOT, load
 trimbench = load("trimbench", "benches/trimbench.py")
 
 CASES = ROOT / "tests" / "cases"
-LOG = (CASES / "trimbench.log").read_text()
-RESET_LOG = (CASES / "trimbench_reset.log").read_text()
+LOG = (CASES / "trimbench_output.txt").read_text()
+RESET_LOG = (CASES / "trimbench_reset_output.txt").read_text()
 
 
 def test_reads_known_counts():

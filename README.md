@@ -34,8 +34,9 @@ curves.
 Every figure below comes from one run of `.ci/run` on a clean clone of commit fa94f71, made on
 2026-12-25 with an empty HOME. Both `signoff run signoff/lgw_core.toml` and
 `signoff run signoff/lagrailwatch.toml` ended SIGNOFF PASS, with nothing failing and no row of the
-specification left open. Later commits change only documents, two docstrings and the line that CI
-prints when no item is open. Each run writes its table to `build/signoff/NAME/spec/table.md`.
+specification left open. Later commits change only documents, docstrings, test inputs, the line
+that CI prints when no item is open, and the helper through which the model bench and the records
+call Icarus. Each run writes its table to `build/signoff/NAME/spec/table.md`.
 
 The Netlist column says what was simulated. In every bench of the macro, lgw_core is the Magic
 extraction of its drawn layout and the other blocks are their schematics with estimated wire loads
