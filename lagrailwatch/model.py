@@ -87,6 +87,11 @@ def trim_steps_mv(ratios: Sequence[float], offset: float, reference: float = REF
     return [(lower - upper) * 1000 for lower, upper in zip(trips, trips[1:])]
 
 
+def comparator_offset(flip_tap: float, flip_vref: float) -> float:
+    """Input offset as the tap less vref at the falling flip, positive when the tap is still above vref."""
+    return flip_tap - flip_vref
+
+
 def static_hysteresis(rail: float, tap_off: float, tap_on: float) -> float:
     """Rise of the rail that brings the tap back with the sink on, tap shift over k."""
     if not 0 < tap_on < rail or not 0 < tap_off < rail:
@@ -273,9 +278,10 @@ xrst_load rst_n vdd 0 output_load
 xpor_load por_n vdd 0 output_load
 
 .control
-save v(vdd) v(rst_n)
+save v(vdd) v(rst_n) v(cmp_out)
 tran 100n 143u
 meas tran ready find v(rst_n) at=52.9u
+meas tran good_at_start find v(cmp_out) at=54u
 meas tran trip_fall_v find v(vdd) when v(rst_n)=0.75 fall=1 from=53u to=143u
 .endc
 .end
@@ -326,7 +332,7 @@ def extract(folder: Path, header: Path, netlist: Path) -> Parameters:
     comparator = read_values(simulate(folder, "comparator", comparator_deck(header, netlist)), names)
     if comparator["good_before"] < 0.75 * BLOCK_RAIL:
         raise ModelError("the comparator did not read good before the vref ramp")
-    offset = comparator["flip_tap"] - comparator["flip_vref"]
+    offset = comparator_offset(comparator["flip_tap"], comparator["flip_vref"])
     hysteresis = tuple(static_hysteresis(comparator["rail"], comparator["tap_off"], comparator[f"tap_on{preset}"])
                        for preset in (0, 1))
 
@@ -361,9 +367,11 @@ def main(argv: Sequence[str] | None = None) -> int:
         steps = trim_steps_mv(parameters.ratios, parameters.offset)
 
         transistors = read_values(simulate(folder, "transistors", transistor_deck(header, netlist, rail, arguments.code)),
-                                  ["ready", "trip_fall_v"])
+                                  ["ready", "good_at_start", "trip_fall_v"])
         if transistors["ready"] < 0.75 * 1.53:
             raise ModelError("rst_n was not released before the falling ramp")
+        if transistors["good_at_start"] < 0.75 * 1.53:
+            raise ModelError("the comparator read bad at the ramp's start, so the ramp holds no crossing")
         model = model_trip(folder, file, rail, arguments.code)
 
         print(f"offset_mv = {parameters.offset * 1000:.3f}")

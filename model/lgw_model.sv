@@ -69,23 +69,50 @@ module lgw_model #(
     sense_reference();
   end
 
+  // The block simulations give the tap ratios, the offset, both hysteresis presets and the
+  // deglitch delay, so a file must hold every one of them. A missing one would otherwise keep its
+  // typical value here and the model would still run.
   task automatic read_parameters(input string path);
     int    file;
     int    fields;
     int    index;
     string name;
     real   value;
+    bit    seen_ratio[Codes];
+    bit    seen_offset;
+    bit    seen_hysteresis[2];
+    bit    seen_delay;
 
+    for (int u = 0; u < Codes; u++) seen_ratio[u] = 1'b0;
+    seen_offset = 1'b0;
+    seen_hysteresis[0] = 1'b0;
+    seen_hysteresis[1] = 1'b0;
+    seen_delay = 1'b0;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "lgw_model: cannot open %s", path);
     while (!$feof(file)) begin
       fields = $fscanf(file, "%s %f\n", name, value);
       if (fields != 2) $fatal(1, "lgw_model: unreadable line in %s", path);
-      if ($sscanf(name, "tap_ratio_%d", index) == 1 && index >= 0 && index < Codes) tap_ratio[index] = value;
-      else if (name == "offset") offset = value;
-      else if (name == "hysteresis_0") hysteresis[0] = value;
-      else if (name == "hysteresis_1") hysteresis[1] = value;
-      else if (name == "deglitch_delay_ns") deglitch_delay = value;
+      if ($sscanf(name, "tap_ratio_%d", index) == 1 && index >= 0 && index < Codes) begin
+        tap_ratio[index] = value;
+        seen_ratio[index] = 1'b1;
+      end
+      else if (name == "offset") begin
+        offset = value;
+        seen_offset = 1'b1;
+      end
+      else if (name == "hysteresis_0") begin
+        hysteresis[0] = value;
+        seen_hysteresis[0] = 1'b1;
+      end
+      else if (name == "hysteresis_1") begin
+        hysteresis[1] = value;
+        seen_hysteresis[1] = 1'b1;
+      end
+      else if (name == "deglitch_delay_ns") begin
+        deglitch_delay = value;
+        seen_delay = 1'b1;
+      end
       else if (name == "settle_window_ns") settle_window = value;
       else if (name == "por_rise") por_rise = value;
       else if (name == "por_fall") por_fall = value;
@@ -95,6 +122,14 @@ module lgw_model #(
       else $fatal(1, "lgw_model: unknown parameter %s in %s", name, path);
     end
     $fclose(file);
+
+    // required figures
+    for (int u = 0; u < Codes; u++)
+      if (!seen_ratio[u]) $fatal(1, "lgw_model: parameter tap_ratio_%0d missing from %s", u, path);
+    if (!seen_offset) $fatal(1, "lgw_model: parameter offset missing from %s", path);
+    if (!seen_hysteresis[0]) $fatal(1, "lgw_model: parameter hysteresis_0 missing from %s", path);
+    if (!seen_hysteresis[1]) $fatal(1, "lgw_model: parameter hysteresis_1 missing from %s", path);
+    if (!seen_delay) $fatal(1, "lgw_model: parameter deglitch_delay_ns missing from %s", path);
   endtask
 
   // tap index, with the msb inverted so that 00000 is the nominal tap

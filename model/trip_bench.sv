@@ -21,6 +21,8 @@ module trip_bench #(
   logic       rst_n;
   logic       por_n;
   real        trip;
+  real        crossing;
+  logic       ramping;
 
   lgw_model #(.PARAMETERS(PARAMETERS)) dut (.*);
 
@@ -42,6 +44,8 @@ module trip_bench #(
     trim     = CODE[4:0];
     preset   = 1'b0;
     trip     = 0.0;
+    crossing = 0.0;
+    ramping  = 1'b0;
 
     ramp(RAIL, 10_000.0);
     #(39_500.0);
@@ -49,9 +53,14 @@ module trip_bench #(
     #(500.0);
     ramp(RAMP_START, 1000.0);
     #(2000.0);
-    preset = 1'b0;
+    // A code whose trip lies above the ramp reads bad as soon as preset falls, at the ramp's
+    // start value, so that crossing is refused rather than taken as a trip.
+    ramping = 1'b1;
+    preset  = 1'b0;
     ramp(RAMP_END, (RAMP_START - RAMP_END) / FallRate);
+    ramping = 1'b0;
     #(StepTime);
+    if (crossing >= RAMP_START) $fatal(1, "trip_bench: the comparator read bad at the ramp's start of %.4f V", RAMP_START);
     if (trip == 0.0) $fatal(1, "trip_bench: rst_n never fell on the ramp");
     $display("falling_trip_v = %.6f", trip);
     $display("por_n = %0d", por_n);
@@ -59,5 +68,6 @@ module trip_bench #(
   end
 
   always @(negedge rst_n) if ($realtime > 53_000.0 && trip == 0.0) trip = vdd;
+  always @(negedge cmp_out) if (ramping && crossing == 0.0) crossing = vdd;
 
 endmodule

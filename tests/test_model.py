@@ -110,3 +110,43 @@ def test_garbled_parameter_file_fails(tmp_path):
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(model.ModelError):
         model.model_trip(tmp_path, tmp_path / "absent.txt", 1.8, 0)
+
+
+def test_offset_sign_in_both_orders():
+    found = model.read_values(LOG, ["flip_tap", "flip_vref"])
+    assert model.comparator_offset(found["flip_tap"], found["flip_vref"]) == pytest.approx(-0.002, abs=1e-9)
+    assert model.comparator_offset(found["flip_vref"], found["flip_tap"]) == pytest.approx(0.002, abs=1e-9)
+
+
+def test_tap_above_vref_at_the_flip_raises_the_trip():
+    above = model.comparator_offset(0.601, 0.600)
+    below = model.comparator_offset(0.599, 0.600)
+    assert model.falling_trips(NOMINAL, above)[16] == pytest.approx(0.601 / 0.4, abs=1e-9)
+    assert model.falling_trips(NOMINAL, below)[16] == pytest.approx(0.599 / 0.4, abs=1e-9)
+
+
+def test_trip_above_the_ramp_fails(tmp_path):
+    file = tmp_path / "parameters.txt"
+    file.write_text(model.Parameters(NOMINAL, 0.0, (0.030, 0.037), 300e-9).text())
+    # code -16 trips near 1.603 V, above the ramp's start of 1.53 V
+    with pytest.raises(model.ModelError, match="ramp's start"):
+        model.model_trip(tmp_path, file, 1.8, -16)
+
+
+def test_trip_below_the_ramp_fails(tmp_path):
+    file = tmp_path / "parameters.txt"
+    file.write_text(model.Parameters(NOMINAL, 0.0, (0.030, 0.037), 300e-9).text())
+    # code 15 trips near 1.415 V, below the ramp's end of 1.44 V
+    with pytest.raises(model.ModelError, match="never fell"):
+        model.model_trip(tmp_path, file, 1.8, 15)
+
+
+@pytest.mark.parametrize("name", ["offset", "tap_ratio_7", "hysteresis_1", "deglitch_delay_ns"])
+def test_missing_parameter_names_itself(tmp_path, name):
+    text = model.Parameters(NOMINAL, 0.0, (0.030, 0.037), 300e-9).text()
+    kept = [line for line in text.splitlines() if line.split()[0] != name]
+    assert len(kept) == len(text.splitlines()) - 1
+    file = tmp_path / "parameters.txt"
+    file.write_text("\n".join(kept) + "\n")
+    with pytest.raises(model.ModelError, match=f"parameter {name} missing"):
+        model.model_trip(tmp_path, file, 1.8, 0)
