@@ -1,21 +1,49 @@
-lagrailwatch power-up, late reference and brown-out
+lagrailwatch power-up, late reference, brown-out and static rising trip
 
 .include fixture.sp
 .include ../cells/lagrailwatch.sp
 
-* ramp_time is the rail's rise from 0 V, recovery_time the rise from a brown-out
+* rail
+* The rail rises from 0 V at the slope of a ramp of ramp_time to vdd, but crosses slow_start to
+* slow_end, which holds every corner's rising trip, at 0.2 mV/us. It then drops to 0.6 V for 20 us
+* and recovers the same way at the slope of recovery_time from 0.6 V to vdd. Last, a dip to 1.45 V
+* sets the hysteresis again, and the rail crosses the rising trip once more at 0.2 mV/us, where
+* the comparator gives the static rising trip. slow_held 0 drops the slow segments.
 .param ramp_time=10u
-.param brownout_at=1
 .param recovery_time=10u
-.param vref_low=0.6
-.param vref_at=0
+.param slow_held=1
+.param slow_start=1.51
+.param slow_end=1.56
+.param slow_time={slow_held ? (slow_end - slow_start) / 200 : (slow_end - slow_start) * ramp_time / vdd}
+.param powerup_slow={ramp_time * slow_start / vdd}
+.param powerup_end={powerup_slow + slow_time + ramp_time * (vdd - slow_end) / vdd}
+.param brownout_after=30u
+.param brownout_at={powerup_end + brownout_after}
+.param recovery_at={brownout_at + 25.8u}
+.param recovery_slow={recovery_at + recovery_time * (slow_start - 0.6) / (vdd - 0.6)}
+.param recovery_end={recovery_slow + slow_time + recovery_time * (vdd - slow_end) / (vdd - 0.6)}
+.param dip_at={recovery_end + 30u}
+.param static_slow={dip_at + 7u}
 
-Vrail rail_source 0 pwl(0 0 {ramp_time} {vdd} {brownout_at-5u} {vdd} {brownout_at-4u} 1.62 {brownout_at} 1.62 {brownout_at+0.8u} 0.6
-+ {brownout_at+20.8u} 0.6 {brownout_at+20.8u+recovery_time} {vdd})
+Vrail rail_source 0 pwl(0 0 {powerup_slow} {slow_start} {powerup_slow + slow_time} {slow_end} {powerup_end} {vdd}
++ {brownout_at} {vdd} {brownout_at + 1u} 1.62 {brownout_at + 5u} 1.62 {brownout_at + 5.8u} 0.6 {recovery_at} 0.6
++ {recovery_slow} {slow_start} {recovery_slow + slow_time} {slow_end} {recovery_end} {vdd}
++ {dip_at} {vdd} {dip_at + 1u} 1.45 {dip_at + 6u} 1.45 {static_slow} {slow_start} {static_slow + 250u} {slow_end}
++ {static_slow + 251u} {vdd})
 Rrail rail_source vdd 1
 
-Vref_source vref_source 0 pwl(0 {vref_low} {vref_at+1n} {vref_low} {vref_at+1u} 0.6)
+* segment marker for the measures
+* 1 while the rail rises from 0 V, 2 while it recovers, 3 on the slow segment after the dip
+Vphase phase 0 pwl(0 1 {powerup_end} 1 {powerup_end + 1n} 0 {recovery_at} 0 {recovery_at + 1n} 2
++ {recovery_end} 2 {recovery_end + 1n} 0 {static_slow} 0 {static_slow + 1n} 3 {static_slow + 250u} 3
++ {static_slow + 250u + 1n} 0)
+
+* reference, held at vref_low until vref_late after the rail has reached vdd
+.param vref_low=0.6
+.param vref_late=20u
+Vref_source vref_source 0 pwl(0 {vref_low} {powerup_end + vref_late} {vref_low} {powerup_end + vref_late + 1u} 0.6)
 Rref vref_source vref 20k
+
 Ven en_source 0 1.8
 xen en_source en vdd 0 pin_driver
 Vhyst hyst_source 0 0
@@ -41,107 +69,83 @@ Vprobe probe probe_level 0
 Bprobe_level probe_level 0 v = max(v(vdd) - 0.4, 0)
 
 .control
+save v(vdd) v(phase) v(rst_n) v(cmp_out) i(Vprobe)
 
-* cases: 1 ramp of 10 us, 2 ramp of 1 ms, 3 vref late, 4 and 5 brown-out recovered on both ramps,
-* 6 vref held at 0.45 V through a 1 ms ramp
-foreach case 1 2 3 4 5 6
-  if $case = 1
-    alterparam ramp_time=10u
-    alterparam brownout_at=1
-    alterparam vref_low=0.6
-    alterparam vref_at=0
-    reset
-    tran 100n 80u
-    let rise_start = 0
-    let rise_end = 10u
-  end
+* static rising trip, power-up and recovery on 10 us ramps
+* The first case alone runs on to the dip and the last slow segment, and every release margin of
+* the run is taken against the trip that it reads there.
+tran 100n 880u
+meas tran powerup_done when v(phase)=0.5 fall=1
+meas tran recovery_from when v(phase)=1.5 rise=1
+meas tran static_from when v(phase)=2.5 rise=1
+meas tran static_to when v(phase)=2.5 fall=1
+meas tran static_time when v(cmp_out)=0.75 rise=1 from=$&static_from to=$&static_to
+meas tran static_trip_v find v(vdd) at=$&static_time
+set static_trip = "$&static_trip_v"
+print static_trip_v
+
+foreach case 1 2 3 4
   if $case = 2
     alterparam ramp_time=1m
-    alterparam brownout_at=1
-    alterparam vref_low=0.6
-    alterparam vref_at=0
+    alterparam recovery_time=1m
     reset
-    tran 100n 1.1m
-    let rise_start = 0
-    let rise_end = 1m
+    tran 200n 2.52m
+    meas tran powerup_done when v(phase)=0.5 fall=1
+    meas tran recovery_from when v(phase)=1.5 rise=1
   end
   if $case = 3
     alterparam ramp_time=10u
-    alterparam brownout_at=1
+    alterparam slow_held=0
+    alterparam brownout_after=1
     alterparam vref_low=0
-    alterparam vref_at=10u
     reset
     tran 100n 80u
-    let rise_start = 0
-    let rise_end = 10u
+    meas tran powerup_done when v(phase)=0.5 fall=1
   end
   if $case = 4
-    alterparam ramp_time=10u
-    alterparam brownout_at=70u
-    alterparam recovery_time=10u
-    alterparam vref_low=0.6
-    alterparam vref_at=0
-    reset
-    tran 100n 160u
-    let rise_start = 90.8u
-    let rise_end = 100.8u
-  end
-  if $case = 5
-    alterparam ramp_time=10u
-    alterparam brownout_at=70u
-    alterparam recovery_time=1m
-    alterparam vref_low=0.6
-    alterparam vref_at=0
-    reset
-    tran 100n 1.18m
-    let rise_start = 90.8u
-    let rise_end = 1.0908m
-  end
-  if $case = 6
     alterparam ramp_time=1m
-    alterparam brownout_at=1
     alterparam vref_low=0.45
-    alterparam vref_at=1.05m
+    alterparam vref_late=50u
     reset
-    tran 100n 1.15m
-    let rise_start = 0
-    let rise_end = 1m
+    tran 200n 1.15m
+    meas tran powerup_done when v(phase)=0.5 fall=1
   end
 
-  * highest rst_n over rail from 0.6 to 1.50 V on the rising part
-  let rising = (time ge rise_start) * (time le rise_end) * (v(vdd) ge 0.6) * (v(vdd) le 1.5)
+  * highest rst_n over rail from 0.6 to 1.50 V on every rise of the rail
+  let rising = (v(phase) gt 0.5) * (v(phase) lt 2.5) * (v(vdd) ge 0.6) * (v(vdd) le 1.5)
   let hold_ratio = vecmax(rising * v(rst_n) / (v(vdd) + 1e-3))
 
-  * release, and the comparator's last rising crossing before it
-  * The margin reads the ramp ahead of the 1 Ohm source. On the 10 us ramps both events come on
-  * the flat rail, where v(vdd) would only compare the macro's own switching current at two instants.
-  let release_time = 0
-  let release_rail = 0
-  let release_source = 0
-  let compare_time = 1
-  let compare_source = 10
-  meas tran release_time when v(rst_n)=0.75 rise=1 from=$&rise_start
-  meas tran release_rail find v(vdd) at=$&release_time
-  meas tran release_source find v(rail_source) at=$&release_time
-  meas tran compare_time when v(cmp_out)=0.75 rise=last from=$&rise_start to=$&release_time
-  meas tran compare_source find v(rail_source) at=$&compare_time
-  let release_v = release_rail
-  let release_margin_mv = (release_source - compare_source) * 1000
+  * release from 0 V
+  meas tran release_time when v(rst_n)=0.75 rise=1
+  meas tran release_v find v(vdd) at=$&release_time
 
-  * bias settled within 10 % of its final current
+  * bias settled within 10 % of its current 25 us after the ramp
   let bias = abs(i(Vprobe))
-  let bias_final = bias[length(bias) - 1]
+  let final_at = powerup_done + 25u
+  meas tran bias_at_final find i(Vprobe) at=$&final_at
+  let bias_final = abs(bias_at_final)
   let unsettled = (abs(bias - bias_final) gt 0.1 * bias_final) * (time le release_time)
   let bias_settled_time = vecmax(time * unsettled)
   let bias_lead_us = (release_time - bias_settled_time) * 1e6
 
   echo case $case
-  if $case = 6
-    let low_vref_release_v = release_rail
+  if $case le 2
+    meas tran recovery_time when v(rst_n)=0.75 rise=1 from=$&recovery_from
+    meas tran recovery_release_v find v(vdd) at=$&recovery_time
+    let release_margin_mv = (release_v - $static_trip) * 1000
+    let recovery_margin_mv = (recovery_release_v - $static_trip) * 1000
+    print hold_ratio release_v bias_lead_us
+    echo "release_v = $&recovery_release_v"
+    echo "release_margin_mv = $&release_margin_mv"
+    echo "release_margin_mv = $&recovery_margin_mv"
+  end
+  if $case = 3
+    print hold_ratio release_v bias_lead_us
+  end
+  if $case = 4
+    let low_vref_release_v = release_v
     let low_vref_hold_ratio = hold_ratio
     print low_vref_release_v low_vref_hold_ratio
-  else
-    print hold_ratio release_v release_margin_mv bias_lead_us
   end
 end
 .endc

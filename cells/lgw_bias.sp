@@ -18,8 +18,9 @@ M2g pbias gate tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.5
 M2h pbias gate tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * bias resistor
-* 248 kOhm sets 0.25 uA at tt and 27 C. The pair runs at 68 mV, above VT*ln(8), because
-* the devices sit in moderate rather than deep weak inversion.
+* Four units of 66 um are 266 kOhm at tt and 27 C, which sets 0.25 uA. The pair runs at 67 mV,
+* above VT*ln(8), because the devices sit in moderate rather than deep weak inversion, so Rb is
+* larger than the 215 kOhm that VT*ln(8) alone would need.
 Rb1 tail rb1 vss sky130_fd_pr__res_high_po w=0.35 l=66
 Rb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=66
 Rb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=66

@@ -19,8 +19,12 @@ Mphp por_hold por_ok vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 a
 Mphn por_hold por_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * comparator hold gate
-Mchp cmp_hold cmp_good vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mchn cmp_hold cmp_good vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* cmp_out also waits for por_ok, because before the bias runs the comparator's output is no
+* decision (a runt of about 0.67 V at ss_cold on the way up).
+Mchp1 cmp_hold cmp_good vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mchp2 cmp_hold por_ok vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mchn1 cmp_hold cmp_good cmp_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mchn2 cmp_low por_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output drivers
 Mrstnp rst_n rst_hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

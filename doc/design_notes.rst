@@ -139,8 +139,10 @@ vref_ok window
    that were run outside CI.
 
 Bias resistor
-   Rb is 248 kOhm rather than 215 kOhm. The pair runs at 68 mV, above VT·ln(8), because the devices
-   sit in moderate rather than deep weak inversion. A 32/2 pair moved this by only 1 mV.
+   Rb is four units of 66 um, 266 kOhm at tt and 27 C in an operating point of the four units
+   alone, rather than 215 kOhm. The pair runs at 67 mV, above VT·ln(8), because the devices sit in
+   moderate rather than deep weak inversion. A 32/2 pair moved this by only 1 mV. The comment
+   beside the resistor gave 248 kOhm, a figure that no netlist held, until it was corrected.
 
 Decoupling counted twice
    The first nbias capacitor was sized at 4 fF per um² of MIM and counted as 2.5 pF. The kit's

@@ -19,7 +19,6 @@ module lgw_model #(
   localparam int Codes = 32;
   localparam real LowerSteps = 234.0;
   localparam real TotalSteps = 625.0;
-  localparam real LowestRail = 0.6;
 
   // block figures, in volts at the rail and nanoseconds, typical unless a file sets them
   real tap_ratio[Codes];
@@ -210,6 +209,6 @@ module lgw_model #(
   // outputs
   assign rst_n   = por_ok & (bor_good | ~en);
   assign por_n   = por_ok;
-  assign cmp_out = cmp_good & (vdd >= LowestRail);
+  assign cmp_out = cmp_good & por_ok;
 
 endmodule
