@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl venv layout bias render crossings records qcrit-curve demo flow trimbench test check signoff clean
+.PHONY: all rtl venv layout bias render crossings records qcrit-curve oxide demo flow trimbench test check signoff clean
 
 all: rtl layout bias
 
@@ -51,6 +51,13 @@ qcrit-curve: venv
 	  signoff sim plots/qcrit_curve.toml qcrit_curve --corner $$corner --out build/plots/qcrit/$$corner; \
 	done
 	$(PYTHON) plots/qcrit_curve.py
+
+# the oxide-degradation margin of the 6T cell's schematic at three sign-off corners and fs at 85 C
+oxide: venv
+	set -e; for corner in tt ss_cold ff_hot fs_hot; do \
+	  signoff sim plots/qcrit_oxide.toml qcrit_oxide --corner $$corner --out build/plots/oxide/$$corner; \
+	done
+	$(PYTHON) plots/qcrit_oxide.py
 
 demo: rtl layout venv
 	signoff sim $(CONFIG) system --corner tt -j 2 --out build/demo

@@ -1,7 +1,9 @@
 """Critical charge of the protected 6T cell, found by bisection in one ngspice session.
 
 The strike is the double-exponential current of "Impact of Voltage Scaling on Nanoscale SRAM
-Reliability", Section II-A, i(t) = Q/(tau_f - tau_r) * (exp(-t/tau_f) - exp(-t/tau_r)).
+Reliability", Section II-A, i(t) = Q/(tau_f - tau_r) * (exp(-t/tau_f) - exp(-t/tau_r)). The aged
+cell carries the power-law gate-oxide breakdown of the same paper, Section IV, I = K * V^p from the
+gate to the source of the pull-down whose gate is q.
 """
 
 from __future__ import annotations
@@ -13,9 +15,9 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
-from typing import Callable, Iterable, Sequence
+from typing import Callable, Iterable, Mapping, Sequence
 
 TAU_RISE = 10e-12
 TAU_FALL = 100e-12
@@ -24,11 +26,24 @@ STRIKE_WINDOW = 3e-9
 SETTLE_TRIES = 3
 MAX_STEP = 5e-12
 
-SUPPLIES = (1.48, 1.80)
+LOW_SUPPLY = 1.48
+NOMINAL_SUPPLY = 1.80
+SUPPLIES = (LOW_SUPPLY, NOMINAL_SUPPLY)
 FEMTO = 1e-15
+SUPPLY_TOLERANCE = 1e-6
+
+# the guarded window, from the lowest trimmed brown-out trip to the highest overvoltage trip
+OXIDE_SUPPLIES = (1.48, 1.64, 1.80, 1.96, 2.12)
+OXIDE_K = 1e-6
+OXIDE_EXPONENT = 5.0
+
+# A guessed bracket runs from the guess to one step of this share beside it, and widens on a miss.
+GUESS_SPREAD = 0.04
 
 # stored level at the struck node, and the sign that pulls it towards the other rail
 POLARITIES = {"down": (1, 1), "up": (0, -1)}
+NODES = ("q", "qb")
+STRIKES = tuple((node, polarity) for node in NODES for polarity in POLARITIES)
 
 
 class QcritError(RuntimeError):
@@ -48,6 +63,10 @@ class BracketError(QcritError):
 
 
 class UnsettledError(MeasurementError):
+    pass
+
+
+class StateLostError(MeasurementError):
     pass
 
 
@@ -215,6 +234,11 @@ class Session:
             self.command(f"alterparam {name}={value:.12g}")
         self.command("reset")
 
+    def alter_source(self, name: str, function: str, values: Sequence[float]) -> None:
+        """New values of a source's waveform, which hold until the next reset."""
+        listed = " ".join(f"{value:.12g}" for value in values)
+        self.command(f"alter @{name}[{function}] = [ {listed} ]")
+
     def transient(self, tstop: float, names: Sequence[str], tmax: float = MAX_STEP) -> Waveform:
         before = self.current_plot()
         self.command(f"tran {tmax:.6g} {tstop:.6g} 0 {tmax:.6g}")
@@ -235,12 +259,41 @@ class Session:
         return info.contents.realdata[: info.contents.length]
 
 
+def oxide_current(voltage: float, k: float, exponent: float) -> float:
+    """Power-law breakdown current, odd in the voltage across the oxide."""
+    return k * math.copysign(abs(voltage) ** exponent, voltage)
+
+
+def oxide_element(gate: str, source: str) -> str:
+    return f"Boxide {gate} {source} I={{k_oxide}}*pwr(v({gate},{source}),{{p_oxide}})"
+
+
+def strike_waveforms(node: str, direction: int, charge: float) -> dict[str, tuple[float, ...]]:
+    """EXP values of the four strike sources for one strike, the other node's at zero.
+
+    Two saturating EXP sources on a node stand in for a B source, because their difference is the
+    double-exponential pulse and they give the simulator a breakpoint at the strike.
+    """
+    if node not in NODES:
+        raise QcritError(f"{node} is not one of the storage nodes {NODES}")
+    waveforms = {}
+    for target in NODES:
+        peak = direction * charge / (TAU_FALL - TAU_RISE) if target == node else 0.0
+        waveforms[f"istrike_{target}_rise"] = (0.0, peak, STRIKE_TIME, TAU_RISE, 1.0, 1.0)
+        waveforms[f"istrike_{target}_fall"] = (0.0, -peak, STRIKE_TIME, TAU_FALL, 1.0, 1.0)
+    return waveforms
+
+
 def strike_deck(header: Path, netlist: Path, cell: str) -> str:
+    sources = []
+    for name, values in strike_waveforms("q", 1, 0.0).items():
+        node = name.split("_")[1]
+        sources.append(f"{name.capitalize()} {node} 0 EXP(" + " ".join(f"{v:.6g}" for v in values) + ")")
+    sources = "\n".join(sources)
     return f"""lagrailwatch strike on a storage node
 .include "{header}"
 .include "{netlist}"
-.param vsup=1.8 stored=1 direction=1 charge=0
-.param tau_rise={TAU_RISE:.6g} tau_fall={TAU_FALL:.6g} tstrike={STRIKE_TIME:.6g}
+.param vsup=1.8 stored_q=1 k_oxide=0 p_oxide={OXIDE_EXPONENT:g}
 
 * rail and held-off column
 Vrail rail_source 0 {{vsup}}
@@ -254,13 +307,13 @@ Cblb blb 0 30f
 
 Xcell wl bl blb q qb vdd 0 {cell}
 
-* strike
-* Two saturating EXP sources stand in for a B source, because their difference is the
-* double-exponential pulse and they give the simulator a breakpoint at tstrike.
-Istrike_rise q 0 EXP(0 {{direction*charge/(tau_fall-tau_rise)}} {{tstrike}} {{tau_rise}} 1 1)
-Istrike_fall q 0 EXP(0 {{-direction*charge/(tau_fall-tau_rise)}} {{tstrike}} {{tau_fall}} 1 1)
+* gate-oxide breakdown of Mpd_qb, gate q to source vss
+{oxide_element("q", "0")}
 
-.ic v(q)={{stored*vsup}} v(qb)={{(1-stored)*vsup}}
+* strikes on q and qb, set before each run
+{sources}
+
+.ic v(q)={{stored_q*vsup}} v(qb)={{(1-stored_q)*vsup}}
 .save v(q) v(qb)
 .end
 """
@@ -272,19 +325,28 @@ class LatchJudge:
 
     node: str = "q"
     other: str = "qb"
-    hold_share: float = 0.8
+    # An aged cell's high node droops, so a state counts as held down to half the rail, where
+    # the high node reaches the other inverter's threshold and the state ceases to exist.
+    hold_share: float = 0.5
     settled_share: float = 0.5
 
     @property
     def names(self) -> tuple[str, ...]:
         return (self.node, self.other)
 
+    def facing(self, node: str) -> LatchJudge:
+        if node == self.node:
+            return self
+        if node == self.other:
+            return replace(self, node=self.other, other=self.node)
+        raise MeasurementError(f"the judge reads {self.node} and {self.other}, not {node}")
+
     def __call__(self, wave: Waveform, stored: int, vsup: float) -> bool:
         sign = 1 if stored else -1
         held = [sign * (a - b) for a, b in zip(wave.span(self.node, 0, STRIKE_TIME),
                                                wave.span(self.other, 0, STRIKE_TIME))]
         if min(held) < self.hold_share * vsup:
-            raise MeasurementError("the cell did not hold its state before the strike")
+            raise StateLostError("the cell did not hold its state before the strike")
         final = sign * (wave.trace(self.node)[-1] - wave.trace(self.other)[-1])
         if abs(final) < self.settled_share * vsup:
             raise UnsettledError("the cell had not settled at the end of the window")
@@ -303,11 +365,14 @@ class ThresholdJudge:
     def names(self) -> tuple[str, ...]:
         return (self.node,)
 
+    def facing(self, node: str) -> ThresholdJudge:
+        return replace(self, node=node)
+
     def __call__(self, wave: Waveform, stored: int, vsup: float) -> bool:
         level = stored * vsup
         held = wave.span(self.node, 0, STRIKE_TIME)
         if max(abs(v - level) for v in held) > self.hold_share * vsup:
-            raise MeasurementError(f"{self.node} did not hold {level:.3g} V before the strike")
+            raise StateLostError(f"{self.node} did not hold {level:.3g} V before the strike")
         after = wave.span(self.node, STRIKE_TIME, wave.time[-1])
         threshold = self.threshold_share * vsup
         return min(after) <= threshold if stored else max(after) >= threshold
@@ -320,19 +385,39 @@ def bisect_charge(
     flips: Callable[[float], bool],
     first: float,
     relative_resolution: float = 1e-3,
+    step: float = 2.0,
     expansions: int = 12,
     bisections: int = 40,
 ) -> float:
-    """Smallest charge that flips, to a relative resolution, by a bounded count of trials."""
-    if flips(0.0):
-        raise BracketError("the node flips with no strike")
-    low, high = 0.0, first
-    for _ in range(expansions):
-        if flips(high):
-            break
-        low, high = high, 2 * high
+    """Smallest charge that flips, to a relative resolution, by a bounded count of trials.
+
+    The bracket starts at first and moves away from it by a factor of step, which grows to 2
+    while the bracket keeps missing. Both of its ends are simulated, so a node that flips with
+    no strike fails to bracket.
+    """
+    if step <= 1 or first <= 0:
+        raise BracketError("a bracket needs a positive first charge and a step above 1")
+
+    factor = step
+    if flips(first):
+        low, high = first / factor, first
+        for _ in range(expansions):
+            if not flips(low):
+                break
+            factor = min(factor * factor, 2.0)
+            low, high = low / factor, low
+        else:
+            raise BracketError(f"flips at every charge down to {low / FEMTO:.4g} fC")
     else:
-        raise BracketError(f"no flip up to {high / FEMTO:.4g} fC")
+        low, high = first, first * factor
+        for _ in range(expansions):
+            if flips(high):
+                break
+            factor = min(factor * factor, 2.0)
+            low, high = high, high * factor
+        else:
+            raise BracketError(f"no flip up to {high / FEMTO:.4g} fC")
+
     for _ in range(bisections):
         if high - low <= relative_resolution * high:
             return 0.5 * (low + high)
@@ -354,32 +439,127 @@ def worst_polarity(qcrit: dict[str, float]) -> tuple[str, float]:
     return polarity, qcrit[polarity]
 
 
+def at_supply(figures: Mapping[float, float], supply: float) -> float:
+    found = [value for key, value in figures.items() if abs(key - supply) <= SUPPLY_TOLERANCE]
+    if len(found) != 1:
+        raise MeasurementError(f"{len(found)} figures were measured at {supply:.2f} V, not one")
+    if not math.isfinite(found[0]) or found[0] < 0:
+        raise MeasurementError(f"Qcrit at {supply:.2f} V is {found[0]}")
+    return found[0]
+
+
+def qcrit_ratio(worst: Mapping[float, float]) -> float:
+    """Qcrit at the lowest trimmed trip (1.48 V) over Qcrit at the nominal rail (1.80 V)."""
+    nominal = at_supply(worst, NOMINAL_SUPPLY)
+    if nominal <= 0:
+        raise MeasurementError("Qcrit at the nominal rail is 0")
+    return at_supply(worst, LOW_SUPPLY) / nominal
+
+
+def oxide_ratio(degraded: Mapping[float, float], fresh: Mapping[float, float]) -> float:
+    """Lowest Qcrit of the aged cell over the guarded window, over the fresh Qcrit at 1.80 V."""
+    nominal = at_supply(fresh, NOMINAL_SUPPLY)
+    if nominal <= 0:
+        raise MeasurementError("fresh Qcrit at the nominal rail is 0")
+    return min(at_supply(degraded, supply) for supply in OXIDE_SUPPLIES) / nominal
+
+
+def extrapolate(points: Sequence[tuple[float, float]], vsup: float) -> float | None:
+    """A first charge at vsup from the Qcrit found at the supplies before it."""
+    usable = [(supply, value) for supply, value in points if value > 0]
+    if not usable:
+        return None
+    supply, value = usable[-1]
+    if len(usable) > 1:
+        earlier, before = usable[-2]
+        guess = value + (value - before) * (vsup - supply) / (supply - earlier)
+        if guess > 0:
+            return guess
+    return value * vsup / supply
+
+
 class StrikeBench:
     def __init__(self, session: Session, deck: Path, judge: Judge, first_charge: float = 1 * FEMTO):
         self.session = session
         self.judge = judge
         self.first_charge = first_charge
+        self.breakdown = (0.0, OXIDE_EXPONENT)
+        self._state: tuple | None = None
         session.load(deck)
 
-    def flips(self, vsup: float, polarity: str, charge: float) -> bool:
+    def flips(self, vsup: float, polarity: str, charge: float, node: str = "q") -> bool:
         stored, direction = POLARITIES[polarity]
-        self.session.alter(vsup=vsup, stored=stored, direction=direction, charge=charge)
+        judge = self.judge.facing(node)
+        k, exponent = self.breakdown
+
+        # A reset costs as much as a run, so the parameters are altered only when they change,
+        # and the charge goes straight into the strike sources, which a reset would clear.
+        state = (vsup, stored if node == "q" else 1 - stored, k, exponent)
+        if state != self._state:
+            self._state = None
+            self.session.alter(vsup=state[0], stored_q=state[1], k_oxide=k, p_oxide=exponent)
+            self._state = state
+        for name, values in strike_waveforms(node, direction, charge).items():
+            self.session.alter_source(name, "exp", values)
+
         window = STRIKE_WINDOW
         for _ in range(SETTLE_TRIES):
-            wave = self.session.transient(STRIKE_TIME + window, self.judge.names)
+            wave = self.session.transient(STRIKE_TIME + window, judge.names)
             try:
-                return self.judge(wave, stored, vsup)
+                return judge(wave, stored, vsup)
             except UnsettledError:
                 window *= 2
         # A cell still balanced after the longest window was struck within far less than the
         # resolution of Qcrit, so it counts as upset, which errs low.
         return True
 
-    def qcrit(self, vsup: float, polarity: str) -> float:
-        return bisect_charge(lambda charge: self.flips(vsup, polarity, charge), self.first_charge)
+    def qcrit(self, vsup: float, polarity: str, node: str = "q", guess: float | None = None,
+              unheld_is_zero: bool = False) -> float:
+        """Qcrit of one strike. With unheld_is_zero, a cell that does not keep the struck state
+        without a strike has Qcrit 0."""
 
-    def both(self, vsup: float) -> dict[str, float]:
-        return {polarity: self.qcrit(vsup, polarity) for polarity in POLARITIES}
+        def flips(charge: float) -> bool:
+            return self.flips(vsup, polarity, charge, node)
+
+        first, step = (self.first_charge, 2.0) if guess is None else (guess, 1 + GUESS_SPREAD)
+        if unheld_is_zero:
+            try:
+                if flips(0.0):
+                    return 0.0
+            except StateLostError:
+                return 0.0
+        return bisect_charge(flips, first, step=step)
+
+    def both(self, vsup: float, guesses: Mapping[str, float | None] | None = None) -> dict[str, float]:
+        guesses = guesses or {}
+        return {polarity: self.qcrit(vsup, polarity, guess=guesses.get(polarity))
+                for polarity in POLARITIES}
+
+    def lowest(self, vsup: float, guess: float | None = None,
+               first: tuple[str, str] = STRIKES[0]) -> tuple[tuple[str, str], float]:
+        """The weakest of the four strikes and its Qcrit, 0 for a cell that holds no state.
+
+        Only the first strike is always bisected. Each other strike is tried once at the lowest
+        Qcrit so far and bisected only if it flips there, because one that holds at that charge
+        cannot be the weakest.
+        """
+        if first not in STRIKES:
+            raise QcritError(f"{first} is not one of the strikes {STRIKES}")
+        weakest, lowest = None, math.inf
+        for node, polarity in [first] + [strike for strike in STRIKES if strike != first]:
+            if weakest is not None:
+                try:
+                    if not self.flips(vsup, polarity, lowest, node):
+                        continue
+                except StateLostError:
+                    return (node, polarity), 0.0
+            start = guess if weakest is None else lowest / (1 + GUESS_SPREAD)
+            value = self.qcrit(vsup, polarity, node, start, unheld_is_zero=True)
+            if value < lowest:
+                weakest, lowest = (node, polarity), value
+            if lowest == 0.0:
+                break
+        return weakest, lowest
 
 
 @dataclass(frozen=True)
@@ -504,7 +684,7 @@ def count_column_errors(wave: Waveform, vsup: float) -> int:
     return errors
 
 
-def _environment_path(value: str | None, variable: str) -> Path:
+def environment_path(value: str | None, variable: str) -> Path:
     chosen = value or os.environ.get(variable)
     if not chosen:
         raise QcritError(f"{variable} is not set")
@@ -514,7 +694,7 @@ def _environment_path(value: str | None, variable: str) -> Path:
     return path.resolve()
 
 
-def _check_temperature(session: Session) -> None:
+def check_temperature(session: Session) -> None:
     expected = os.environ.get("SIGNOFF_TEMP")
     if not session.temperatures:
         raise MeasurementError("ngspice reported no analysis temperature")
@@ -522,6 +702,10 @@ def _check_temperature(session: Session) -> None:
         raise MeasurementError(
             f"analyses ran at {sorted(set(session.temperatures))} C, not at {expected} C"
         )
+
+
+def _tag(vsup: float) -> str:
+    return f"{round(vsup * 100):d}"
 
 
 def _sweep_supplies(start: float, stop: float, step: float) -> list[float]:
@@ -542,9 +726,9 @@ def main(argv: Sequence[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
 
     try:
-        header = _environment_path(arguments.header, "SIGNOFF_HEADER")
-        netlist = _environment_path(arguments.netlist, "SIGNOFF_NETLIST")
-        folder = _environment_path(arguments.dir, "SIGNOFF_DIR")
+        header = environment_path(arguments.header, "SIGNOFF_HEADER")
+        netlist = environment_path(arguments.netlist, "SIGNOFF_NETLIST")
+        folder = environment_path(arguments.dir, "SIGNOFF_DIR")
         folder.mkdir(parents=True, exist_ok=True)
         if arguments.sweep and not arguments.csv:
             raise QcritError("--sweep needs --csv")
@@ -560,7 +744,7 @@ def main(argv: Sequence[str] | None = None) -> int:
                 qcrit = strikes.both(vsup)
                 rows.append(f"{vsup:.4f},{qcrit['down'] / FEMTO:.5f},{qcrit['up'] / FEMTO:.5f},"
                             f"{worst_polarity(qcrit)[1] / FEMTO:.5f}")
-            _check_temperature(session)
+            check_temperature(session)
             Path(arguments.csv).write_text("\n".join(rows) + "\n")
             print(f"sweep_points = {len(supplies)}")
             return 0
@@ -570,20 +754,35 @@ def main(argv: Sequence[str] | None = None) -> int:
         column = ColumnBench(session, deck)
         rw_errors = sum(column.errors(vsup) for vsup in SUPPLIES)
 
+        # fresh cell, strikes on q
+        # The fresh cell and its column are symmetric, so strikes on qb would repeat those on q.
         deck = folder / "strike.sp"
         deck.write_text(strike_deck(header, netlist, arguments.cell))
         strikes = StrikeBench(session, deck, LatchJudge())
-        worst = {}
+        worst, found = {}, {}
         for vsup in SUPPLIES:
-            qcrit = strikes.both(vsup)
-            tag = f"{round(vsup * 100):d}"
+            guesses = {polarity: extrapolate(points, vsup) for polarity, points in found.items()}
+            qcrit = strikes.both(vsup, guesses)
+            tag = _tag(vsup)
             for polarity, value in qcrit.items():
                 print(f"qcrit_{tag}_{polarity}_fc = {value / FEMTO:.5f}")
+                found.setdefault(polarity, []).append((vsup, value))
             worst[vsup] = worst_polarity(qcrit)[1]
             print(f"qcrit_{tag}_fc = {worst[vsup] / FEMTO:.5f}")
-        _check_temperature(session)
+        print(f"ratio = {qcrit_ratio(worst):.5f}")
 
-        print(f"ratio = {worst[SUPPLIES[0]] / worst[SUPPLIES[1]]:.5f}")
+        # aged cell over the guarded window, four strikes
+        strikes.breakdown = (OXIDE_K, OXIDE_EXPONENT)
+        degraded = {}
+        points = [(LOW_SUPPLY, worst[LOW_SUPPLY])]
+        weakest = STRIKES[0]
+        for vsup in OXIDE_SUPPLIES:
+            weakest, degraded[vsup] = strikes.lowest(vsup, extrapolate(points, vsup), weakest)
+            points = list(degraded.items())
+            print(f"qcrit_oxide_{_tag(vsup)}_fc = {degraded[vsup] / FEMTO:.5f}")
+        print(f"qcrit_oxide_ratio = {oxide_ratio(degraded, worst):.5f}")
+        check_temperature(session)
+
         print(f"rw_errors = {rw_errors:d}")
         return 0
     except QcritError as error:

@@ -107,6 +107,7 @@ commit that made them.
 |---|---|
 | `make records` | Runs the model bench at tt, ss_cold and ff_hot, then the real-number model alone: the trim transfer over all 32 codes at each corner, and 1000 model parts trimmed by the RTL of lgw_trim, before and after trim. Draws `doc/trim_records.png` |
 | `make qcrit-curve` | Sweeps the 6T cell's Qcrit from 1.20 to 1.98 V at tt, ss_cold and ff_hot and draws `doc/qcrit_curve.png` |
+| `make oxide` | Bisects on a log scale the largest K of the oxide breakdown for which qcrit_oxide_ratio stays at 0.65 or above (K_margin) and finds the supply at which the degraded Qcrit peaks (V_opt), at tt, ss_cold, ff_hot and fs at 85 C. Draws `doc/qcrit_oxide.png` |
 | `make crossings` | Runs each block's shortest bench at the four crossings of process, temperature, rail and passives that the specification's ranges allow, and writes `doc/crossings.rst` |
 
 The crossings were run at commit 1926310, whose circuits, and the benches that the crossings
@@ -170,6 +171,7 @@ that failed is listed in `signoff/pending`, which CI prints.
 | `make render` | Draws `doc/lgw_core_layout.png` from the GDS |
 | `make crossings` | Runs each block's shortest bench at the crossings and writes `doc/crossings.rst`, outside CI |
 | `make qcrit-curve` | Sweeps the 6T cell's Qcrit from 1.20 to 1.98 V at tt, ss_cold and ff_hot, draws `doc/qcrit_curve.png`, writes its figures to `build/plots/qcrit_curve.csv` and prints the ratio at each corner, outside CI |
+| `make oxide` | Runs the oxide-degradation record of the 6T cell at four corners into `build/plots/oxide`, draws `doc/qcrit_oxide.png`, writes its figures to `build/plots/qcrit_oxide.csv` and prints K_margin and V_opt at each corner, outside CI |
 
 One bench at one corner runs with `signoff sim signoff/lagrailwatch.toml BENCH --corner tt`.
 `python3 -m lagrailwatch.qcrit --sweep 1.2 1.98 0.06 --csv FILE` writes the Qcrit curve when
