@@ -392,6 +392,84 @@ critical charge at 1.80 V, against the specification's 65 %. The sign-off's own 
 also covers sf_hot and fs_cold, and its lowest ratio over the five corners is given in
 Characteristics.
 
+Oxide-degradation margin
+------------------------
+
+A progressive breakdown of the gate oxide is modelled as in "Impact of Voltage Scaling on
+Nanoscale SRAM Reliability", Section IV, by a current I = K·V^p from the gate to the source of
+one pull-down. The Qcrit bench places it from q to vss, across the gate and source of the
+pull-down whose gate is q, as an element of the bench beside the cell, with p = 5. The cell's
+netlist is not changed, and K = 0 is the fresh cell. Strikes land on q and on qb in both
+polarities, and the lowest of the four is the degraded Qcrit at that supply. A cell whose two
+storage nodes differ by less than half the rail before the strike, or that leaves its state
+without a strike, has a Qcrit of 0.
+
+The guarded window runs from the lowest trimmed falling trip (1.48 V) to the highest trimmed
+overvoltage trip (2.12 V). The project row qcrit_oxide_ratio sets K to 1e-6 A/V^5 and requires
+the lowest degraded Qcrit at 1.48, 1.64, 1.80, 1.96 and 2.12 V to be at least 0.65 of the fresh
+Qcrit at 1.80 V, at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 17 17 17 16
+
+   * - Corner
+     - Degraded Qcrit at 1.48 V
+     - Degraded Qcrit at 2.12 V
+     - qcrit_oxide_ratio
+     - K_margin
+     - V_opt
+   * - tt, 27 C
+     - 10.72 fC
+     - 18.31 fC
+     - 0.724
+     - 8.38e-6 A/V^5
+     - 2.12 V, rising
+   * - ss_cold, -20 C
+     - 9.81 fC
+     - 16.35 fC
+     - 0.713
+     - 5.67e-6 A/V^5
+     - 2.12 V, rising
+   * - ff_hot, 85 C
+     - 11.58 fC
+     - 20.90 fC
+     - 0.700
+     - 6.01e-6 A/V^5
+     - 2.12 V, rising
+   * - fs_hot, 85 C
+     - 11.70 fC
+     - 20.12 fC
+     - 0.723
+     - 8.02e-6 A/V^5
+     - 2.12 V, rising
+
+All figures come from two runs of the 6T cell's schematic at commit 8aaed2b. The degraded Qcrit
+and qcrit_oxide_ratio at tt, ss_cold and ff_hot come from the qcrit bench, run by
+``signoff sim signoff/lagrailwatch.toml qcrit --corner CORNER`` once at each of the five
+corners. It also printed 0.705 at sf_hot and 0.738 at fs_cold, where the row does not apply. CI
+has not yet run this commit. K_margin, V_opt and the figures at fs_hot come from the oxide
+record, ``make oxide``, run outside CI. It runs ``lagrailwatch.oxide`` at tt, ss_cold, ff_hot
+and fs_hot, a corner of the record's own configuration ``plots/qcrit_oxide.toml`` with process
+fs, 1.62 V and 85 C.
+
+K_margin is the largest K for which the ratio stays at 0.65 or above. The record bisects K on a
+log scale between 1e-7 and 1e-4 A/V^5 in 12 steps, so the lowest K tried that fails the ratio
+lies 0.2 % above K_margin. Over the values of K tried, the ratio falls steadily as K rises, and
+at K_margin the cell holds its state at every supply of the window. The margin therefore ends
+where the degraded Qcrit at 1.48 V reaches 0.65 of the fresh Qcrit at 1.80 V, not at a loss of
+retention. It is at least 5.6 times the K of the row at every corner, and smallest at ss_cold.
+
+V_opt is the supply in the window at which the degraded Qcrit peaks. At K = 1e-6, and also at
+K_margin, Qcrit still rises at 2.12 V at every corner, so V_opt is the window's top and the
+roll-off that the paper reports at higher degradation lies above the window. The slow PMOS at
+85 C (fs_hot) did not give the weakest figures, and its K_margin is close to that of tt.
+
+.. figure:: qcrit_oxide.png
+
+   Qcrit against supply, fresh, at K = 1e-6 A/V^5 and at K_margin, with the guarded window
+   shaded and the limit of 0.65 of the fresh Qcrit at 1.80 V (oxide record, 6T cell schematic).
+
 Layout
 ------
 

@@ -303,6 +303,25 @@ Metastable cell at 1.2 V
    stopped. The decision window is tried at 3, 6 and 12 ns, and a cell still balanced after that
    counts as upset, which errs low by less than 0.2 %.
 
+Retention read from the stored level
+   The latch judge first counted a state as held only while the high node stayed above 80 % of
+   the rail. With the oxide element the high node droops, to 1.69 V at 2.12 V and K = 3.3e-6 at
+   tt, so the first K search ended at 3.27e-6 (tt) and 3.69e-6 (fs at 85 C), where the ratio
+   jumped from 0.69 to 0 and looked like a loss of retention. On a scratch run at tt without a
+   strike the cell still kept its state at 2.12 V for 20 ns up to K = 2e-5, with q at 1.30 V. A
+   state now counts as held down to half the rail, the threshold of the other inverter, and the
+   search ends where the degraded Qcrit at 1.48 V falls to 0.65 of the fresh Qcrit at 1.80 V.
+
+Bench time with the aged strikes
+   With four strikes at five supplies the first qcrit bench took 7.4 CPU seconds at ff_hot, about
+   half as much again as before, and each trial spent as long in the reset after its
+   ``alterparam`` (about 18 ms) as in its transient (about 20 ms). The charge is now written
+   straight into the strike sources with ``alter``, and a reset comes only when the supply, the
+   stored level or K changes. Each bracket starts from the Qcrit of the supply before, and a
+   strike that holds at the lowest Qcrit found so far at that supply is not bisected. In runs
+   side by side at tt, ss_cold and ff_hot, on a machine shared with other jobs, the bench took
+   5.7 to 6.6 CPU seconds a corner against 4.8 to 6.4 before the aged strikes were added.
+
 Real-number model
 -----------------
 
