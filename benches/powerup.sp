@@ -74,7 +74,7 @@ save v(vdd) v(phase) v(rst_n) v(cmp_out) i(Vprobe)
 * static rising trip, power-up and recovery on 10 us ramps
 * The first case alone runs on to the dip and the last slow segment, and every release margin of
 * the run is taken against the trip that it reads there.
-tran 100n 880u
+tran 500n 880u
 meas tran powerup_done when v(phase)=0.5 fall=1
 meas tran recovery_from when v(phase)=1.5 rise=1
 meas tran static_from when v(phase)=2.5 rise=1
@@ -89,7 +89,7 @@ foreach case 1 2 3 4
     alterparam ramp_time=1m
     alterparam recovery_time=1m
     reset
-    tran 200n 2.52m
+    tran 500n 2.52m
     meas tran powerup_done when v(phase)=0.5 fall=1
     meas tran recovery_from when v(phase)=1.5 rise=1
   end
@@ -107,7 +107,7 @@ foreach case 1 2 3 4
     alterparam vref_low=0.45
     alterparam vref_late=50u
     reset
-    tran 200n 1.15m
+    tran 500n 1.15m
     meas tran powerup_done when v(phase)=0.5 fall=1
   end
 

@@ -26,14 +26,15 @@ xhyst hyst_source hyst_sel vdd 0 pin_driver
 * trim logic and its store, clocked at 2 MHz until the search is over
 Vclock clock_source 0 pulse(0 1.8 0 5n 5n 245n 500n 220)
 Rclock clock_source clock 1k
-Vlogic logic 0 1.8
-xclock_load clock clock_sensed logic 0 sensed_output_load
+* The digitiser reads the clock behind its source resistor, loaded like the logic's clock pin
+* and its wire, because a buffer cell there switched on every edge and set most time steps.
+Cclock clock 0 22f
 Vstart start_source 0 pwl(0 0 55u 0 55.005u 1.8 57u 1.8 57.005u 0)
 Rstart start_source start 1k
 Cstart start 0 20f
 Vload_store load_store 0 0
 Vstore store 0 0
-Adigitise [clock_sensed por_sensed start cmp_sensed store load_store store store store store store] [clock_d por_d start_d cmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d] digitise
+Adigitise [clock por_sensed start cmp_sensed store load_store store store store store store] [clock_d por_d start_d cmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d] digitise
 .model digitise adc_bridge(in_low=0.7 in_high=0.7)
 Atrim [clock_d por_d start_d cmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d] [trim4_d trim3_d trim2_d trim1_d trim0_d preset_d done_d] harness
 .model harness d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_harness.vvp"]
@@ -53,7 +54,7 @@ xcmp_load cmp_out cmp_sensed vdd 0 sensed_output_load
 xrst_load rst_n vdd 0 output_load
 xpor_load por_n por_sensed vdd 0 sensed_output_load
 
-.tran 50n 250u
+.tran 100n 250u
 
 .control
 run

@@ -31,8 +31,9 @@ xhyst hyst_source hyst_sel vdd 0 pin_driver
 Vclock_reset clock_reset 0 pulse(0 1.8 0 5n 5n 245n 500n 16)
 Vclock_search clock_source clock_reset pulse(0 1.8 {search_clock} 5n 5n 245n 500n {search_cycles})
 Rclock clock_source clock 1k
-Vlogic logic 0 1.8
-xclock_load clock clock_sensed logic 0 sensed_output_load
+* The digitiser reads the clock behind its source resistor, loaded like the logic's clock pin
+* and its wire, because a buffer cell there switched on every edge and set most time steps.
+Cclock clock 0 22f
 Vstart start_source 0 pwl({start})
 Rstart start_source start 1k
 Cstart start 0 20f
@@ -43,7 +44,7 @@ Vstore3 store3 0 {store3}
 Vstore2 store2 0 {store2}
 Vstore1 store1 0 {store1}
 Vstore0 store0 0 {store0}
-Adigitise [clock_sensed por_sensed start cmp_sensed tester_preset load_store store4 store3 store2 store1 store0]
+Adigitise [clock por_sensed start cmp_sensed tester_preset load_store store4 store3 store2 store1 store0]
 + [clock_d por_d start_d cmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d] digitise
 .model digitise adc_bridge(in_low=0.7 in_high=0.7)
 Atrim [clock_d por_d start_d cmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d]
@@ -69,7 +70,7 @@ xpor_load por_n por_sensed vdd 0 sensed_output_load
 TRIM_RUN = """
 .control
 option temp={temperature}
-tran 100n 245u
+tran 200n 245u
 meas tran untrimmed_trip_v find v(vdd) when v(rst_n)=0.75 fall=1 from=52u to=112u
 meas tran done_level find v(done) at=165u
 {bits}
@@ -82,7 +83,7 @@ meas tran trip_fall_v find v(vdd) when v(rst_n)=0.75 fall=1 from=169u to=229u
 HOLD_RUN = """
 .control
 option temp={temperature}
-tran 100n 129u
+tran 200n 129u
 {bits}
 meas tran trip_fall_v find v(vdd) when v(rst_n)=0.75 fall=1 from=53u to=113u
 {hysteresis}

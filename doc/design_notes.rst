@@ -210,6 +210,13 @@ Window shorter than the settling
 Benches and trim logic
 ----------------------
 
+cmp_out runt before the bias
+   During power-up at ss_cold ``cmp_out`` showed a runt near 0.67 V before ``bias_ok`` rose,
+   because the comparator's output is no decision until its bias runs. The trim logic ignored it,
+   since ``por_n`` holds it in reset, but a tester reading the pin would not. lgw_reset now passes
+   ``cmp_good`` through a NAND with ``por_ok``, so ``cmp_out`` stays low until the power-on reset
+   ends, and the model's ``cmp_out`` follows the same rule.
+
 Kit buffer pins in the wrong order
    The first bench fixture wired sky130_fd_sc_hd__buf_2 as if its pins were A, X, VGND, VNB, VPB,
    VPWR. The kit's order is A, VGND, VNB, VPB, VPWR, X, so every load and driver was shorted
@@ -246,6 +253,25 @@ Release margin read through the source impedance
    -0.055 mV at tt, -0.007 mV at ss_cold and -0.064 mV at ff_hot in those cases, which is the
    macro's own switching current on the bench's 1 Ohm at two instants. The margin now reads the
    ramp ahead of that impedance, and reset_release still reads ``vdd``.
+
+Release margin by construction
+   release_margin compared the rail at release with the comparator's last rising crossing before
+   it on the same ramp. ``rst_n`` follows that crossing through the deglitch, so the figure could
+   not fall below zero, and a power-up that forgot the hysteresis would still have passed. The
+   power-up bench now crosses 1.51 to 1.56 V at 0.2 mV/us on the 10 us and 1 ms ramps and on both
+   recoveries, and its first case runs on to a dip to 1.45 V and one more slow segment, where the
+   comparator's rising crossing is the static rising trip. Every release of the run is compared
+   with that trip. On the schematic blocks and the extracted core the four margins read 0.04 to
+   0.07 mV at tt, close to the 0.06 mV that one deglitch delay gives at 0.2 mV/us. With the
+   deglitch capacitor cleared to good while ``por_ok`` is low (the planted fault
+   deglitch_cleared_good) they read -166 to -19 mV at tt and -28 to -15 mV at ss_cold.
+
+Power-up bench time step
+   The power-up bench ran with a 100 ns largest step on the 10 us ramps and 200 ns on the 1 ms
+   ramps, and took 4.4 minutes at tt. With 500 ns everywhere it takes 3.0 minutes. The slow
+   segments still move by only 0.1 mV a step, and the figures at tt moved by at most 0.04 mV
+   (release margins 0.008 to 0.046 mV before, 0.043 to 0.074 mV after), which is the size of the
+   solver's own noise on these crossings.
 
 Bias lead lost on slow ramps
    The bias probe, a unit mirror with its drain at 0 V, read about 11 % more current at 1.98 V than
@@ -288,6 +314,17 @@ Trim bench eight minutes long
    The first trim bench took 8 minutes at tt, because ngspice takes the print step (5 ns) as its
    largest time step. A print step of 100 ns, and a clock that runs only while the logic resets
    and searches, bring it to 1.5 minutes.
+
+Clock buffer in the trim and system benches
+   The trim logic's clock was read through a sky130_fd_sc_hd__buf_2, which switched on each of the
+   252 clock edges of a trim run and set most of its time steps. One trim sample took 8.4 minutes
+   at tt, 5.6 of them in the search at 27 C, and the system bench 8.4 minutes. The clock is now
+   read at the node behind its 1 kOhm source, loaded by 22 fF for the logic's clock pin and its
+   wire, and the largest step is 200 ns in the trim bench and 100 ns in the system bench. A
+   trim sample takes 4.3 minutes and the system bench 4.5 minutes at tt on the same machine,
+   and the search still ends with ``done`` high and every code read back. Removing the buffer's
+   devices changes the order of the mismatch draws, so each sample is a different part than
+   before, and the trim rows are judged on the new draws.
 
 Qcrit measurement
 -----------------

@@ -6,8 +6,12 @@ specification added three more findings. The table keeps each finding with its f
 severity, the fix taken and the bench or row that covers it. Nothing in those two readings was
 simulated. DR15 to DR18 come from a review of the first circuit, which used short simulations of
 its schematic and a reading of the dip and ripple waveforms. DR19 comes from a review of the
-plan for the model bench, before the bench was written. Where a finding is covered by a bench,
-that bench is part of ``signoff run``.
+plan for the model bench, before the bench was written. DR20 to DR29 and DR34 come from a
+reading of the landed macro against the specification (every cell, the layout script and its
+picture, the benches of the release margin and the power-on detector, the Qcrit and model code
+and their tests), with hand arithmetic and one DC probe of a diode stack. DR30 to DR33 of that
+reading concern the overvoltage path, which is not built yet, and enter this table with it.
+Where a finding is covered by a bench, that bench is part of ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -168,3 +172,92 @@ that bench is part of ``signoff run``.
        step of the falling trip at the rail, judged as project rows of 3 to 9 mV at tt, ss_cold
        and ff_hot. A planted fault swaps the two select lines.
      - model bench (trim_step_min, trim_step_max), planted fault swapped_tap_select
+   * - DR20
+     - The 31 ladder units are drawn as a row of their own beside the main string, in netlist
+       order. A linear sheet-resistance gradient of 1 % across the string moves k = 0.4 by about
+       0.12 %, 4.5 mV at the rail, and the ladder's own steps by up to 10 %.
+     - serious
+     - Upper and lower units interleave about one centre, with the 31 ladder units in the middle
+       of one row and two dummies at each end. The layout script prints each group's centroid
+       offset from the row's centre.
+     - not built yet, listed in signoff/pending (``lgw_core_placement``)
+   * - DR21
+     - The layout script reads the netlist, orders devices by a generated rule and routes with a
+       search for free tracks. The input quad is ABBA only because of the order of lines in the
+       netlist, the first-stage mirror has no dummies, and the tap's wire carries 2.8 fF against
+       0.8 fF on vref.
+     - serious
+     - An explicit placement table and a typed wire list, with no netlist reader, router or track
+       search. ABBA quad with end dummies, mirror interleaved with dummies, tap and vref wiring
+       within 10 % of each other.
+     - not built yet, listed in signoff/pending (``lgw_core_placement``)
+   * - DR22
+     - lgw_core has no pins on its edge, no vdd and vss rails and no LEF, so it can't be placed or
+       connected without reading the GDS.
+     - serious
+     - Every port on metal at the cell's edge, met2 and met3 rails along the top and bottom, and a
+       LEF written by the same script and named in the configuration's lef key.
+     - not built yet, listed in signoff/pending (``lgw_core_lef``)
+   * - DR23
+     - lgw_core measures 147.67 by 173.31 um (25,593 um²), and most of it is routing channels.
+     - moderate
+     - Area target of 12,000 um² from the explicit placement.
+     - not built yet, listed in signoff/pending (``lgw_core_area``)
+   * - DR24
+     - release_margin compared the rail at release with the comparator's rising crossing on the
+       same ramp. ``rst_n`` follows that crossing through the deglitch, so the figure was positive
+       by construction, and a release with the hysteresis forgotten at power-up (1.50 V, 30 mV
+       below the static rising trip) would still pass.
+     - serious
+     - The power-up bench crosses the rising trip at 0.2 mV/us on every ramp, and in the same run
+       reads the static rising trip at the comparator's output on a 0.2 mV/us segment after a dip
+       to 1.45 V. release_margin is the rail at release less that trip.
+     - powerup bench (release_margin); planted fault deglitch_cleared_good, which clears the
+       deglitch capacitor to good while ``por_ok`` is low
+   * - DR25
+     - The POR rows read a release voltage and a hysteresis. A detector that never falls again
+       reads as a very large hysteresis, and a brown-out to 0.6 V would not re-arm it.
+     - serious
+     - Project row por_fall_v, 0.65 to 1.30 V, read on the downward sweep. A sweep with no falling
+       edge gives no figure, and the row fails.
+     - por bench (por_fall_v)
+   * - DR26
+     - lgw_por held one diode-connected NMOS into a chain of 24 long pull-downs, one drop and not
+       the diode stack that the specification names.
+     - serious
+     - Two or more diode-connected lvt devices in series from the rail, each with its body at its
+       source, into a pull-down that needs no bias, then the Schmitt trigger.
+     - por bench at tt, ss_cold and ff_hot (por_release_v, por_fall_v, por_hysteresis_mv); planted
+       fault shorted_por_diode, which shorts one diode of the stack
+   * - DR27
+     - The Qcrit ratio divided the worst Qcrit of the first supply in its list by that of the
+       second, and the model's offset was flip_tap less flip_vref. No test pinned either order.
+     - moderate
+     - Both ratios name their supplies, and the offset is a function of its own. Known-answer tests
+       with unequal stub values run in both orders.
+     - pytest (tests/test_qcrit.py, tests/test_model.py)
+   * - DR28
+     - The model's trip bench returned the ramp's start value when no crossing occurred inside its
+       short ramp, and such a trip could still land within 5 mV of a transistor trip.
+     - moderate
+     - A comparator that reads bad at the ramp's start stops the model's bench, as does a ramp with
+       no fall of ``rst_n``. The transistors' trip run checks that the comparator reads good 1 us
+       after preset is released.
+     - pytest (a code whose trip lies above the ramp, and one below it); model bench
+       (model_agreement)
+   * - DR29
+     - A parameter missing from the model's parameter file kept its typical value (no offset, no
+       hysteresis) and the model still ran.
+     - moderate
+     - The model stops with the parameter's name when any tap ratio, the offset, either hysteresis
+       or the deglitch delay is missing from the file.
+     - pytest that deletes one parameter at a time
+   * - DR34
+     - A two-diode POR releases near two drops plus the Schmitt threshold, and a hand estimate
+       spans 0.80 V at ff_hot to 1.38 V at ss_cold, outside 0.9 to 1.35 V. A DC probe of two
+       pfet_01v8_lvt diodes into an nfet_01v8 pull-down with its gate on the rail confirmed the
+       spread.
+     - serious
+     - The stack was sized from a table of its drops at ss_cold and ff_hot (doc/design_notes.rst,
+       POR_TABLE_PLACEHOLDER).
+     - por bench at tt, ss_cold and ff_hot, and once at ff, 85 C and 1.62 V outside CI
