@@ -3,10 +3,10 @@ lagrailwatch power-on detector thresholds
 .include fixture.sp
 .include ../cells/lagrailwatch.sp
 
-* The rail rises to 0.7 V in 100 us and sweeps at 1 mV/us through the rising switch point, steps to the
-* corner's rail, then steps to 1.2 V and sweeps down through the falling one. A switch point outside
-* the slow part is still caught on the steps.
-Vrail rail_source 0 pwl(0 0 100u 0.7 850u 1.45 870u {vdd} 900u {vdd} 920u 1.2 1420u 0.7)
+* The rail rises to 0.6 V in 60 us and sweeps at 1 mV/us to 1.45 V, visits the corner's rail,
+* holds at 1.57 V for 100 us and sweeps down at 1 mV/us to 0.55 V, below the lowest allowed
+* falling switch point.
+Vrail rail_source 0 pwl(0 0 60u 0.6 910u 1.45 930u {vdd} 980u {vdd} 1000u 1.57 1100u 1.57 2120u 0.55)
 Rrail rail_source vdd 1
 
 Vref_source vref_source 0 0.600
@@ -31,18 +31,39 @@ xpor_load por_n vdd 0 output_load
 
 .control
 save v(vdd) v(xdut.xpor.rail_good)
-tran 100n 1420u
+tran 100n 2120u
 
-* switch points at half the rail, a release below 0.7 V reads as 0
+* switch points at half the rail
 let good_margin = v(xdut.xpor.rail_good) - 0.5 * v(vdd)
-let rise_time = 0
-let fall_time = 0
-meas tran rise_time when good_margin=0 rise=1 from=100u to=870u
-meas tran fall_time when good_margin=0 fall=1 from=920u to=1420u
-meas tran por_release_v find v(vdd) at=$&rise_time
-meas tran por_fall_v find v(vdd) at=$&fall_time
-let por_hysteresis_mv = (por_release_v - por_fall_v) * 1000
-print por_release_v por_fall_v por_hysteresis_mv
+
+* falls of the detector with the rail at 1.57 V or above
+let high_rail = v(vdd) ge 1.57
+let flagged = good_margin lt 0
+let points = length(time)
+let later = flagged[1,points-1]
+let earlier = flagged[0,points-2]
+let high_later = high_rail[1,points-1]
+let high_rail_falls = mean(((later - earlier) gt 0) * high_later) * (points - 1)
+print high_rail_falls
+
+* A switch point that the sweep does not cross leaves its time negative, and its figure is not
+* printed, so the row fails rather than read a default.
+let rise_time = -1
+let fall_time = -1
+meas tran rise_time when good_margin=0 rise=1 from=60u to=1100u
+meas tran fall_time when good_margin=0 fall=1 from=1100u to=2120u
+if rise_time > 0
+  meas tran por_release_v find v(vdd) at=$&rise_time
+  print por_release_v
+end
+if fall_time > 0
+  meas tran por_fall_v find v(vdd) at=$&fall_time
+  print por_fall_v
+end
+if rise_time > 0 and fall_time > 0
+  let por_hysteresis_mv = (por_release_v - por_fall_v) * 1000
+  print por_hysteresis_mv
+end
 .endc
 
 .end

@@ -1,57 +1,46 @@
 .subckt lgw_por vref bias_ok pbias nbias por_ok vdd vss
 
 * rail detector
-* One diode-connected nmos from the rail into a long lvt pull-down with its gate at the rail. The
-* diode sits in its own p-well over deep n-well with its body at its source, so its drop carries no
-* body effect. Release is the diode drop plus the Schmitt trigger's rising threshold. The lvt
-* pull-down outruns the diode below about 0.7 V and holds detect near vss there.
-Mdiode vdd vdd detect detect sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Mpd1 detect vdd pd1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd2 pd1 vdd pd2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd3 pd2 vdd pd3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd4 pd3 vdd pd4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd5 pd4 vdd pd5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd6 pd5 vdd pd6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd7 pd6 vdd pd7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd8 pd7 vdd pd8 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd9 pd8 vdd pd9 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd10 pd9 vdd pd10 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd11 pd10 vdd pd11 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd12 pd11 vdd pd12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd13 pd12 vdd pd13 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd14 pd13 vdd pd14 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd15 pd14 vdd pd15 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd16 pd15 vdd pd16 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd17 pd16 vdd pd17 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd18 pd17 vdd pd18 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd19 pd18 vdd pd19 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd20 pd19 vdd pd20 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd21 pd20 vdd pd21 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd22 pd21 vdd pd22 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd23 pd22 vdd pd23 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mpd24 pd23 vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Two lvt pmos diodes, each in its own n-well with its body at its source, hang from the rail. At a
+* fixed current their drop moves by about 0.4 V from ss_cold to ff_hot, so the pull-down's current
+* must rise several hundred times over the same span for the drop to stay put. A native nmos with
+* its gate at its source does most of that and needs no bias. The 1/0.5 diodes drop about 0.3 V
+* each at every corner, and release sits near two drops plus the Schmitt trigger's rising point.
+Mdiode1 mid mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Mdiode2 detect detect mid mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bias-free pull-down
+* At 0.42 um the native device's current rises about 300 times from ss_cold to ff_hot, against
+* about 40 times at 1 um, and l = 0.9 is the longest that its model covers. It still carries about
+* 2 nA at ss_cold, enough for detect to follow a falling rail. The wide lvt pmos, held off with its
+* gate at its source, adds leakage that counts only at ff_hot and lifts release there by about
+* 0.15 V.
+Mpulldown detect vss vss vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mleak vss detect detect detect sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * schmitt trigger
-* rail_low falls when the rail is good. The pmos side sees only the diode drop, so its input
-* devices are lvt and short, which flips rail_low back within about 11 us of a brown-out to 0.6 V
-* at -20 C. The feedback pmos is long, which bounds the current of that side at 1.98 V. A strong
-* lvt pmos side lifts the rising threshold at ff and hot, which takes up part of the diode's spread.
-Mschmitt_n1 schmitt_n detect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Mschmitt_n2 rail_low detect schmitt_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Mschmitt_n3 vdd rail_low schmitt_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mschmitt_p1 schmitt_p detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mschmitt_p2 rail_low detect schmitt_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mschmitt_p3 vss rail_low schmitt_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* rail_low falls when the rail is good. The pmos side sees both diode drops, so its lvt inputs are
+* long (0.42/15) to keep its current small in the good state. The nmos inputs are short lvt
+* devices. The long feedback nmos (0.42/15) keeps the rising point low enough at ss_cold, and the
+* feedback pmos (0.42/4) sets the falling point.
+Mschmitt_n1 schmitt_n detect vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mschmitt_n2 rail_low detect schmitt_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mschmitt_n3 vdd rail_low schmitt_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mschmitt_p1 schmitt_p detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mschmitt_p2 rail_low detect schmitt_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mschmitt_p3 vss rail_low schmitt_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * fall assist
-* On a fast power-down the Schmitt trigger's pmos side sees only the diode drop, which at ss and
-* -20 C is close to the lvt threshold, so rail_low stayed low down to 0 V on a 2 us fall. A MIM
-* node charged through an lvt diode keeps the rail's last level, and a long lvt pmos from it pulls
-* rail_low up once the rail has fallen well below that level. On a slow sweep the node follows the
-* rail and the assist carries only leakage. Both devices sit in a well of the held node's own.
-Mhold_charge hold hold vdd hold sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* On a fast power-down detect lags the rail, and the Schmitt trigger's supply collapses before it
+* can flip. A MIM node charged through an lvt diode keeps the rail's last level, and a pmos from it
+* pulls rail_low up once detect has fallen well below that level. The assist is a regular pmos,
+* because an lvt one conducts on the two diode drops in normal operation and took the hysteresis
+* at ff_hot from 118 to 69 mV. To turn the regular device on early enough, the charging diode is a
+* short 2/0.35 device, which holds the node closer to the rail than a 0.42/1 one, and the assist
+* is 1/0.5. Both devices sit in a well of the held node's own.
+Mhold_charge hold hold vdd hold sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Chold hold vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-Massist rail_low detect hold hold sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Massist rail_low detect hold hold sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * detector buffer
 Mbufp rail_good rail_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -119,6 +108,7 @@ Moutn por_ok bad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd
 
 * estimated wire loads
 Cwire_detect detect vss 2f
+Cwire_mid mid vss 1f
 Cwire_schmitt_n schmitt_n vss 1f
 Cwire_schmitt_p schmitt_p vss 1f
 Cwire_rail_low rail_low vss 2f

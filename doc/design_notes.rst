@@ -184,6 +184,80 @@ Power-down not caught
    release of 1.173, 1.297 and 1.016 V with 181, 286 and 78 mV of hysteresis at tt, ss_cold and
    ff_hot (86 mV at ff_hot before).
 
+Diode stack sized from its drops
+   The rail detector is a stack of two diodes into a pull-down that needs no bias. Its drops were
+   tabulated first, on a scratch DC sweep of the stack alone (schematic, ngspice on the corner
+   header of a deck that ``signoff sim`` wrote), for two pfet_01v8_lvt diodes of 1/0.5 with their
+   bodies at their sources. At a fixed current of 10 nA a 1/1 diode drops 0.470 V at
+   ss_cold and 0.081 V at ff_hot, so a pull-down whose current barely moves gives a release far
+   outside the window. The table gives the pull-down current and the drop of each diode at a
+   1.1 V rail, and the rail at which the stack's lower end crosses 0.45 V. The 0.42/50 device is
+   five of 0.42/10 in series, because the model covers lengths up to 20 um.
+
+   ===================================  =======  =======  =======  ==============
+   Pull-down                            Corner   Current  Drop     Rail at 0.45 V
+   ===================================  =======  =======  =======  ==============
+   nfet_01v8 0.42/50, gate on the rail  ss_cold  92.8 nA  0.498 V  1.695 V
+                                        tt       227 nA   0.360 V  1.219 V
+                                        ff_hot   261 nA   0.172 V  0.462 V
+   native 0.42/0.9                      ss_cold  1.75 nA  0.323 V  1.096 V
+                                        tt       72.9 nA  0.292 V  1.026 V
+                                        ff_hot   661 nA   0.246 V  0.919 V
+   native 0.42/0.9, lvt leak 6/0.35     ss_cold  1.75 nA  0.323 V  1.096 V
+                                        tt       75.0 nA  0.294 V  1.029 V
+                                        ff_hot   1048 nA  0.291 V  1.016 V
+   ===================================  =======  =======  =======  ==============
+
+   A native nfet_03v3_nvt with its gate at its source is a pull-down that needs no bias, and at
+   0.42/0.9 its current rises about 300 times from ss_cold to ff_hot, so the drops stay within
+   0.08 V of each other, and within 0.03 V with the leakage device. A wide lvt PMOS held off with its gate at its source adds leakage
+   that matters only at ff_hot. On a scratch sweep of the detector alone (schematic) it released
+   at 0.839 V at ff_hot without the leakage device and at 0.990 V with it.
+
+Stack current of picoamps at ss_cold
+   The first stack used only an lvt PMOS held off as its pull-down, which sets each drop by a
+   ratio of device sizes. At ss_cold it carries about 3 pA (4/0.35), and on a scratch sweep of the
+   detector alone (schematic) ``detect`` followed a falling rail at about 0.7 of its slope and was
+   still at 0.40 V with the rail at 0.47 V, so the detector never fell. The native pull-down
+   carries about 1.7 nA there.
+
+Schmitt trigger rising late at ss_cold
+   With the stack's drops at about 0.3 V, the Schmitt trigger's PMOS side sees both drops and its
+   inputs are long lvt devices (0.42/15). A feedback NMOS of 0.42/2 held the rising point high,
+   and release came at 1.435 V at ss_cold on the detector's scratch sweep (schematic). At 0.42/15
+   it comes at 1.276 V.
+
+Power-down not caught with the stack
+   The stack's detect node follows a 2 us fall from 1.62 V to 0 V only partly, because its
+   pull-down carries a few nanoamps at ss_cold. With a regular 0.42/1 assist from a hold node
+   charged through a 0.42/1 lvt diode, the detector fell only with the rail at 0.68 V,
+   and ``por_ok``, ``por_n`` and ``rst_n`` were left at 0.49, 0.45 and 0.34 V with the rail at
+   0 V (schematic, scratch copy of the powerup deck at ss_cold). An lvt assist turned on early but
+   conducts on the two diode drops in normal operation, and on the detector's scratch sweep it took
+   the hysteresis at ff_hot from 118 to 69 mV. The assist is now a regular PMOS of 1/0.5, and the
+   hold node is charged through a short 2/0.35 lvt diode, which keeps it closer to the rail. On the
+   same scratch deck the detector falls at 0.956 V (ss_cold), 1.037 V (tt) and 0.868 V (ff_hot),
+   ``por_ok`` falls at most 13 mV of rail later, and all three outputs end within 0.06 V of 0 V.
+
+Detector thresholds with the stack
+   The por bench reads the detector's Schmitt output on a sweep of 1 mV/us up from 0.6 V and down
+   to 0.55 V, after a hold of 100 us at 1.57 V. The results below come from
+   ``signoff sim signoff/lagrailwatch.toml por --corner CORNER`` on the schematic with the drawn
+   core's extraction, and from the crossings configuration at ff_hot_low_vdd and
+   ff_hot_low_vdd_high_rc. The crossings change nothing here, because the sweep's switch points do
+   not depend on the corner's rail and the rail detector holds no resistor. lgw_por draws 0.47 uA
+   at tt against its budget of 0.9 uA, read on a copy of the iq deck with a meter in its supply.
+
+   ======================  =======  =======  ==========  ===============
+   Corner                  Release  Fall     Hysteresis  Falls at 1.57 V
+   ======================  =======  =======  ==========  ===============
+   tt                      1.110 V  0.930 V  180 mV      0
+   ss_cold                 1.275 V  1.016 V  259 mV      0
+   ff_hot                  1.003 V  0.888 V  115 mV      0
+   ff_hot_low_vdd          1.003 V  0.888 V  115 mV      0
+   ff_hot_low_vdd_high_rc  1.003 V  0.888 V  115 mV      0
+   ======================  =======  =======  ==========  ===============
+
 Deglitch and enable window
 --------------------------
 
