@@ -31,7 +31,7 @@ xpor_load por_n vdd 0 output_load
 
 .control
 save v(vdd) v(xdut.xpor.rail_good)
-tran 100n 2120u
+tran 1u 2120u
 
 * switch points at half the rail
 let good_margin = v(xdut.xpor.rail_good) - 0.5 * v(vdd)

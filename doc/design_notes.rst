@@ -249,6 +249,8 @@ Detector thresholds with the stack
    ff_hot_low_vdd_high_rc. The crossings change nothing here, because the sweep's switch points do
    not depend on the corner's rail and the rail detector holds no resistor. lgw_por draws 0.47 uA
    at tt against its budget of 0.9 uA, read on a copy of the iq deck with a meter in its supply.
+   The bench's largest step was later raised from 100 ns to 1 us, 1 mV of rail on the sweep, and
+   the figures at tt, ss_cold and ff_hot moved by at most 1 mV.
 
    ======================  =======  =======  ==========  ===============
    Corner                  Release  Fall     Hysteresis  Falls at 1.57 V
@@ -259,6 +261,13 @@ Detector thresholds with the stack
    ff_hot_low_vdd          1.003 V  0.888 V  115 mV      0
    ff_hot_low_vdd_high_rc  1.003 V  0.888 V  115 mV      0
    ======================  =======  =======  ==========  ===============
+
+cmp_out runt before the bias
+   During power-up at ss_cold ``cmp_out`` showed a runt near 0.67 V before ``bias_ok`` rose,
+   because the comparator's output is no decision until its bias runs. The trim logic ignored it,
+   since ``por_n`` holds it in reset, but a tester reading the pin would not. lgw_reset now passes
+   ``cmp_good`` through a NAND with ``por_ok``, so ``cmp_out`` stays low until the power-on reset
+   ends, and the model's ``cmp_out`` follows the same rule.
 
 Deglitch and enable window
 --------------------------
@@ -283,13 +292,6 @@ Window shorter than the settling
 
 Benches and trim logic
 ----------------------
-
-cmp_out runt before the bias
-   During power-up at ss_cold ``cmp_out`` showed a runt near 0.67 V before ``bias_ok`` rose,
-   because the comparator's output is no decision until its bias runs. The trim logic ignored it,
-   since ``por_n`` holds it in reset, but a tester reading the pin would not. lgw_reset now passes
-   ``cmp_good`` through a NAND with ``por_ok``, so ``cmp_out`` stays low until the power-on reset
-   ends, and the model's ``cmp_out`` follows the same rule.
 
 Kit buffer pins in the wrong order
    The first bench fixture wired sky130_fd_sc_hd__buf_2 as if its pins were A, X, VGND, VNB, VPB,

@@ -225,10 +225,12 @@ Where a finding is covered by a bench, that bench is part of ``signoff run``.
      - lgw_por held one diode-connected NMOS into a chain of 24 long pull-downs, one drop and not
        the diode stack that the specification names.
      - serious
-     - Two or more diode-connected lvt devices in series from the rail, each with its body at its
-       source, into a pull-down that needs no bias, then the Schmitt trigger.
-     - por bench at tt, ss_cold and ff_hot (por_release_v, por_fall_v, por_hysteresis_mv); planted
-       fault shorted_por_diode, which shorts one diode of the stack
+     - Two diode-connected pfet_01v8_lvt devices in series from the rail, each in its own n-well
+       with its body at its source, into a pull-down that needs no bias, then the Schmitt trigger.
+       The bench also counts falls of the detector with the rail held at 1.57 V (project row
+       por_high_rail_falls).
+     - por bench at tt, ss_cold and ff_hot (por_release_v, por_fall_v, por_hysteresis_mv,
+       por_high_rail_falls); planted fault shorted_por_diode, which bypasses one diode of the stack
    * - DR27
      - The Qcrit ratio divided the worst Qcrit of the first supply in its list by that of the
        second, and the model's offset was flip_tap less flip_vref. No test pinned either order.
@@ -258,6 +260,10 @@ Where a finding is covered by a bench, that bench is part of ``signoff run``.
        pfet_01v8_lvt diodes into an nfet_01v8 pull-down with its gate on the rail confirmed the
        spread.
      - serious
-     - The stack was sized from a table of its drops at ss_cold and ff_hot (doc/design_notes.rst,
-       POR_TABLE_PLACEHOLDER).
-     - por bench at tt, ss_cold and ff_hot, and once at ff, 85 C and 1.62 V outside CI
+     - The stack was sized from a table of its drops at ss_cold, tt and ff_hot, kept in the design
+       notes (Diode stack sized from its drops). Two pfet_01v8_lvt diodes of 1/0.5 feed a native
+       nfet_03v3_nvt of 0.42/0.9 with its gate at its source, whose current rises about 300 times
+       from ss_cold to ff_hot, so the drops stay within 0.08 V of each other. A wide lvt PMOS held
+       off beside it adds leakage that lifts release at ff_hot.
+     - por bench at tt, ss_cold and ff_hot, and once at ff, 85 C and 1.62 V with both resistor
+       corners outside CI (crossings configuration)
