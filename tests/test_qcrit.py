@@ -186,11 +186,8 @@ def test_latch_judge_reads_the_settled_state():
         judge(middle, 1, 1.8)
 
 
-class BalancedSession:
-    """Stands in for ngspice with a cell that stays balanced after every strike."""
-
-    def __init__(self):
-        self.stops = []
+class QuietSession:
+    """Takes a deck and its settings without a simulator."""
 
     def load(self, deck):
         pass
@@ -200,6 +197,13 @@ class BalancedSession:
 
     def alter_source(self, name, function, values):
         pass
+
+
+class BalancedSession(QuietSession):
+    """Stands in for ngspice with a cell that stays balanced after every strike."""
+
+    def __init__(self):
+        self.stops = []
 
     def transient(self, tstop, names):
         self.stops.append(tstop)
@@ -281,20 +285,11 @@ def test_missing_cell_is_refused(tmp_path):
         qcrit.StrikeBench(qcrit.Session(), deck, qcrit.LatchJudge())
 
 
-class ScriptedSession:
+class ScriptedSession(QuietSession):
     """Stands in for ngspice with a cell whose waveforms a function gives, checked as ngspice's are."""
 
     def __init__(self, q, qb):
         self.q, self.qb = q, qb
-
-    def load(self, deck):
-        pass
-
-    def alter(self, **parameters):
-        pass
-
-    def alter_source(self, name, function, values):
-        pass
 
     def transient(self, tstop, names):
         wave = synthetic(tstop, 100, q=self.q, qb=self.qb)
