@@ -12,7 +12,8 @@ given below against the supply.
 The macro contains a beta-multiplier bias with start-up, a res_high_po divider with a 5-bit trim
 ladder and tap tree, a two-stage comparator with a pfet_01v8_lvt input pair and switched-current
 hysteresis, a current-starved deglitch delay with an enable settle window, and a power-on
-detector that also waits for the bias and the reference. The divider, tap tree, comparator and
+detector, a stack of two diodes into a bias-free pull-down with a Schmitt trigger, that also
+waits for the bias and the reference. The divider, tap tree, comparator and
 hysteresis sink form the drawn core ``lgw_core``. The trim search ``lgw_trim`` is synthesised
 logic on sky130_fd_sc_hd and belongs to the test set-up, not to the macro.
 
@@ -29,7 +30,7 @@ Every figure below names the run that made it and the netlist that was simulated
      - Run
    * - CI
      - ``signoff run signoff/lagrailwatch.toml`` and ``signoff run signoff/lgw_core.toml`` in
-       ``.ci/run`` on a clean clone of commit fa94f71 with an empty HOME. The macro's benches
+       ``.ci/run`` on a clean clone of commit b298891 with an empty HOME. The macro's benches
        simulate lgw_core from the Magic extraction of its layout and the other blocks from their
        schematics with estimated wire loads (written "extracted core" below).
    * - records
@@ -38,6 +39,9 @@ Every figure below names the run that made it and the netlist that was simulated
    * - qcrit curve
      - ``make qcrit-curve`` at commit a23c1dc, outside CI. It runs the Qcrit bisection on
        the 6T cell's schematic over supply at tt, ss_cold and ff_hot.
+   * - oxide record
+     - ``make oxide`` at commit 8aaed2b, outside CI. It bisects the oxide breakdown's K on the
+       6T cell's schematic at tt, ss_cold, ff_hot and fs at 85 C.
 
 The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, high resistance and capacitance) and
 ff_hot (1.98 V, 85 C, low resistance and capacitance). The skewed corners sf_hot and fs_cold are
@@ -80,7 +84,8 @@ Ports
        logic during a search, 0 in use
    * - cmp_out
      - output
-     - Raw comparator decision, 1 when the rail is above the trip
+     - Comparator decision, 1 when the rail is above the trip. Held at 0 while ``por_n`` is low,
+       because the comparator decides nothing before its bias runs
    * - rst_n
      - output
      - Reset, low when asserted
@@ -140,7 +145,7 @@ Characteristics
    * - Falling trip at code 00000
      - 27 C, mean less and plus 3 sigma of 10 samples
      - reported
-     - 1.457 to 1.541 V
+     - 1.454 to 1.543 V
      - CI, extracted core
    * - Hysteresis, hyst_sel 0 and 1
      - static, all corners
@@ -150,7 +155,7 @@ Characteristics
    * - Hysteresis on the trim samples
      - both presets at -20, 27 and 85 C
      - 20 to 50 mV
-     - 27.1 to 44.0 mV
+     - 27.0 to 43.2 mV
      - CI, extracted core
    * - False resets under ripple
      - 1.62 V, 100 mV peak to peak, 1 and 50 MHz, 1 ns edges
@@ -165,27 +170,37 @@ Characteristics
    * - Rail at reset release
      - 10 us and 1 ms ramps
      - at least 1.50 V
-     - 1.531 V lowest
+     - 1.530 V lowest
+     - CI, extracted core
+   * - Release less the static rising trip
+     - both ramps and their recoveries, trip read at 0.2 mV/us in the same run
+     - at least 0 mV
+     - 0.002 mV lowest (ff_hot)
      - CI, extracted core
    * - Reset held during power-up
      - highest ``rst_n`` over the rail from 0.6 to 1.50 V
      - at most 0.3
-     - 2.9e-4
+     - 2.1e-4
      - CI, extracted core
    * - Bias settled before release
      - 10 us and 1 ms ramps
      - at least 0 us
-     - 1.6 us shortest (ff_hot)
+     - 18.0 us shortest (ss_cold)
      - CI, extracted core
    * - Power-on detector release
      - slow rail sweep, detector output
      - 0.9 to 1.35 V
-     - 1.016 to 1.297 V
+     - 1.003 to 1.275 V
+     - CI, extracted core
+   * - Power-on detector fall
+     - same sweep, down to 0.55 V
+     - 0.65 to 1.30 V
+     - 0.888 to 1.016 V
      - CI, extracted core
    * - Power-on detector hysteresis
      - same sweep
      - at least 50 mV
-     - 78 mV lowest (ff_hot)
+     - 115 mV lowest (ff_hot)
      - CI, extracted core
    * - Reference detector
      - slow vref sweep with the rail good
@@ -195,17 +210,22 @@ Characteristics
    * - Quiescent current
      - tt, 1.8 V, 27 C, enabled, rail good
      - at most 12 uA
-     - 4.60 uA
+     - 4.37 uA
      - CI, extracted core
    * - Qcrit at 1.48 V over Qcrit at 1.80 V
      - same corner, five corners
      - at least 0.65
      - 0.716 lowest (ff_hot)
      - CI, 6T cell schematic
+   * - Degraded Qcrit over fresh Qcrit at 1.80 V
+     - oxide breakdown of 1e-6 A/V^5, 1.48 to 2.12 V, tt, ss_cold and ff_hot
+     - at least 0.65
+     - 0.700 lowest (ff_hot)
+     - CI, 6T cell schematic
    * - Model's falling trip less the transistors'
      - code 00000, 1 mV/us
      - -5 to 5 mV
-     - 1.22 mV at tt, 0.94 to 1.22 mV overall
+     - 1.23 mV at tt, 0.93 to 1.23 mV overall
      - CI, model and extracted core
    * - Trim step
      - each code to the next, 32 tap ratios
@@ -277,7 +297,7 @@ Trip spread before and after trim
 The specification binds the trimmed trip and asks for the untrimmed spread to be reported. On
 the transistors the trim bench trims 10 mismatch samples at each corner and reads each falling
 trip at -20, 27 and 85 C (CI, extracted core). Before trim the trip at code 00000 spread from
-1.457 to 1.541 V (mean less and plus 3 sigma), and after trim every sample lay between 1.496 and
+1.454 to 1.543 V (mean less and plus 3 sigma), and after trim every sample lay between 1.496 and
 1.505 V at every temperature.
 
 A longer record runs through the model (``make records``). The model takes its tap ratios,
@@ -341,13 +361,25 @@ deglitch delay has run. ``por_n`` waits for the rail detector, for the bias and 
 reference, so a rail that rises before vref is present keeps the part in reset. With vref held
 at 0.45 V through a 1 ms ramp, release came at 1.62 V or above (row late_reference). On 10 us
 and 1 ms ramps from 0 V, and on recovery from a brown-out to 0.6 V, the highest ``rst_n`` below
-1.50 V was 2.9e-4 of the rail, and release came at 1.531 V or above, at least 1.6 us after the
+1.50 V was 2.1e-4 of the rail, and release came at 1.530 V or above, at least 18.0 us after the
 bias current had settled within 10 % (CI, extracted core).
+
+The power-up bench crosses 1.51 to 1.56 V at 0.2 mV/us on each ramp, and reads the static rising
+trip in the same run, at the comparator's output on one more slow segment after a dip to 1.45 V.
+Every release came 0.002 to 0.068 mV above that trip (CI, extracted core), the deglitch delay at
+that rate less the solver's scatter of about 0.03 mV, so the hysteresis is in force from the
+first release on.
+
+The power-on detector is a stack of two lvt PMOS diodes, each in its own well, into a native
+NMOS with its gate at its source, which needs no bias, and a Schmitt trigger. On a slow sweep its
+output rose at 1.003 to 1.275 V and fell at 0.888 to 1.016 V, and it did not fall with the rail
+held at 1.57 V (CI, extracted core). The detector draws 0.47 uA at tt (schematic, read outside CI
+on a copy of the iq bench).
 
 Quiescent current
 -----------------
 
-The macro draws 4.60 uA from the rail at tt, 1.8 V and 27 C with ``en`` at 1 and the rail good,
+The macro draws 4.37 uA from the rail at tt, 1.8 V and 27 C with ``en`` at 1 and the rail good,
 read from a transient after every start-up has settled (CI, extracted core). The limit is 12 uA.
 
 Critical charge of the protected cell
@@ -444,14 +476,12 @@ Qcrit at 1.80 V, at tt, ss_cold and ff_hot.
      - 8.02e-6 A/V^5
      - 2.12 V, rising
 
-All figures come from two runs of the 6T cell's schematic at commit 8aaed2b. The degraded Qcrit
-and qcrit_oxide_ratio at tt, ss_cold and ff_hot come from the qcrit bench, run by
-``signoff sim signoff/lagrailwatch.toml qcrit --corner CORNER`` once at each of the five
-corners. It also printed 0.705 at sf_hot and 0.738 at fs_cold, where the row does not apply. CI
-has not yet run this commit. K_margin, V_opt and the figures at fs_hot come from the oxide
-record, ``make oxide``, run outside CI. It runs ``lagrailwatch.oxide`` at tt, ss_cold, ff_hot
-and fs_hot, a corner of the record's own configuration ``plots/qcrit_oxide.toml`` with process
-fs, 1.62 V and 85 C.
+All figures come from the 6T cell's schematic. The degraded Qcrit and qcrit_oxide_ratio at tt,
+ss_cold and ff_hot come from the qcrit bench in CI, which also printed 0.705 at sf_hot and 0.738
+at fs_cold, where the row does not apply. K_margin, V_opt and the figures at fs_hot come from the
+oxide record, ``make oxide``, run outside CI at commit 8aaed2b, whose cell and Qcrit code are
+those of the CI run. It runs ``lagrailwatch.oxide`` at tt, ss_cold, ff_hot and fs_hot, a corner
+of the record's own configuration ``plots/qcrit_oxide.toml`` with process fs, 1.62 V and 85 C.
 
 K_margin is the largest K for which the ratio stays at 0.65 or above. The record bisects K on a
 log scale between 1e-7 and 1e-4 A/V^5 in 12 steps, so the lowest K tried that fails the ratio
@@ -493,8 +523,12 @@ of the rail detector, the bias and the reference detector, each a Schmitt trigge
 ``vref`` are real inputs. The model bench takes the tap ratio at all 32 codes from DC operating
 points of lgw_core, the offset from a slow vref ramp, the static hysteresis of both presets, and
 the delay from a comparator edge to ``rst_n`` through lgw_deglitch and lgw_reset, each at the
-corner under test. The power-on and reference thresholds keep their typical values. The model's
-falling trip at code 00000 agrees with the transistors' within the figure in Characteristics.
+corner under test. The power-on and reference thresholds keep their typical values. Every tap
+ratio, the offset, both hysteresis presets and the deglitch delay must be in the parameter file,
+and the model stops with the name of any that is missing. Its trip bench stops as well when the
+comparator reads bad at the start of the ramp, so a trip is always a crossing inside the ramp.
+The model's falling trip at code 00000 agrees with the transistors' within the figure in
+Characteristics.
 
 Trim logic implementation
 -------------------------
@@ -558,9 +592,13 @@ row named.
        still agrees with the transistors at code 00000.
      - trim_step_min (-6.8 to -6.7 mV at tt, ss_cold and ff_hot)
    * - shorted_por_diode
-     - The power-on detector's diode has its source on the rail, so the diode is shorted and the
-       detector never releases.
-     - por_release_v (no release at any of the three corners)
+     - The second diode of the power-on detector's stack has its source and body typed as the
+       rail, so the first diode is bypassed and the detector releases one drop early.
+     - por_release_v (0.601 V at tt, 0.664 V at ss_cold, no release at ff_hot)
+   * - deglitch_cleared_good
+     - The deglitch capacitor is pulled to its good level while ``por_ok`` is low, so ``rst_n``
+       follows ``por_ok`` at power-up instead of waiting for the comparator.
+     - release_margin (-323 to -15 mV over the three corners)
    * - kept_bit_inverted
      - The search keeps the trial bit on a good decision and drops it on a bad one.
      - logic_bench (6039 failed checks)

@@ -340,7 +340,10 @@ Release margin by construction
    with that trip. On the schematic blocks and the extracted core the four margins read 0.04 to
    0.07 mV at tt, close to the 0.06 mV that one deglitch delay gives at 0.2 mV/us. With the
    deglitch capacitor cleared to good while ``por_ok`` is low (the planted fault
-   deglitch_cleared_good) they read -166 to -19 mV at tt and -28 to -15 mV at ss_cold.
+   deglitch_cleared_good) they read -166 to -19 mV at tt and -28 to -15 mV at ss_cold. In the CI
+   run that the README's results name, the lowest margin is 0.002 mV, on the recovery from the
+   brown-out at ff_hot, where the deglitch delay is shortest and the solver's scatter of about
+   0.03 mV takes up most of it.
 
 Power-up bench time step
    The power-up bench ran with a 100 ns largest step on the 10 us ramps and 200 ns on the 1 ms

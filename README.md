@@ -24,19 +24,19 @@ curves.
   |        |                           en ---------> |  hysteresis sink           |
   |        | por_ok                    <-- hyst_on, preset_int -------------------+
   |        v
-  +-- lgw_reset: rst_n = por_ok AND (bor_good OR NOT en), por_n = por_ok, cmp_out = cmp_good
+  +-- lgw_reset: rst_n = por_ok AND (bor_good OR NOT en), por_n = por_ok, cmp_out = cmp_good AND por_ok
 
  lgw_trim (SystemVerilog): clk, start, cmp_out, por_n --> trim[4:0], preset, done
 ```
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit fa94f71, made on
-2026-12-25 with an empty HOME. Both `signoff run signoff/lgw_core.toml` and
-`signoff run signoff/lagrailwatch.toml` ended SIGNOFF PASS, with nothing failing and no row of the
-specification left open. Later commits change only documents, docstrings, test inputs, the line
-that CI prints when no item is open, and the helper through which the model bench and the records
-call Icarus. Each run writes its table to `build/signoff/NAME/spec/table.md`.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit b298891, made on
+2026-12-26 with an empty HOME. Both `signoff run signoff/lgw_core.toml` and
+`signoff run signoff/lagrailwatch.toml` ended SIGNOFF PASS, with nothing failing. The items that
+CI printed from `signoff/pending` are parts of the plan that are not built yet, the redrawn core
+and the overvoltage path. Later commits change only documents and add the CI time to
+`signoff/pending`. Each run writes its table to `build/signoff/NAME/spec/table.md`.
 
 The Netlist column says what was simulated. In every bench of the macro, lgw_core is the Magic
 extraction of its drawn layout and the other blocks are their schematics with estimated wire loads
@@ -50,31 +50,34 @@ model and from the routed trim logic.
 | Row | Limit | tt | tt, ss_cold and ff_hot | Netlist | Status |
 |---|---|---|---|---|---|
 | trip_fall_trimmed, falling trip after one trim at 27 C, at -20, 27 and 85 C, 10 mismatch samples | 1.48 to 1.52 V | 1.496 to 1.504 V | 1.496 to 1.505 V | extracted core | met |
-| trip_fall_untrimmed, falling trip at code 00000, 27 C, mean less and plus 3 sigma of 10 samples | reported | 1.458 to 1.541 V | 1.457 to 1.541 V | extracted core | reported |
+| trip_fall_untrimmed, falling trip at code 00000, 27 C, mean less and plus 3 sigma of 10 samples | reported | 1.455 to 1.542 V | 1.454 to 1.543 V | extracted core | reported |
 | hysteresis, both presets, static | 20 to 50 mV | 30.5 and 37.5 mV | 28.4 to 41.3 mV | extracted core | met |
-| sampled_hysteresis, both presets at -20, 27 and 85 C on the trim samples (project row) | 20 to 50 mV | 28.0 to 43.0 mV | 27.1 to 44.0 mV | extracted core | met |
+| sampled_hysteresis, both presets at -20, 27 and 85 C on the trim samples (project row) | 20 to 50 mV | 27.9 to 42.2 mV | 27.0 to 43.2 mV | extracted core | met |
 | core_hysteresis, both presets, lgw_core configuration | 20 to 50 mV | 30.7 and 37.4 mV | 28.6 to 41.1 mV | extracted core alone | met |
 | ripple_immunity, resets at 1.62 V with 1 and 50 MHz ripple | 0 | 0 | 0 | extracted core | met |
 | ripple_flips, comparator flips in the same run (project row) | 0 | 0 | 0 | extracted core | met |
 | dip_response, reset after the start of a 2 us dip to 1.40 V | at most 1 us | 0.51 us | 0.65 us (ss_cold) | extracted core | met |
 | bias_step_ratio, largest step of vdd less pbias over the dip edge's height (project row) | at most 0.05 | 0.029 | 0.030 (ff_hot) | extracted core | met |
-| reset_hold, highest rst_n/vdd from 0.6 to 1.50 V | at most 0.3 | 1.0e-4 | 2.9e-4 (ss_cold) | extracted core | met |
-| reset_release, rail at release | at least 1.50 V | 1.533 V | 1.531 V (ss_cold) | extracted core | met |
-| release_margin, release less the comparator's rising crossing | at least 0 mV | 0 mV | 0 mV | extracted core | met |
-| bias_startup, release after the bias settles within 10 % | at least 0 us | 3.1 us | 1.6 us (ff_hot) | extracted core | met |
+| reset_hold, highest rst_n/vdd from 0.6 to 1.50 V | at most 0.3 | 8.8e-5 | 2.1e-4 (ss_cold) | extracted core | met |
+| reset_release, rail at release | at least 1.50 V | 1.532 V | 1.530 V (ss_cold) | extracted core | met |
+| release_margin, release less the static rising trip read in the same run | at least 0 mV | 0.039 mV | 0.002 mV (ff_hot) | extracted core | met |
+| bias_startup, release after the bias settles within 10 % | at least 0 us | 18.8 us | 18.0 us (ss_cold) | extracted core | met |
 | late_reference, release with vref held at 0.45 V on a 1 ms ramp (project row) | at least 1.50 V | 1.80 V | 1.62 V (ss_cold) | extracted core | met |
 | vref_ok_rise, vref at which por_n rises on a slow sweep (project row) | 0.50 to 0.58 V | 0.546 V | 0.530 to 0.566 V | extracted core | met |
 | vref_ok_fall, vref at which por_n falls on the same sweep (project row) | 0.50 to 0.58 V | 0.541 V | 0.525 to 0.560 V | extracted core | met |
 | vref_ok_low_start, por_n over the rail with vref at 0.40 V (project row) | at most 0.1 | 2.9e-9 | 4.8e-9 (ff_hot) | extracted core | met |
-| por_release_v, rail at which the detector's Schmitt output rises on a slow sweep (project row) | 0.9 to 1.35 V | 1.173 V | 1.016 to 1.297 V | extracted core | met |
-| por_hysteresis_mv, rising less falling switch point of the detector (project row) | at least 50 mV | 181 mV | 78 mV (ff_hot) | extracted core | met |
+| por_release_v, rail at which the detector's Schmitt output rises on a slow sweep (project row) | 0.9 to 1.35 V | 1.110 V | 1.003 to 1.275 V | extracted core | met |
+| por_fall_v, rail at which it falls on the same sweep down to 0.55 V (project row) | 0.65 to 1.30 V | 0.930 V | 0.888 to 1.016 V | extracted core | met |
+| por_high_rail_falls, falls of the detector with the rail held at 1.57 V (project row) | 0 | 0 | 0 | extracted core | met |
+| por_hysteresis_mv, rising less falling switch point of the detector (project row) | at least 50 mV | 179 mV | 115 mV (ff_hot) | extracted core | met |
 | qcrit_ratio, Qcrit at 1.48 V over Qcrit at 1.80 V (also sf_hot and fs_cold) | at least 0.65 | 0.743 | 0.716 (ff_hot) | schematic | met |
+| qcrit_oxide_ratio, lowest Qcrit from 1.48 to 2.12 V with an oxide breakdown of 1e-6 A/V^5, over fresh Qcrit at 1.80 V (project row) | at least 0.65 | 0.724 | 0.700 (ff_hot) | schematic | met |
 | cell_write_read, bits read wrong | 0 | 0 | 0 | schematic | met |
-| quiescent_current, tt only | at most 12 uA | 4.60 uA | | extracted core | met |
+| quiescent_current, tt only | at most 12 uA | 4.37 uA | | extracted core | met |
 | function_typical, whole-circuit sequence errors | 0 | 0 | | extracted core | met |
 | function_corners, whole-circuit sequence errors | 0 | 0 | 0 | extracted core | met |
 | stored_code_trip, trip after a power cycle with code +4 restored from the store (project row) | 1.48 to 1.52 V | 1.498 V | 1.497 to 1.499 V | extracted core | met |
-| model_agreement, model's falling trip less the transistors' at code 00000 | -5 to 5 mV | 1.22 mV | 0.94 to 1.22 mV | model and extracted core | met |
+| model_agreement, model's falling trip less the transistors' at code 00000 | -5 to 5 mV | 1.23 mV | 0.93 to 1.23 mV | model and extracted core | met |
 | trim_step_min and trim_step_max, fall of the trip from each code to the next, 32 tap ratios (project rows) | 3 to 9 mV | 5.36 to 6.82 mV | 5.34 to 6.87 mV | extracted core | met |
 | logic_bench, failed checks of the trim bench | 0 | 0 | | RTL and model in Icarus | met |
 | logic_reset, output bits x or z after reset | 0 | 0 | | RTL in Icarus | met |
@@ -82,21 +85,48 @@ model and from the routed trim logic.
 | logic_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.132 ns (fast) | | routed trim logic | met |
 | logic_route_violations | 0 | 0 | | routed trim logic | met |
 
-The release follows the comparator's rising crossing by one deglitch delay, which on a 1 ms ramp is
-a fraction of a millivolt of rail. On the 10 us ramps the comparator's crossing and the release
-both come after the ramp has ended, on the flat rail, so release_margin reads 0 mV there.
-bias_startup reads a unit mirror of pbias. Over the 10 us and 1 ms ramps, reset is released at
-least 3.1 us (tt), 5.7 us (ss_cold) and 1.6 us (ff_hot) after the bias current has settled within
-10 % of its final value. No item is open, so `signoff/pending` is empty.
+The power-up bench crosses the rising trip at 0.2 mV/us on every ramp, and its first case ends with
+a dip to 1.45 V and one more slow segment, where the comparator's rising crossing is the static
+rising trip. release_margin is the rail at each release less that trip. A correct release comes
+one deglitch delay after the crossing, 0.03 to 0.07 mV of rail at that rate, and the solver's own
+scatter on these crossings is about 0.03 mV, so the lowest figure (0.002 mV, on the recovery from
+a brown-out at ff_hot) sits at that floor. bias_startup reads a unit mirror of pbias, and the bias
+current settles within 10 % at least 18.0 us before any release.
 
-The four planted faults of `signoff/lagrailwatch.toml` and `signoff/lgw_core.toml` were caught
-in the same run. Swapped tap-tree select lines failed trim_step_min (-6.8 to -6.7 mV at the three
-corners), a shorted power-on detector diode failed por_release_v (no release at any of the three
-corners), an inverted kept bit in the trim logic failed logic_bench (6039 failed checks), and a
-missing source and drain contact in the core's layout failed LVS.
+The five planted faults of `signoff/lagrailwatch.toml` and `signoff/lgw_core.toml` were caught in
+the same run. Swapped tap-tree select lines failed trim_step_min (-6.8 to -6.7 mV at the three
+corners). A bypassed diode in the power-on detector's stack failed por_release_v (0.601 V at tt,
+0.664 V at ss_cold and no release at ff_hot). A deglitch capacitor cleared to good while `por_ok`
+is low failed release_margin (-323 to -15 mV over the three corners). An inverted kept bit in the
+trim logic failed logic_bench (6039 failed checks), and a missing source and drain contact in the
+core's layout failed LVS.
 
-The whole of `.ci/run` took 31.8 minutes of wall time on 8 cores, of which the macro's sign-off
-took 26.2 minutes (24.2 for its rows and 2.0 for its faults).
+The whole of `.ci/run` took 27.5 minutes of wall time on 8 cores, against a target of 25 minutes.
+The build and the tests took 0.5 minutes, and the two sign-offs then ran side by side. The macro's
+took 27.0 minutes, 23.7 for its rows and 3.3 for its faults, and the core's 0.5 minutes. The table
+gives the CPU minutes of each bench in that run, summed over its runs. Each run is one
+single-threaded process, so the time from the creation of its folder to its last file is taken as
+its CPU time. The benches start in the order of the configuration, so the system bench, the second
+longest, started only after the trim samples had ended, at 16.4 minutes, and set the end of the
+rows. The CI time stays in `signoff/pending`.
+
+| Bench | Runs | CPU minutes | Longest run |
+|---|---|---|---|
+| trim | 30 | 116.4 | 4.8 |
+| system | 6 | 25.6 | 5.1 |
+| ripple | 3 | 13.7 | 5.1 |
+| powerup | 3 | 5.6 | 2.2 |
+| vrefok | 3 | 3.1 | 1.2 |
+| model | 3 | 2.9 | 1.0 |
+| dip | 3 | 2.2 | 0.8 |
+| por | 3 | 1.9 | 0.8 |
+| flow | 1 | 1.7 | 1.7 |
+| hyst | 3 | 1.0 | 0.4 |
+| qcrit | 5 | 0.4 | 0.1 |
+| iq | 1 | 0.2 | 0.2 |
+| trimbench | 1 | 0.0 | 0.0 |
+| faults: deglitch_cleared_good, swapped_tap_select, shorted_por_diode, kept_bit_inverted | 10 | 10.3 | 2.1 |
+| core (lgw_core configuration) | 3 | 1.1 | 0.4 |
 
 ## Records outside CI
 
@@ -110,8 +140,10 @@ commit that made them.
 | `make oxide` | Bisects on a log scale the largest K of the oxide breakdown for which qcrit_oxide_ratio stays at 0.65 or above (K_margin) and finds the supply at which the degraded Qcrit peaks (V_opt), at tt, ss_cold, ff_hot and fs at 85 C. Draws `doc/qcrit_oxide.png` |
 | `make crossings` | Runs each block's shortest bench at the four crossings of process, temperature, rail and passives that the specification's ranges allow, and writes `doc/crossings.rst` |
 
-The crossings were run at commit 1926310, whose circuits, and the benches that the crossings
-use, are those of the run above. Every row was met there.
+The crossings were run at commit 1926310, before the power-on detector became a diode stack.
+Every row was met there. The detector's por bench was run again at the two fast, hot, 1.62 V
+crossings on the stack, outside CI, and read the same switch points as at ff_hot (design notes,
+Detector thresholds with the stack).
 
 ## Drawn core
 
@@ -137,7 +169,7 @@ must. The picture is drawn from the GDS by `layout/render.py` (`make render`).
 | hyst_sel | input | Hysteresis preset, 0 for 30.5 mV and 1 for 37.5 mV at tt |
 | trim[4:0] | input | Two's-complement trim code, 00000 for the nominal 1.50 V tap. Each step up lowers the trip by about 6 mV |
 | preset | input | 1 forces the comparator to rail-good with the hysteresis off |
-| cmp_out | output | Raw comparator decision, 1 when the rail is above the trip |
+| cmp_out | output | Comparator decision, 1 when the rail is above the trip. Held at 0 while por_n is low |
 | rst_n | output | Reset, low when asserted |
 | por_n | output | Power-on part of the reset alone. It resets lgw_trim |
 
