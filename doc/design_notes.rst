@@ -345,6 +345,12 @@ Release margin by construction
    brown-out at ff_hot, where the deglitch delay is shortest and the solver's scatter of about
    0.03 mV takes up most of it.
 
+Brown-out inside the late-reference case
+   The rebuilt power-up bench drives every case from one rail waveform, whose brown-out follows the
+   ramp by 30 us. The late-reference case raises vref 50 us after the ramp, so the brown-out came
+   first, ``rst_n`` never rose and the run was voided at tt. The cases that read no recovery now
+   move the brown-out out of their run (``brownout_after``).
+
 Power-up bench time step
    The power-up bench ran with a 100 ns largest step on the 10 us ramps and 200 ns on the 1 ms
    ramps, and took 4.4 minutes at tt. With 500 ns everywhere it takes 3.0 minutes. The slow
