@@ -32,6 +32,22 @@ Vrail rail_source 0 pwl(0 0 {powerup_slow} {slow_start} {powerup_slow + slow_tim
 + {static_slow + 251u} {vdd})
 Rrail rail_source vdd 1
 
+* crossing resolution
+* A triangle on a node of its own puts a breakpoint every resolve_step on each slow segment, so
+* that the solver can't stride over a crossing there. At 0.2 mV/us a step of 12.5 ns is 0.0025 mV
+* of rail. The step alone does not settle the crossings. With the default tolerances halving it
+* moved them by up to 0.06 mV at ff_hot, so the deck sets reltol and trtol of its own, with which
+* halving it moves no crossing by more than 0.002 mV.
+.option reltol=1e-5 trtol=1
+.param resolve_step=12.5n
+.param resolve_count={floor(slow_time / (2 * resolve_step)) + 1}
+Vresolve_powerup resolve_powerup 0 pulse(0 1 {powerup_slow} {resolve_step} {resolve_step} 0 {2 * resolve_step} {resolve_count})
+Vresolve_recovery resolve_recovery 0 pulse(0 1 {recovery_slow} {resolve_step} {resolve_step} 0 {2 * resolve_step} {resolve_count})
+Vresolve_static resolve_static 0 pulse(0 1 {static_slow} {resolve_step} {resolve_step} 0 {2 * resolve_step} {floor(250u / (2 * resolve_step)) + 1})
+Rresolve_powerup resolve_powerup 0 1k
+Rresolve_recovery resolve_recovery 0 1k
+Rresolve_static resolve_static 0 1k
+
 * segment marker for the measures
 * 1 while the rail rises from 0 V, 2 while it recovers, 3 on the slow segment after the dip
 Vphase phase 0 pwl(0 1 {powerup_end} 1 {powerup_end + 1n} 0 {recovery_at} 0 {recovery_at + 1n} 2
@@ -148,6 +164,7 @@ foreach case 1 2 3 4
     print low_vref_release_v low_vref_hold_ratio
   end
 end
+shell python3 $ROOT/lagrailwatch/cpu.py
 .endc
 
 .end
