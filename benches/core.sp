@@ -38,4 +38,12 @@ xcmp_load cmp_good vdd 0 output_load
 .meas tran hysteresis_mv param='(1 - tap_on0 / tap_off) * rail * 1000'
 .meas tran hysteresis_mv param='(1 - tap_on1 / tap_off) * rail * 1000'
 
+* The deck quits from its control block, because ngspice otherwise evaluates the measures a second
+* time as it leaves and fails every param measure there.
+.control
+run
+shell python3 $ROOT/lagrailwatch/cpu.py
+quit
+.endc
+
 .end

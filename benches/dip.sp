@@ -42,4 +42,12 @@ xpor_load por_n vdd 0 output_load
 .meas tran headroom_floor find par('v(vdd) - v(xdut.pbias)') at=52.05u
 .meas tran bias_step_ratio param='max(headroom_high - headroom_before, headroom_before - headroom_low) / (vdd - 1.40)'
 
+* The deck quits from its control block, because ngspice otherwise evaluates the measures a second
+* time as it leaves and fails every param measure there.
+.control
+run
+shell python3 $ROOT/lagrailwatch/cpu.py
+quit
+.endc
+
 .end

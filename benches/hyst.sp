@@ -42,4 +42,12 @@ xpor_load por_n vdd 0 output_load
 .meas tran hysteresis_mv param='(rail_on0 - tap_on0 * rail_off / tap_off) * 1000'
 .meas tran hysteresis_mv param='(rail_on1 - tap_on1 * rail_off / tap_off) * 1000'
 
+* The deck quits from its control block, because ngspice otherwise evaluates the measures a second
+* time as it leaves and fails every param measure there.
+.control
+run
+shell python3 $ROOT/lagrailwatch/cpu.py
+quit
+.endc
+
 .end

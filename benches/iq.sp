@@ -32,4 +32,12 @@ xpor_load por_n vdd 0 output_load
 .meas tran rst_good find v(rst_n) at=60u
 .meas tran iq_ua avg par('i(Vmeter) * 1e6') from=60u to=70u
 
+* The deck quits from its control block, because ngspice otherwise evaluates the measures a second
+* time as it leaves and fails every param measure there.
+.control
+run
+shell python3 $ROOT/lagrailwatch/cpu.py
+quit
+.endc
+
 .end

@@ -51,6 +51,7 @@ let false_resets = mean((later_reset - earlier_reset) gt 0) * (points - 1)
 let false_resets = false_resets + (ready lt 0.81)
 print comparator_flips
 print false_resets
+shell python3 $ROOT/lagrailwatch/cpu.py
 .endc
 
 .end

@@ -154,6 +154,7 @@ end
 
 let sequence_errors = errors
 print sequence_errors
+shell python3 $ROOT/lagrailwatch/cpu.py
 .endc
 
 .end

@@ -7,6 +7,9 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lagrailwatch.cpu import command_seconds, figure_line
 
 # figure, top module, sources
 BENCHES = [
@@ -66,6 +69,7 @@ def main(argv=None):
 
     for name, count in counts.items():
         print(f"{name} = {count}")
+    print(figure_line(command_seconds()))
     if arguments.check and any(counts.values()):
         print(f"trim bench: non-zero counts; logs in {folder}", file=sys.stderr)
         return 1

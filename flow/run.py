@@ -7,6 +7,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lagrailwatch.cpu import command_seconds, figure_line
 WORK = ROOT / "build" / "flow"
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "lgw_trim.sdc"
@@ -135,6 +138,7 @@ def main():
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
+    print(figure_line(command_seconds()))
 
 
 if __name__ == "__main__":

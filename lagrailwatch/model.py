@@ -10,6 +10,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Iterable, Mapping, Sequence
 
+from lagrailwatch.cpu import command_seconds, figure_line
+
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 32
 REFERENCE = 0.600
@@ -383,6 +385,7 @@ def main(argv: Sequence[str] | None = None) -> int:
         print(f"model_trip_v = {model:.5f}")
         print(f"transistor_trip_v = {transistors['trip_fall_v']:.5f}")
         print(f"trip_error_mv = {(model - transistors['trip_fall_v']) * 1000:.3f}")
+        print(figure_line(command_seconds()))
         return 0
     except (ModelError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)

@@ -19,6 +19,8 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import Callable, Iterable, Mapping, Sequence
 
+from lagrailwatch.cpu import command_seconds, figure_line
+
 TAU_RISE = 10e-12
 TAU_FALL = 100e-12
 STRIKE_TIME = 100e-12
@@ -784,6 +786,7 @@ def main(argv: Sequence[str] | None = None) -> int:
         check_temperature(session)
 
         print(f"rw_errors = {rw_errors:d}")
+        print(figure_line(command_seconds()))
         return 0
     except QcritError as error:
         print(f"qcrit: {error}", file=sys.stderr)
