@@ -10,12 +10,15 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 TRIM_TEMPERATURE = 27
 HOLD_TEMPERATURES = (-20, 85)
+RESET_CLOCKS = 2
+SEARCH_CLOCKS = 100
 
 CIRCUIT = """
 .include "{header}"
 .include "{netlist}"
 .include "{root}/benches/fixture.sp"
 .include "{root}/cells/lagrailwatch.sp"
+.options klu
 
 Vrail rail_source 0 pwl({rail})
 Rrail rail_source vdd 1
@@ -26,9 +29,17 @@ Ven en_source 0 1.8
 xen en_source en vdd 0 pin_driver
 Vhyst hyst_source 0 pwl({hyst})
 xhyst hyst_source hyst_sel vdd 0 pin_driver
+Vtester_preset tester_preset 0 pwl({preset})
+{pins}
+xdut vdd 0 vref en hyst_sel trim4 trim3 trim2 trim1 trim0 preset cmp_out rst_n por_n lagrailwatch
+xcmp_load cmp_out cmp_sensed vdd 0 sensed_output_load
+xrst_load rst_n vdd 0 output_load
+xpor_load por_n por_sensed vdd 0 sensed_output_load
+"""
 
+LOGIC = """
 * the clock runs at 2 MHz only while the logic resets and while it searches
-Vclock_reset clock_reset 0 pulse(0 1.8 0 5n 5n 245n 500n 16)
+Vclock_reset clock_reset 0 pulse(0 1.8 0 5n 5n 245n 500n {reset_cycles})
 Vclock_search clock_source clock_reset pulse(0 1.8 {search_clock} 5n 5n 245n 500n {search_cycles})
 Rclock clock_source clock 1k
 * The digitiser reads the clock behind its source resistor, loaded like the logic's clock pin
@@ -37,13 +48,12 @@ Cclock clock 0 22f
 Vstart start_source 0 pwl({start})
 Rstart start_source start 1k
 Cstart start 0 20f
-Vtester_preset tester_preset 0 pwl({preset})
-Vload_store load_store 0 {load_store}
-Vstore4 store4 0 {store4}
-Vstore3 store3 0 {store3}
-Vstore2 store2 0 {store2}
-Vstore1 store1 0 {store1}
-Vstore0 store0 0 {store0}
+Vload_store load_store 0 0
+Vstore4 store4 0 0
+Vstore3 store3 0 0
+Vstore2 store2 0 0
+Vstore1 store1 0 0
+Vstore0 store0 0 0
 Adigitise [clock por_sensed start cmp_sensed tester_preset load_store store4 store3 store2 store1 store0]
 + [clock_d por_d start_d cmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d] digitise
 .model digitise adc_bridge(in_low=0.7 in_high=0.7)
@@ -60,15 +70,31 @@ xtrim2 trim2_logic trim2 vdd 0 pin_driver
 xtrim1 trim1_logic trim1 vdd 0 pin_driver
 xtrim0 trim0_logic trim0 vdd 0 pin_driver
 xpreset preset_logic preset vdd 0 pin_driver
-
-xdut vdd 0 vref en hyst_sel trim4 trim3 trim2 trim1 trim0 preset cmp_out rst_n por_n lagrailwatch
-xcmp_load cmp_out cmp_sensed vdd 0 sensed_output_load
-xrst_load rst_n vdd 0 output_load
-xpor_load por_n por_sensed vdd 0 sensed_output_load
 """
 
+STORE = """
+* the store drives the trim pins as in use, and the tester drives preset
+Vstore4 store4 0 {store4}
+Vstore3 store3 0 {store3}
+Vstore2 store2 0 {store2}
+Vstore1 store1 0 {store1}
+Vstore0 store0 0 {store0}
+xtrim4 store4 trim4 vdd 0 pin_driver
+xtrim3 store3 trim3 vdd 0 pin_driver
+xtrim2 store2 trim2 vdd 0 pin_driver
+xtrim1 store1 trim1 vdd 0 pin_driver
+xtrim0 store0 trim0 vdd 0 pin_driver
+xpreset tester_preset preset vdd 0 pin_driver
+"""
+
+SAVED = "save v(vdd) v(rst_n) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.xcore.tap)"
+
+# ngspice cuts trtol from 7 to 1 for the whole circuit when it holds XSPICE devices. The bridges
+# carry only clocked and static levels, so the search keeps the 7 of the bench's other decks.
 TRIM_RUN = """
 .control
+set xtrtol=7
+{saved} v(done)
 option temp={temperature}
 tran 200n 245u
 meas tran untrimmed_trip_v find v(vdd) when v(rst_n)=0.75 fall=1 from=52u to=112u
@@ -81,27 +107,34 @@ meas tran trip_fall_v find v(vdd) when v(rst_n)=0.75 fall=1 from=169u to=229u
 """
 
 HOLD_RUN = """
-.control
 option temp={temperature}
 tran 200n 129u
 {bits}
-meas tran trip_fall_v find v(vdd) when v(rst_n)=0.75 fall=1 from=53u to=113u
+meas tran trip_fall_v{suffix} find v(vdd) when v(rst_n)=0.75 fall=1 from=53u to=113u
 {hysteresis}
-.endc
-.end
 """
 
 HYSTERESIS_NAMES = ["rail_off", "tap_off", "rail_on", "tap_on0", "tap_on1"]
+BIT_NAMES = ["bit4", "bit3", "bit2", "bit1", "bit0"]
 
 
-def bit_measures(time):
-    return "\n".join(f"meas tran bit{bit} find v(trim{bit}) at={time}" for bit in (4, 3, 2, 1, 0))
+def suffix(temperature):
+    """The ending of a held figure's name, so that the two holds of one log are told apart."""
+    return f"_m{-temperature}" if temperature < 0 else f"_p{temperature}"
 
 
-def hysteresis_measures(off_time, on_times):
-    lines = [f"meas tran rail_off find v(vdd) at={off_time}", f"meas tran tap_off find v(xdut.xcore.tap) at={off_time}",
-             f"meas tran rail_on find v(vdd) at={on_times[0]}"]
-    lines += [f"meas tran tap_on{preset} find v(xdut.xcore.tap) at={time}" for preset, time in enumerate(on_times)]
+def hold_names(temperature):
+    return [name + suffix(temperature) for name in BIT_NAMES + ["trip_fall_v"] + HYSTERESIS_NAMES]
+
+
+def bit_measures(time, ending=""):
+    return "\n".join(f"meas tran bit{bit}{ending} find v(trim{bit}) at={time}" for bit in (4, 3, 2, 1, 0))
+
+
+def hysteresis_measures(off_time, on_times, ending=""):
+    lines = [f"meas tran rail_off{ending} find v(vdd) at={off_time}", f"meas tran tap_off{ending} find v(xdut.xcore.tap) at={off_time}",
+             f"meas tran rail_on{ending} find v(vdd) at={on_times[0]}"]
+    lines += [f"meas tran tap_on{preset}{ending} find v(xdut.xcore.tap) at={time}" for preset, time in enumerate(on_times)]
     return "\n".join(lines)
 
 
@@ -117,21 +150,29 @@ class MeasurementError(RuntimeError):
 
 
 def read_values(text, names):
-    """The named figures of an ngspice log. A missing, failed or garbled figure raises."""
+    """The named figures of an ngspice log. A missing, repeated, failed or garbled figure raises."""
     found = {}
     for line in text.splitlines():
         match = VALUE.match(line)
         if match and match[1].lower() in names:
-            word = match[2]
+            name, word = match[1].lower(), match[2]
             if not NUMBER.fullmatch(word):
                 raise MeasurementError(f"{match[1]} is not a number: {word!r}")
-            found[match[1].lower()] = float(word)
+            if name in found:
+                raise MeasurementError(f"{name} is printed twice")
+            found[name] = float(word)
     failed = re.findall(r"(?im)^\s*(?:error: measure\s+(\w+)|meas\w*\s+\w+\s+(\w+)\s.*failed!)", text)
     failed = {(first or second).lower() for first, second in failed}
     missing = [name for name in names if name not in found or name in failed]
     if missing:
         raise MeasurementError("no figure for " + ", ".join(missing))
     return found
+
+
+def held_readings(found, temperature):
+    """The figures of one hold under their plain names."""
+    ending = suffix(temperature)
+    return {name: found[name + ending] for name in BIT_NAMES + ["trip_fall_v"] + HYSTERESIS_NAMES}
 
 
 def code_from_bits(levels, rail):
@@ -162,24 +203,27 @@ def trim_deck(header, netlist, vdd):
     start = pwl([(0, 0), (116, 0), (116.005, 1.8), (118, 1.8), (118.005, 0)])
     preset = pwl([(0, 0), (49.5, 0), (49.505, 1.8), (52, 1.8), (52.005, 0), (165.5, 0), (165.505, 1.8), (169, 1.8), (169.005, 0)])
     hyst = pwl([(0, 0), (237, 0), (237.005, 1.8)])
-    circuit = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, rail=rail, start=start, preset=preset, hyst=hyst,
-                             search_clock="114u", search_cycles=110, load_store=0, store4=0, store3=0, store2=0, store1=0, store0=0)
-    run = TRIM_RUN.format(temperature=TRIM_TEMPERATURE, bits=bit_measures("165u"),
+    # Two clocks while por_n is low reset the logic, since its reset is sampled on the clock as
+    # well. The search clock stops one clock after the store is written at 163 us.
+    logic = LOGIC.format(reset_cycles=RESET_CLOCKS, search_clock="114u", search_cycles=SEARCH_CLOCKS, start=start)
+    circuit = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, rail=rail, preset=preset, hyst=hyst, pins=logic)
+    run = TRIM_RUN.format(saved=SAVED, temperature=TRIM_TEMPERATURE, bits=bit_measures("165u"),
                           hysteresis=hysteresis_measures("168.9u", ["236.5u", "244.5u"]))
     return f"* trim search at {TRIM_TEMPERATURE} C\n" + circuit + run
 
 
-def hold_deck(header, netlist, vdd, code, temperature):
+def hold_deck(header, netlist, vdd, code, temperatures):
     rail = pwl([(0, 0), (10, vdd), (50, vdd), (51, 1.53), (53, 1.53), (113, 1.47)])
-    start = pwl([(0, 0), (1, 0)])
     preset = pwl([(0, 0), (49.5, 0), (49.505, 1.8), (53, 1.8), (53.005, 0)])
     levels = {f"store{4 - position}": 1.8 * bit for position, bit in enumerate(bits_from_code(code))}
     hyst = pwl([(0, 0), (121, 0), (121.005, 1.8)])
-    circuit = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, rail=rail, start=start, preset=preset, hyst=hyst,
-                             search_clock="1", search_cycles=1, load_store=1.8, **levels)
-    run = HOLD_RUN.format(temperature=temperature, bits=bit_measures("52u"),
-                          hysteresis=hysteresis_measures("52.9u", ["120.5u", "128.5u"]))
-    return f"* trim code {code} held at {temperature} C\n" + circuit + run
+    circuit = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, rail=rail, preset=preset, hyst=hyst,
+                             pins=STORE.format(**levels))
+    runs = [HOLD_RUN.format(temperature=temperature, suffix=suffix(temperature), bits=bit_measures("52u", suffix(temperature)),
+                            hysteresis=hysteresis_measures("52.9u", ["120.5u", "128.5u"], suffix(temperature)))
+            for temperature in temperatures]
+    held = ", ".join(f"{temperature} C" for temperature in temperatures)
+    return f"* trim code {code} held at {held}\n" + circuit + "\n.control\n" + SAVED + "\n" + "".join(runs) + ".endc\n.end\n"
 
 
 def simulate(folder, name, deck):
@@ -204,18 +248,22 @@ def main():
     logic.unlink(missing_ok=True)
     logic.symlink_to(ROOT / "build" / "rtl" / "trim_harness.vvp")
 
-    names = ["untrimmed_trip_v", "done_level", "bit4", "bit3", "bit2", "bit1", "bit0", "trip_fall_v"] + HYSTERESIS_NAMES
+    names = ["untrimmed_trip_v", "done_level"] + BIT_NAMES + ["trip_fall_v"] + HYSTERESIS_NAMES
     trimmed = read_values(simulate(folder, "trim_27", trim_deck(header, netlist, vdd)), names)
     if trimmed["done_level"] < 0.75:
         raise MeasurementError("the search never raised done")
     code = code_from_bits([trimmed[f"bit{bit}"] for bit in (4, 3, 2, 1, 0)], 1.50)
 
+    # The Icarus logic allows one analysis in an ngspice process, and the holds need no logic, so
+    # both holds run in a second process. Its transistors come in the same order with the same
+    # seed, so it draws the same mismatch as the search.
+    names = [name for temperature in HOLD_TEMPERATURES for name in hold_names(temperature)]
+    found = read_values(simulate(folder, "hold", hold_deck(header, netlist, vdd, code, HOLD_TEMPERATURES)), names)
     trips = {TRIM_TEMPERATURE: trimmed["trip_fall_v"]}
     readings = {TRIM_TEMPERATURE: trimmed}
     for temperature in HOLD_TEMPERATURES:
-        names = ["bit4", "bit3", "bit2", "bit1", "bit0", "trip_fall_v"] + HYSTERESIS_NAMES
-        held = read_values(simulate(folder, f"hold_{temperature}", hold_deck(header, netlist, vdd, code, temperature)), names)
-        if code_from_bits([held[f"bit{bit}"] for bit in (4, 3, 2, 1, 0)], 1.53) != code:
+        held = held_readings(found, temperature)
+        if code_from_bits([held[name] for name in BIT_NAMES], 1.53) != code:
             raise MeasurementError(f"the held code changed at {temperature} C")
         trips[temperature] = held["trip_fall_v"]
         readings[temperature] = held

@@ -411,6 +411,48 @@ Clock buffer in the trim and system benches
    devices changes the order of the mismatch draws, so each sample is a different part than
    before, and the trim rows are judged on the new draws.
 
+Trim sample cost
+   The trim bench was the longest of CI, 116 of the 186 shared wall-minutes in the clean-clone run
+   of b298891. One nominal sample of commit e710e6d at tt (extracted core) took 107 CPU seconds in
+   its three ngspice runs, timed with ``/usr/bin/time`` on the decks that ``signoff sim`` wrote:
+   64.7 s for the search at 27 C, 20.6 s for the hold at -20 C and 21.8 s for the hold at 85 C.
+   Reading and expanding the netlist took 1.5 to 2.1 s a run and the operating point under 0.2 s,
+   so the separate runs were not the cost. ngspice's ``rusage`` at the phase boundaries of the
+   search run counted 8400 accepted and 1735 rejected time points on 2870 equations, about four
+   iterations a point, and the matrix factor and solve took a third of the time. The power-up and
+   hold to 50 us took 1322 points, the untrimmed trip ramp 670, the search from 113 to 165 us 5154,
+   the trimmed trip ramp 1172 and the static hysteresis 121. Each clock edge cost about 22 points.
+   Every corner of the clock's PULSE source is a breakpoint, after which ngspice cuts the step to a
+   tenth and then lets it no more than double from one point to the next. The 16 clocks of the
+   power-up and the 110 of the search therefore set about 5500 of the points, and the 16 reset
+   clocks set about 700 of the 2040 and 2228 points of the holds. The adc_bridge events fall inside
+   a step and force no point, and the dac_bridge outputs change only a few times for each decision.
+   ngspice also cut trtol from 7 to 1 for the whole circuit, because the circuit holds XSPICE
+   devices.
+
+   The search now runs 2 reset clocks and 100 search clocks, the last one after the store is
+   written at 163 us, and keeps the trtol of 7 that the plain decks use. Both runs use KLU and save
+   only the measured nodes. The holds need no logic, so the store's levels drive the trim pins
+   through the pin drivers and the tester drives ``preset``, and both holds are two transients of
+   one ngspice process. The Icarus logic allows one analysis in a process, so the search keeps a
+   process of its own. On the same tt sample the search took 26.1 s with 5141 points, 3700 of them
+   in the search, and the two holds 13.0 s with 883 and 898 points. In ``signoff sim`` runs of the
+   nominal sample, side by side on a machine shared with other jobs, a sample took 38.6 CPU seconds
+   at tt, 39.3 at ss_cold and 54.4 at ff_hot, against 123.6, 120.5 and 145.6 before. The trim code
+   stayed 0, every trip moved by 0.09 mV or less and every hysteresis by 0.01 mV or less. A largest
+   step of 500 ns in the holds saved a further 4 s but moved the trip at 85 C by 0.66 mV, so the
+   step stays 200 ns.
+
+   The 10 mismatch samples at tt took 417 CPU seconds against 1142 before, in ``signoff sim`` runs
+   side by side. Each sample found the same code as before (-3 to +3). The trimmed trips moved by
+   0.11 mV or less, the hysteresis by 0.01 mV or less, and the untrimmed trips by -0.04 to +0.23
+   mV. That reading lies on a 2 mV/us ramp, and the larger trtol alone moved it by 0.16 mV on the
+   nominal sample. The rows read 1.4961 to 1.5041 V for trip_fall_trimmed, 1.4546 to 1.5423 V for
+   trip_fall_untrimmed and 27.92 to 42.19 mV for sampled_hysteresis, against 1.4960 to 1.5042 V,
+   1.4545 to 1.5421 V and 27.92 to 42.19 mV before. The hold process has no logic, so its netlist
+   differs from the search's. A hold at 27 C in that process on tt sample 1 read the trip 0.003 mV
+   and the static taps within 7 uV of the search run's, so both processes draw the same mismatch.
+
 Qcrit measurement
 -----------------
 

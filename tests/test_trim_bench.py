@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from scripts import ROOT, load
@@ -84,3 +86,57 @@ def test_static_hysteresis_off_and_on_not_interchangeable():
 def test_static_hysteresis_garbled_reading_fails(tap_off, tap_on):
     with pytest.raises(trim_bench.MeasurementError):
         trim_bench.static_hysteresis_mv(1.53, tap_off, 1.47, tap_on)
+
+
+HOLDS = (ROOT / "tests" / "cases" / "trim_holds.txt").read_text()
+HOLD_NAMES = trim_bench.hold_names(-20) + trim_bench.hold_names(85)
+
+
+def hysteresis_of(held, preset):
+    return trim_bench.static_hysteresis_mv(held["rail_off"], held["tap_off"], held["rail_on"], held[f"tap_on{preset}"])
+
+
+def test_reads_each_hold_under_its_temperature():
+    found = trim_bench.read_values(HOLDS, HOLD_NAMES)
+    cold = trim_bench.held_readings(found, -20)
+    hot = trim_bench.held_readings(found, 85)
+    assert cold["trip_fall_v"] == pytest.approx(1.50142, abs=1e-6)
+    assert hot["trip_fall_v"] == pytest.approx(1.50398, abs=1e-6)
+    assert [hysteresis_of(cold, 0), hysteresis_of(cold, 1)] == pytest.approx([30.0, 39.0], abs=0.01)
+    assert [hysteresis_of(hot, 0), hysteresis_of(hot, 1)] == pytest.approx([33.0, 42.0], abs=0.01)
+    for held in (cold, hot):
+        assert trim_bench.code_from_bits([held[name] for name in trim_bench.BIT_NAMES], 1.53) == 5
+
+
+def test_missing_hold_figure_fails():
+    text = HOLDS.replace("tap_on1_p85", "tap_on1_p86")
+    with pytest.raises(trim_bench.MeasurementError, match="tap_on1_p85"):
+        trim_bench.read_values(text, HOLD_NAMES)
+
+
+def test_failed_hold_measure_fails():
+    text = HOLDS + "\nError: measure  trip_fall_v_m20  when(WHEN) : out of interval\n"
+    with pytest.raises(trim_bench.MeasurementError, match="trip_fall_v_m20"):
+        trim_bench.read_values(text, HOLD_NAMES)
+
+
+def test_repeated_figure_fails():
+    with pytest.raises(trim_bench.MeasurementError, match="printed twice"):
+        trim_bench.read_values(LOG + "trip_fall_v         =  1.498000e+00\n", ["trip_fall_v"])
+
+
+def test_hold_endings_keep_signs_apart():
+    assert trim_bench.suffix(-20) == "_m20"
+    assert trim_bench.suffix(85) == "_p85"
+    assert trim_bench.suffix(-20) != trim_bench.suffix(20)
+
+
+def test_hold_deck_measures_the_figures_it_is_read_for():
+    deck = trim_bench.hold_deck("header.spice", "cells.spice", 1.8, 5, (-20, 85))
+    runs = deck.split("option temp=")[1:]
+    assert [run.splitlines()[0] for run in runs] == ["-20", "85"]
+    for temperature, run in zip((-20, 85), runs):
+        assert re.findall(r"(?m)^meas tran (\w+)", run) == trim_bench.hold_names(temperature)
+    levels = dict(re.findall(r"(?m)^Vstore(\d) store\d 0 (\S+)", deck))
+    assert {bit: float(level) for bit, level in levels.items()} == {"4": 0, "3": 0, "2": 1.8, "1": 0, "0": 1.8}
+    assert "d_cosim" not in deck
