@@ -5,6 +5,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lagrailwatch.cpu import command_seconds, figure_line
+
 VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.IGNORECASE)
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
@@ -277,6 +281,7 @@ def main():
         for preset in (0, 1):
             hysteresis = static_hysteresis_mv(reading["rail_off"], reading["tap_off"], reading["rail_on"], reading[f"tap_on{preset}"])
             print(f"sampled_hysteresis_mv = {hysteresis:.2f}")
+    print(figure_line(command_seconds()))
 
 
 if __name__ == "__main__":

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from scripts import ROOT, load
@@ -59,11 +61,11 @@ def test_check_fails_on_counts(tmp_path, monkeypatch, capsys):
                                                ("unknown_outputs", "trimbench_counts", sources)])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert trimbench.main([]) == 0
-    assert capsys.readouterr().out == "failures = 2\nunknown_outputs = 1\n"
+    assert re.fullmatch(r"failures = 2\nunknown_outputs = 1\ncpu_seconds = \d+\.\d\d\n", capsys.readouterr().out)
     assert trimbench.main(["--check"]) == 1
 
 
 def test_clean_logic_passes(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert trimbench.main(["--check"]) == 0
-    assert capsys.readouterr().out == "failures = 0\nunknown_outputs = 0\n"
+    assert re.fullmatch(r"failures = 0\nunknown_outputs = 0\ncpu_seconds = \d+\.\d\d\n", capsys.readouterr().out)
