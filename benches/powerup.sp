@@ -85,7 +85,7 @@ Vprobe probe probe_level 0
 Bprobe_level probe_level 0 v = max(v(vdd) - 0.4, 0)
 
 .control
-save v(vdd) v(phase) v(rst_n) v(cmp_out) i(Vprobe)
+save v(vdd) v(rail_source) v(phase) v(rst_n) v(cmp_out) i(Vprobe)
 
 * static rising trip, power-up and recovery on 10 us ramps
 * The first case alone runs on to the dip and the last slow segment, and every release margin of
@@ -97,7 +97,11 @@ meas tran static_from when v(phase)=2.5 rise=1
 meas tran static_to when v(phase)=2.5 fall=1
 meas tran static_time when v(cmp_out)=0.75 rise=1 from=$&static_from to=$&static_to
 meas tran static_trip_v find v(vdd) at=$&static_time
-set static_trip = "$&static_trip_v"
+
+* The margins compare two instants of the forced ramp, read before the source resistor, because
+* each edge's own load current dips the pin by tens of microvolts as it is timed.
+meas tran static_ramp_v find v(rail_source) at=$&static_time
+set static_ramp = "$&static_ramp_v"
 print static_trip_v
 
 foreach case 1 2 3 4
@@ -148,8 +152,10 @@ foreach case 1 2 3 4
   if $case le 2
     meas tran recovery_time when v(rst_n)=0.75 rise=1 from=$&recovery_from
     meas tran recovery_release_v find v(vdd) at=$&recovery_time
-    let release_margin_mv = (release_v - $static_trip) * 1000
-    let recovery_margin_mv = (recovery_release_v - $static_trip) * 1000
+    meas tran release_ramp_v find v(rail_source) at=$&release_time
+    meas tran recovery_ramp_v find v(rail_source) at=$&recovery_time
+    let release_margin_mv = (release_ramp_v - $static_ramp) * 1000
+    let recovery_margin_mv = (recovery_ramp_v - $static_ramp) * 1000
     print hold_ratio release_v bias_lead_us
     echo "release_v = $&recovery_release_v"
     echo "release_margin_mv = $&release_margin_mv"
