@@ -31,38 +31,72 @@ xpor_load por_n vdd 0 output_load
 
 .control
 save v(vdd) v(xdut.xpor.rail_good)
-tran 1u 2120u
 
-* switch points at half the rail
-let good_margin = v(xdut.xpor.rail_good) - 0.5 * v(vdd)
+* one sweep at each temperature
+* The figures are echoed after the last sweep, each once per temperature under its row's name. A
+* switch point that one sweep does not cross leaves its row with no figure at all, so the row fails
+* rather than pass on the other temperatures or read a default.
+set release_values = ( )
+set fall_values = ( )
+set hysteresis_values = ( )
+set release_found = 1
+set fall_found = 1
+foreach temperature -20 27 85
+  option temp=$temperature
+  tran 1u 2120u
 
-* falls of the detector with the rail at 1.57 V or above
-let high_rail = v(vdd) ge 1.57
-let flagged = good_margin lt 0
-let points = length(time)
-let later = flagged[1,points-1]
-let earlier = flagged[0,points-2]
-let high_later = high_rail[1,points-1]
-let high_rail_falls = mean(((later - earlier) gt 0) * high_later) * (points - 1)
-print high_rail_falls
+  * switch points at half the rail
+  let good_margin = v(xdut.xpor.rail_good) - 0.5 * v(vdd)
 
-* A switch point that the sweep does not cross leaves its time negative, and its figure is not
-* printed, so the row fails rather than read a default.
-let rise_time = -1
-let fall_time = -1
-meas tran rise_time when good_margin=0 rise=1 from=60u to=1100u
-meas tran fall_time when good_margin=0 fall=1 from=1100u to=2120u
-if rise_time > 0
-  meas tran por_release_v find v(vdd) at=$&rise_time
-  print por_release_v
+  * falls of the detector with the rail at 1.57 V or above
+  let high_rail = v(vdd) ge 1.57
+  let flagged = good_margin lt 0
+  let points = length(time)
+  let later = flagged[1,points-1]
+  let earlier = flagged[0,points-2]
+  let high_later = high_rail[1,points-1]
+  let high_rail_falls = mean(((later - earlier) gt 0) * high_later) * (points - 1)
+  print high_rail_falls
+
+  let rise_time = -1
+  let fall_time = -1
+  meas tran rise_time when good_margin=0 rise=1 from=60u to=1100u
+  meas tran fall_time when good_margin=0 fall=1 from=1100u to=2120u
+  if rise_time > 0
+    meas tran rail_at_rise find v(vdd) at=$&rise_time
+    set release_values = ( $release_values $&rail_at_rise )
+  else
+    set release_found = 0
+  end
+  if fall_time > 0
+    meas tran rail_at_fall find v(vdd) at=$&fall_time
+    set fall_values = ( $fall_values $&rail_at_fall )
+  else
+    set fall_found = 0
+  end
+  if rise_time > 0 and fall_time > 0
+    let hysteresis = (rail_at_rise - rail_at_fall) * 1000
+    set hysteresis_values = ( $hysteresis_values $&hysteresis )
+  end
+  echo "temperature $temperature done"
+  destroy all
 end
-if fall_time > 0
-  meas tran por_fall_v find v(vdd) at=$&fall_time
-  print por_fall_v
+
+* figures
+if $release_found = 1
+  foreach value $release_values
+    echo "por_release_v = $value"
+  end
 end
-if rise_time > 0 and fall_time > 0
-  let por_hysteresis_mv = (por_release_v - por_fall_v) * 1000
-  print por_hysteresis_mv
+if $fall_found = 1
+  foreach value $fall_values
+    echo "por_fall_v = $value"
+  end
+end
+if $release_found = 1 and $fall_found = 1
+  foreach value $hysteresis_values
+    echo "por_hysteresis_mv = $value"
+  end
 end
 .endc
 

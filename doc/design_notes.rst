@@ -262,6 +262,144 @@ Detector thresholds with the stack
    ff_hot_low_vdd_high_rc  1.003 V  0.888 V  115 mV      0
    ======================  =======  =======  ==========  ===============
 
+Rail detector at the skewed corners
+   The stack of two pfet_01v8_lvt diodes released at 1.867 V (sf, -20 C) and 0.634 V (fs, -20 C)
+   on the por bench. Its release summed PMOS drops with a trigger point at which PMOS and NMOS
+   devices fought, and sf and fs move the two kinds apart. A scratch operating point of single
+   diodes at 10 nA and 27 C (schematic, ngspice on the corner headers of a deck that
+   ``signoff sim`` wrote) shows the size of that skew. A 1/0.5 pfet_01v8_lvt diode drops 0.053 V
+   at fs and 0.348 V at sf, while a 1/0.5 nfet_01v8_lvt diode drops 0.398 V at fs and 0.317 V at
+   sf. The detector is now built of NMOS terms alone: two nfet_01v8_lvt diodes, a native
+   pull-down and an lvt NMOS trigger input whose load is a PMOS mirror of the stack's own
+   current. The PMOS devices only copy currents, so their corner drops out, and the lvt leakage
+   device is gone.
+
+Native pull-down above threshold at cold
+   The native pull-down of 0.42/0.9 with its gate at its source has a threshold of 0.16 V at ss
+   and 0.20 V at fs, both at -20 C, so it worked in weak inversion there. The model's bin of 0.5
+   to 0.6 um gives a threshold of -0.079 V (fs, -20 C) to -0.392 V (sf, 85 C) at 0.42/0.5, and a
+   single such device carries 0.7 to 11.5 uA. The pull-down is therefore a chain of thirty
+   0.42/0.5 natives with their gates at vss, one depletion channel of 15 um. An operating point of
+   lgw_por alone at a 1.1 V rail, near release, at the five process corners and -20, 27 and
+   85 C (schematic) gives the segments read, both ends and the middle, thresholds between
+   -0.060 and -0.393 V. The bottom
+   segment, with its gate at its source, is 0.079 to 0.392 V above threshold. The segments above
+   it carry the same current with their sources raised, and only the drain-end segment, where
+   the saturated channel pinches off, ends between 0.084 V below (fs, -20 C) and 0.069 V above
+   (sf, 85 C) its threshold. The chain carries 7.0 nA (fs, -20 C) to 286 nA (sf, 85 C) and 81 nA
+   at tt and 27 C, and its copy agrees with it within 1.5 %.
+
+No hysteresis from a long PMOS load
+   The first NMOS-input trigger had a load of long lvt PMOS devices with their gates at vss, and a
+   second such leg switched in while the rail read bad. It showed no hysteresis on DC sweeps, and
+   an operating point on each side of the flip showed why. The load sat in triode, so when
+   ``rail_low`` fell the first leg's current rose by nearly as much as the switch removed (460 nA before the flip and 434 nA after it
+   at tt and 27 C). The load is now a PMOS mirror of a copy of the stack's current, which stays in
+   saturation, and the switched leg holds nine of its units.
+
+Pull-downs that followed the rail
+   With a regular NMOS pull-down of 0.42/60 whose gate sat one diode below the rail, the detector
+   read good at a steady 0.6 V at tt, ff and sf at 27 and 85 C (DC sweeps of the detector alone),
+   because at a low rail the lvt input outran the pull-down's copy. A pull-down of 0.42/50 with
+   its gate on the rail made the detector draw 1.1 to 2.2 uA at 1.8 V, and it released at 1.29 to
+   1.79 V where it released at all. The native current source has neither fault: its current
+   barely moves with the rail, so at 0.6 V ``detect`` stays near 0 V.
+
+Hysteresis lost in DC sweeps
+   DC sweeps of the detector, up and then down, gave the same switch point in both directions,
+   because ngspice settled each point of the bistable range afresh. The scratch sweeps are
+   transients at 1 mV/us, like the por bench.
+
+Mirror legs in another width bin
+   The switched leg was first one 9/2 PMOS. On a scratch transient of lgw_por alone at tt and
+   27 C it released at 1.133 V against 1.158 V for nine 1/2 devices, with 66 mV of hysteresis
+   against 91 mV, because a 9 um device sits in another width bin of the model. Every mirror unit
+   is now a separate 1/2 device.
+
+Power-down not caught with the native stack
+   On a scratch copy of the por deck with a 10 us ramp to 1.62 V, a 2 us fall to 0 V and a hold
+   (schematic with the extracted core), the new detector never flipped at ss_cold and fs_cold.
+   ``por_n`` was left at 0.44 V (ss_cold) and 0.40 V (fs_cold) with the rail at 0 V. The natives
+   carry 7 to 18 nA at -20 C, too little for ``detect`` to follow the fall, and the mirrored load
+   could not lift ``rail_low`` before the buffer lost its supply. A 7x7 MIM from the rail now
+   carries ``detect`` down with the rail. A hold node keeps the rail's level through a short lvt
+   diode and sinks back to it through 80 um of always-on lvt PMOS, so it lags a fast fall and
+   follows a slow sweep, and a PMOS from it with its gate on ``mid`` lifts ``rail_low`` once it
+   lags. An lvt assist with its gate on the rail caught the fall too, but it conducts at zero gate
+   drive at fs and 85 C, and it moved the fall on the slow sweep from 0.883 to 0.953 V, leaving
+   46 mV of hysteresis. The assist is a regular PMOS. A switch of 1/0.5 for the nine load units
+   limited them at sf and 85 C (61 mV of hysteresis), and it is 3/0.5.
+
+   On the same deck the detector now flips with the rail at 0.913 V (ss_cold), 0.825 V (fs_cold),
+   1.000 V (tt), 0.953 V (ff_hot) and 0.928 V (sf_hot). ``por_n`` and ``rst_n`` end between
+   -0.029 and -0.013 V. ``por_ok``, inside the macro, is pulled below ground by the fall and ends
+   between -0.013 V (sf_hot) and -0.131 V (fs_cold), where the landed detector gave -0.012 and
+   -0.129 V at those two corners on the same deck. The same deck then holds the rail at 0.6 V,
+   where every corner reads bad with ``rail_good`` below 1 uV, and ``por_ok`` stays below 0.1 V
+   during the 10 us ramp.
+
+Detector thresholds at five corners
+   The stack was sized from the drops below, an operating point of lgw_por alone at a 1.1 V rail,
+   near release, on the corner headers of a deck that ``signoff sim`` wrote (schematic). Both
+   diodes carry the chain's current and drop the same. The trigger's input, also lvt, sits at
+   ``detect``, and release comes where ``detect`` reaches the input's gate voltage at the
+   mirrored current. Across the fifteen pairs each drop spans 0.29 to 0.39 V, set mostly by
+   temperature, while the native current rises 41 times from fs at -20 C to sf at 85 C and
+   keeps the process spread of release within 0.1 V at each temperature.
+
+   =======  ===========  ========  ===========  ========
+   Process  Temperature  Current   Diode drop   detect
+   =======  ===========  ========  ===========  ========
+   tt       -20 C         48.1 nA  0.379 V      0.341 V
+   tt       27 C          80.7 nA  0.345 V      0.409 V
+   tt       85 C         126.6 nA  0.303 V      0.494 V
+   ss       -20 C         18.1 nA  0.374 V      0.353 V
+   ss       27 C          36.5 nA  0.341 V      0.419 V
+   ss       85 C          65.1 nA  0.299 V      0.503 V
+   ff       -20 C        110.1 nA  0.382 V      0.337 V
+   ff       27 C         161.5 nA  0.347 V      0.406 V
+   ff       85 C         230.1 nA  0.305 V      0.489 V
+   sf       -20 C        178.9 nA  0.387 V      0.326 V
+   sf       27 C         225.8 nA  0.350 V      0.401 V
+   sf       85 C         285.9 nA  0.305 V      0.489 V
+   fs       -20 C          7.0 nA  0.355 V      0.390 V
+   fs       27 C          18.8 nA  0.327 V      0.446 V
+   fs       85 C          42.3 nA  0.290 V      0.520 V
+   =======  ===========  ========  ===========  ========
+
+   The switch points below come from
+   ``signoff sim signoff/lagrailwatch.toml por --corner CORNER`` at the five corners, which sweeps
+   at -20, 27 and 85 C in one run, on the schematic of lgw_por with the extracted core. Each
+   process corner is read at all three temperatures, so ss_cold, for instance, also gives ss at
+   85 C. Release spans 0.987 to 1.247 V against 0.9 to 1.35 V, fall 0.883 to 1.171 V against 0.65
+   to 1.30 V, and the hysteresis 74 to 104 mV. Each corner's run took 44 to 72 s of wall time on
+   the shared machine. lgw_por draws 0.572 uA at tt against its budget of 0.9 uA (0.473 uA for the
+   landed detector), read on a copy of the iq deck with a meter in its supply, and the iq bench
+   reads 4.472 uA for the macro.
+
+   =======  ===========  =======  =======  ==========  ===============
+   Corner   Temperature  Release  Fall     Hysteresis  Falls at 1.57 V
+   =======  ===========  =======  =======  ==========  ===============
+   tt       -20 C        1.223 V  1.148 V    76 mV     0
+   tt       27 C         1.135 V  1.047 V    88 mV     0
+   tt       85 C         1.023 V  0.922 V   101 mV     0
+   ss_cold  -20 C        1.202 V  1.129 V    74 mV     0
+   ss_cold  27 C         1.118 V  1.032 V    86 mV     0
+   ss_cold  85 C         1.009 V  0.908 V   102 mV     0
+   ff_hot   -20 C        1.233 V  1.156 V    77 mV     0
+   ff_hot   27 C         1.141 V  1.053 V    87 mV     0
+   ff_hot   85 C         1.027 V  0.929 V    97 mV     0
+   sf_hot   -20 C        1.247 V  1.171 V    75 mV     0
+   sf_hot   27 C         1.139 V  1.060 V    79 mV     0
+   sf_hot   85 C         1.006 V  0.927 V    79 mV     0
+   fs_cold  -20 C        1.149 V  1.073 V    76 mV     0
+   fs_cold  27 C         1.079 V  0.991 V    88 mV     0
+   fs_cold  85 C         0.987 V  0.883 V   104 mV     0
+   =======  ===========  =======  =======  ==========  ===============
+
+   The planted fault shorted_por_diode, which puts the second diode's drain and gate on the rail,
+   fails por_release_v at all five corners, with releases of 0.603 to 0.795 V.
+
 cmp_out runt before the bias
    During power-up at ss_cold ``cmp_out`` showed a runt near 0.67 V before ``bias_ok`` rose,
    because the comparator's output is no decision until its bias runs. The trim logic ignored it,
