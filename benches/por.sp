@@ -98,6 +98,7 @@ if $release_found = 1 and $fall_found = 1
     echo "por_hysteresis_mv = $value"
   end
 end
+shell python3 $ROOT/lagrailwatch/cpu.py
 .endc
 
 .end

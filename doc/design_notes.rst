@@ -496,6 +496,26 @@ Power-up bench time step
    (release margins 0.008 to 0.046 mV before, 0.043 to 0.074 mV after), which is the size of the
    solver's own noise on these crossings.
 
+Release margin at the solver's floor
+   The rebuilt power-up bench read the rail at ``vdd`` at both instants again, and its lowest
+   margin was 0.002 mV at ff_hot. A breakpoint train of 25 ns on the slow segments, 0.005 mV of
+   rail, did not settle the figure. At the default tolerances, halving that step to 12.5 ns moved
+   the static trip at tt by 0.017 mV and one margin by 0.076 mV, and at ff_hot halving it from
+   12.5 to 6.25 ns moved the static trip by 0.042 mV and the margins from 0.080 to 0.095 mV down to
+   -0.003 to 0.056 mV (schematic blocks with the extracted core, ngspice on copies of the decks
+   that ``signoff sim`` wrote). The deck now sets reltol to 1e-5 and trtol to 1, and the static
+   trip at ff_hot then read 1.535230 V at both steps. One margin still read -0.017 mV there, on the
+   recovery from the brown-out. The comparator had crossed on that ramp at 1.535218 V, and
+   ``rst_n`` rose 161 ns later with the pin 5 uV lower, because the output's own load current
+   dips the pin through the 1 Ohm source as the edge is timed. Read ahead of that resistor, the
+   comparator crossed at 1.535295 V on the recovery ramp and on the static segment alike, and the
+   release came one deglitch delay later. The margins are now read on the forced ramp ahead of
+   the resistor, as an earlier fix had done (Release margin read through the source impedance),
+   and the trip and the releases are still printed at ``vdd``. With a breakpoint every 12.5 ns
+   (0.0025 mV of rail) the margins read 0.026 to 0.027 mV at ff_hot, 0.051 to 0.052 mV at sf_hot
+   and 0.055 to 0.056 mV at fs_cold in ``signoff sim`` runs of the bench, and at ff_hot a run with
+   6.25 ns read the same four margins to 0.001 mV. The bench takes about 2 CPU minutes a corner.
+
 Bias lead lost on slow ramps
    The bias probe, a unit mirror with its drain at 0 V, read about 11 % more current at 1.98 V than
    at 1.5 V through its own output conductance, so on 1 ms ramps the current seemed to settle just
