@@ -11,7 +11,9 @@ reading of the landed macro against the specification (every cell, the layout sc
 picture, the benches of the release margin and the power-on detector, the Qcrit and model code
 and their tests), with hand arithmetic and one DC probe of a diode stack. DR30 to DR33 of that
 reading concern the overvoltage path, which is not built yet, and enter this table with it.
-Where a finding is covered by a bench, that bench is part of ``signoff run``.
+DR35 to DR38 come from runs of the landed macro at the skewed process corners outside CI, with
+straight sweeps of the power-on detector's deck at five corners and three temperatures. Where a
+finding is covered by a bench, that bench is part of ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -228,7 +230,7 @@ Where a finding is covered by a bench, that bench is part of ``signoff run``.
      - Two diode-connected pfet_01v8_lvt devices in series from the rail, each in its own n-well
        with its body at its source, into a pull-down that needs no bias, then the Schmitt trigger.
        The bench also counts falls of the detector with the rail held at 1.57 V (project row
-       por_high_rail_falls).
+       por_high_rail_falls). The stack is now two nfet_01v8_lvt diodes (DR35).
      - por bench at tt, ss_cold and ff_hot (por_release_v, por_fall_v, por_hysteresis_mv,
        por_high_rail_falls); planted fault shorted_por_diode, which bypasses one diode of the stack
    * - DR27
@@ -264,6 +266,49 @@ Where a finding is covered by a bench, that bench is part of ``signoff run``.
        notes (Diode stack sized from its drops). Two pfet_01v8_lvt diodes of 1/0.5 feed a native
        nfet_03v3_nvt of 0.42/0.9 with its gate at its source, whose current rises about 300 times
        from ss_cold to ff_hot, so the drops stay within 0.08 V of each other. A wide lvt PMOS held
-       off beside it adds leakage that lifts release at ff_hot.
+       off beside it added leakage that lifted release at ff_hot. That stack failed at sf and fs
+       and was rebuilt (DR35).
      - por bench at tt, ss_cold and ff_hot, and once at ff, 85 C and 1.62 V with both resistor
-       corners outside CI (crossings configuration)
+       corners outside CI (crossings configuration); since DR35 at five corners and three
+       temperatures
+   * - DR35
+     - At sf the rail detector's Schmitt output rose at 1.867 V (-20 C), 1.733 V (27 C) and
+       1.580 V (85 C), so ``rst_n`` never released at sf and 1.62 V and the trim search never
+       started. At fs and -20 C it rose at 0.634 V and did not fall again down to 0.55 V. The
+       trigger's PMOS side took the two PMOS diode drops as its gate drive, so its switch point was
+       a fight that sf and fs move in opposite directions, and an lvt leakage device followed the
+       PMOS alone.
+     - serious
+     - Every term of the release is an NMOS one. Two nfet_01v8_lvt diodes of 8/0.5, each with its
+       body at its source, feed a chain of thirty native 0.42/0.5 devices with their gates at vss,
+       whose threshold lies below zero at every corner and temperature. The trigger is an lvt NMOS
+       loaded by a PMOS mirror of an equal native chain's current, with nine mirror units switched
+       in while the rail reads bad for the hysteresis. The leakage device is gone. The drops and
+       the fifteen pairs of switch points are in the design notes (Rail detector at the skewed
+       corners, Detector thresholds at five corners).
+     - por bench at tt, ss_cold, ff_hot, sf_hot and fs_cold, each at -20, 27 and 85 C in one run
+       (por_release_v, por_fall_v, por_hysteresis_mv, por_high_rail_falls); powerup (reset_hold,
+       reset_release, release_margin, bias_startup) and dip (dip_response) at the five corners;
+       planted fault shorted_por_diode at the five corners; trim bench's nominal sample at sf_hot
+       and fs_cold outside CI
+   * - DR36
+     - release_margin read 0.002 mV at ff_hot, against a scatter of about 0.03 mV in the
+       crossings on the slow segments, so a change elsewhere could fail the locked row with no
+       change in the design.
+     - moderate
+     - A breakpoint every 12.5 ns on each slow segment (0.0025 mV of rail at 0.2 mV/us), reltol
+       1e-5 and trtol 1 set by the deck, and the margins read on the forced ramp ahead of the rail's
+       1 Ohm source, where no edge's own load current dips the reading. A run at 6.25 ns moved the
+       four margins at ff_hot by at most 0.001 mV (design notes, Release margin at the solver's
+       floor).
+     - powerup bench at five corners (release_margin); the half-step run at ff_hot outside CI
+   * - DR37
+     - A clean-clone CI run took 27.5 minutes on 8 cores against 25, and the per-bench table
+       summed the wall time of each run under eight-way sharing. The overvoltage path would add a
+       second search to every trim sample.
+     - serious
+     - A trim sample was profiled (design notes, Trim sample cost) and now takes about a third of
+       its CPU time: 2 reset clocks, the search clock stopped after the store is written, KLU, and
+       both holds in one ngspice process. Every run prints its own CPU time from the process's
+       counters, and CI tabulates it per bench. The longest benches start first.
+     - CI run on a clean clone, with its wall time and the CPU table in the README
