@@ -274,6 +274,14 @@ Rail detector at the skewed corners
    current. The PMOS devices only copy currents, so their corner drops out, and the lvt leakage
    device is gone.
 
+Trim search at the skewed corners
+   With the landed detector the trim search at sf and 27 C never started, because ``por_n`` stayed
+   low at 1.62 V. With the NMOS detector the nominal sample of the trim bench (``signoff sim
+   signoff/lagrailwatch.toml trim --corner CORNER --samples 0``, schematic blocks with the
+   extracted core, outside CI) found code 00000 at sf_hot and fs_cold and read the trimmed trip at
+   1.4986 to 1.4993 V and 1.4987 to 1.5010 V over -20, 27 and 85 C, with 30.5 to 42.4 mV and 28.0
+   to 38.6 mV of sampled hysteresis.
+
 Native pull-down above threshold at cold
    The native pull-down of 0.42/0.9 with its gate at its source has a threshold of 0.16 V at ss
    and 0.20 V at fs, both at -20 C, so it worked in weak inversion there. The model's bin of 0.5
