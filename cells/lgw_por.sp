@@ -74,24 +74,109 @@ Cbad vdd bad sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Mbadrail bad rail_good vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vref detector
-* vref_good needs vref above the lvt gate voltage plus the drop of one bias unit of current on
-* Rvs, about 0.54 V. That drop is PTAT and the gate voltage falls with temperature, so at a 1.62 V
-* rail the threshold stays within 0.52 to 0.56 V at tt, ss and ff from -20 to 85 C. The 16/2 size
-* and the nine units came from a sweep of sizes and lengths for the flattest threshold near the
-* middle of the window. Rvs is built of bias resistor units, so the drop follows Rb over the
-* resistor corners. Without bias nothing pulls vref_low up and vref_good can read good, which the
-* bias_ok device in the good chain covers.
-Mvload vref_low pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Mvin vref_low vref vsource vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Rvs1 vsource vs1 vss sky130_fd_pr__res_high_po w=0.35 l=66
-Rvs2 vs1 vs2 vss sky130_fd_pr__res_high_po w=0.35 l=66
-Rvs3 vs2 vs3 vss sky130_fd_pr__res_high_po w=0.35 l=66
-Rvs4 vs3 vs4 vss sky130_fd_pr__res_high_po w=0.35 l=66
-Rvs5 vs4 vs5 vss sky130_fd_pr__res_high_po w=0.35 l=66
-Rvs6 vs5 vs6 vss sky130_fd_pr__res_high_po w=0.35 l=66
-Rvs7 vs6 vs7 vss sky130_fd_pr__res_high_po w=0.35 l=66
-Rvs8 vs7 vs8 vss sky130_fd_pr__res_high_po w=0.35 l=66
-Rvs9 vs8 vss vss sky130_fd_pr__res_high_po w=0.35 l=66
+* vref_good needs vref above vref_th, about 0.54 V, made of a fraction of a pnp base-emitter voltage
+* and a PTAT drop, neither of which rests on a mos threshold. Two matched lvt pmos compare vref with
+* vref_th, so their own threshold cancels at every corner, sf and fs included.
+
+* reference
+* vref_th is 27/60 of vref_vbe plus one bias unit on the 33 and 27 units in parallel. The PTAT drop
+* rises as fast as that fraction of vbe falls, so vref_th stays within 1 mV from -20 to 85 C at tt.
+* Every term is a ratio of bias resistor units, so the resistor corner cancels. One unit each keeps
+* the detector near 0.6 uA. The divider takes about 0.09 uA of the pnp's unit at -20 C.
+Mvthsrc vref_th pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mvbesrc vref_vbe pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the larger kit pnp, whose vbe stays within 8 mV over the five process corners
+Qvbe vss vss vref_vbe sky130_fd_pr__pnp_05v5_W3p40L3p40
+* upper divider, 33 units
+Rvbe1 vref_vbe vbe1 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe2 vbe1 vbe2 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe3 vbe2 vbe3 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe4 vbe3 vbe4 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe5 vbe4 vbe5 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe6 vbe5 vbe6 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe7 vbe6 vbe7 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe8 vbe7 vbe8 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe9 vbe8 vbe9 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe10 vbe9 vbe10 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe11 vbe10 vbe11 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe12 vbe11 vbe12 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe13 vbe12 vbe13 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe14 vbe13 vbe14 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe15 vbe14 vbe15 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe16 vbe15 vbe16 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe17 vbe16 vbe17 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe18 vbe17 vbe18 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe19 vbe18 vbe19 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe20 vbe19 vbe20 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe21 vbe20 vbe21 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe22 vbe21 vbe22 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe23 vbe22 vbe23 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe24 vbe23 vbe24 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe25 vbe24 vbe25 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe26 vbe25 vbe26 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe27 vbe26 vbe27 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe28 vbe27 vbe28 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe29 vbe28 vbe29 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe30 vbe29 vbe30 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe31 vbe30 vbe31 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe32 vbe31 vbe32 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvbe33 vbe32 vref_th vss sky130_fd_pr__res_high_po w=0.35 l=66
+* lower divider, 27 units
+Rvth1 vref_th vth1 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth2 vth1 vth2 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth3 vth2 vth3 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth4 vth3 vth4 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth5 vth4 vth5 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth6 vth5 vth6 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth7 vth6 vth7 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth8 vth7 vth8 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth9 vth8 vth9 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth10 vth9 vth10 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth11 vth10 vth11 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth12 vth11 vth12 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth13 vth12 vth13 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth14 vth13 vth14 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth15 vth14 vth15 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth16 vth15 vth16 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth17 vth16 vth17 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth18 vth17 vth18 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth19 vth18 vth19 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth20 vth19 vth20 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth21 vth20 vth21 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth22 vth21 vth22 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth23 vth22 vth23 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth24 vth23 vth24 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth25 vth24 vth25 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth26 vth25 vth26 vss sky130_fd_pr__res_high_po w=0.35 l=66
+Rvth27 vth26 vss vss sky130_fd_pr__res_high_po w=0.35 l=66
+
+* comparator
+* A quarter unit in the tail, four units in series as in the nbias legs, is enough for a reference
+* that moves at 1 mV/us.
+Mvtail1 vref_tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mvtail2 vref_tail2 pbias vref_tail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mvtail3 vref_tail3 pbias vref_tail2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mvtail4 vref_tail pbias vref_tail3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The pair is 16/2 like the bias pair, for a small offset. Its body at vdd raises its sources by
+* about 0.15 V, which keeps it in saturation above the mirror at fs and 85 C and still leaves 0.4 V
+* of tail headroom at sf, -20 C and 1.62 V.
+Mvin vref_mirror vref vref_tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Mvref vref_diff vref_th vref_tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* mirror of bias units
+Mvmirror vref_mirror vref_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mvcopy vref_diff vref_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* second stage
+* The 1/1 input on a quarter-unit load runs at the mirror devices' current density, so this stage
+* switches where vref_diff sits when the pair is balanced. Its gate is an eighth of theirs, which
+* keeps the lag on a 1 mV/us sweep near 4 mV.
+Mvgain vref_low vref_diff vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Mvload1 vref_load1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mvload2 vref_load2 pbias vref_load1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mvload3 vref_load3 pbias vref_load2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mvload4 vref_low pbias vref_load3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Without bias nothing drives vref_low and vref_good can read good, which the bias_ok device in the
+* good chain covers.
 Mvgp vref_good vref_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Mvgn vref_good vref_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -117,6 +202,11 @@ Cwire_bad bad vss 2f
 Cwire_hold hold vss 1f
 Cwire_vref_low vref_low vss 2f
 Cwire_vref_good vref_good vss 1f
+Cwire_vref_th vref_th vss 3f
+Cwire_vref_vbe vref_vbe vss 2f
+Cwire_vref_tail vref_tail vss 2f
+Cwire_vref_mirror vref_mirror vss 2f
+Cwire_vref_diff vref_diff vss 2f
 Cwire_por_ok por_ok vss 3f
 
 .ends lgw_por

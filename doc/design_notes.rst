@@ -138,6 +138,87 @@ vref_ok window
    three sign-off corners and at eight crossings of process, temperature, rail and resistor corner
    that were run outside CI.
 
+vref_ok at the skewed corners
+   With the rows at five corners, the degenerated lvt detector rose at 0.584 V at fs_cold and fell
+   at 0.497 V at sf_hot (vrefok bench). A scratch DC sweep of the detector alone with lgw_bias
+   (schematic, ngspice on the corner header of a deck that ``signoff sim`` wrote) split its
+   threshold into the drop on the degeneration and the gate voltage. At -20 C the drop was 0.125 to
+   0.132 V at all five corners, so the bias unit that loads the input followed the corner well. The
+   gate voltage was 0.389 V at sf, 0.407 V at ff, 0.422 V at tt, 0.438 V at ss and 0.455 V at fs.
+   In this kit the NMOS threshold of the skewed corners lies beyond that of ss and ff, and
+   diode-connected 16/2 devices at 0.25 uA spread by 56 mV (lvt) and 54 mV (regular) from sf to fs
+   at -20 C, so no single gate voltage holds the 80 mV window. The same table put the base-emitter
+   voltage of the 3.4 um pnp within 0.733 to 0.741 V at -20 C at all five corners. The detector now
+   makes a reference from 27/60 of that voltage and one bias unit on the two halves of a divider of
+   60 bias resistor units, and a matched lvt PMOS pair compares vref with it, so the pair's own
+   threshold cancels. A second stage at the mirror's current density and the former inverter
+   follow. On the scratch sweep the detector switches within 0.531 to 0.544 V at the five corners
+   and both temperature ends, and within 0.534 to 0.544 V at tt from 1.62 to 1.98 V.
+
+   The switch points below come from
+   ``signoff sim signoff/lagrailwatch.toml vrefok --corner CORNER`` at each corner's own
+   temperature and with ``--at temp=-20,85`` (schematic, with the drawn core's extraction), read at
+   ``por_n`` on the sweep of 1 mV/us. The sweep adds a lag of about 5 to 6 mV to the rising point and
+   2 to 4 mV to the falling one. At sf and -20 C ``por_n`` never rises, because the rail detector's
+   ``rail_good`` stays low at 1.62 V there, with the former vref detector as well. The figures in
+   brackets are read at ``vref_good`` on a copy of that deck.
+
+   =======  ======  ==================  ================  ================
+   Corner   Rail    -20 C               27 C              85 C
+   =======  ======  ==================  ================  ================
+   tt       1.80 V  0.5443, 0.5358 V    0.5446, 0.5364 V  0.5438, 0.5357 V
+   ss_cold  1.62 V  0.5382, 0.5291 V                      0.5381, 0.5291 V
+   ff_hot   1.98 V  0.5502, 0.5419 V                      0.5495, 0.5420 V
+   sf_hot   1.62 V  (0.5353, 0.5291 V)                    0.5369, 0.5280 V
+   fs_cold  1.62 V  0.5403, 0.5329 V                      0.5402, 0.5335 V
+   =======  ======  ==================  ================  ================
+
+   Each cell gives the rising and then the falling point. The rows' own corners are tt at 27 C,
+   ss_cold and fs_cold at -20 C, and ff_hot and sf_hot at 85 C. vref_ok_low_start reads at most
+   4.8e-9 in every run of the table that reads ``por_n``. late_reference releases at 1.800, 1.620
+   and 1.980 V at tt, ss_cold and ff_hot
+   (``signoff sim signoff/lagrailwatch.toml powerup --corner CORNER``), and at 1.620 V at sf_hot,
+   where the rail detector holds reset until the rail reaches 1.62 V. The detector draws 0.636 uA
+   at tt with vref good and 0.572 uA with vref at 0.40 V, against 0.255 uA before, read on a
+   scratch operating point of the detector alone with a meter in its supply. By the 0.47 uA that
+   lgw_por drew before, that puts the block near 0.85 uA against its 0.9 uA.
+   Twenty mismatch samples at tt (scratch sweep, seeds 1 to 20) spread its threshold by 18.4 mV at
+   one sigma, against 14.4 mV for the former detector on the same deck, and no row reads that.
+
+Reference pnp starved at -20 C
+   The first reference had 17 and 13 units of divider with one bias unit on the pnp and two on the
+   tap. Its threshold rose by 11 mV from -20 to 85 C at tt on the scratch sweep, because at -20 C the
+   divider took about 0.2 uA of the pnp's 0.22 uA and its base-emitter voltage fell. Two units on
+   the pnp with 15 and 13 units of divider held it within 5 mV over temperature.
+
+Reference pair out of saturation at fs and 85 C
+   With the pair's body at its sources, its tail sat at 0.68 V and the mirror at 0.56 V at fs and
+   85 C, and the detector switched 6 mV above its reference. With the body at vdd the sources rise
+   by about 0.15 V, the detector switches within 0.7 mV of its reference at every corner and
+   temperature end, and the tail keeps 0.4 V at sf, -20 C and 1.62 V.
+
+Lag of the vref detector's second stage
+   On the first working reference, with half units in the comparator, a 2/4 input on the second
+   stage, a copy of the mirror device, lagged the sweep by 4 to 6 mV each way at ``por_n`` (0.5349
+   and 0.5252 V at sf_hot against 0.5308 V static). A 1/1 input at the same current density has an
+   eighth of that gate, and a scratch transient of the detector alone at sf_hot moved from 3.3 and
+   4.0 mV of lag to 2.3 and 1.6 mV. The quarter units of the final comparator bring the rising lag
+   back to about 4 mV on that transient.
+
+vref detector over its current share
+   The first working reference had two bias units on each of its nodes and half units in the
+   comparator and drew 1.27 uA, which would have put lgw_por near 1.5 uA against its 0.9 uA. One
+   unit on each node needs twice the divider for the same PTAT drop, 33 and 27 units, and the tail
+   and the second-stage load are now quarter units. That design draws 0.636 uA and switches within
+   1 mV over temperature at tt on the scratch sweep, at the cost of 32 more resistor units.
+
+Release margin at the bench's step
+   With the new detector, release_margin at ff_hot read -0.047 mV in case 1 of the powerup bench,
+   where the former detector read 0.037 mV. The bench's largest step of 500 ns is 0.1 mV of rail on
+   the slow segment, and the deglitch delay is worth about 0.04 mV there. With a largest step of
+   100 ns on copies of the same deck the margin of case 1 reads 0.069 mV with the new detector and
+   0.054 mV with the former one.
+
 Bias resistor
    Rb is four units of 66 um, 266 kOhm at tt and 27 C in an operating point of the four units
    alone, rather than 215 kOhm. The pair runs at 67 mV, above VT·ln(8), because the devices sit in
