@@ -46,6 +46,7 @@ meas tran vref_rise_v find v(vref) at=$&rise_time
 meas tran vref_fall_v find v(vref) at=$&fall_time
 let low_por_n = por_before / (2 * half)
 print vref_rise_v vref_fall_v low_por_n
+shell python3 $ROOT/lagrailwatch/cpu.py
 .endc
 
 .end
