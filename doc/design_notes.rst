@@ -159,9 +159,9 @@ vref_ok at the skewed corners
    ``signoff sim signoff/lagrailwatch.toml vrefok --corner CORNER`` at each corner's own
    temperature and with ``--at temp=-20,85`` (schematic, with the drawn core's extraction), read at
    ``por_n`` on the sweep of 1 mV/us. The sweep adds a lag of about 5 to 6 mV to the rising point and
-   2 to 4 mV to the falling one. At sf and -20 C ``por_n`` never rises, because the rail detector's
-   ``rail_good`` stays low at 1.62 V there, with the former vref detector as well. The figures in
-   brackets are read at ``vref_good`` on a copy of that deck.
+   2 to 4 mV to the falling one. The detector was built beside the landed rail detector, under
+   which ``por_n`` never rises at sf and -20 C, so that cell of the table was read on the rebuilt
+   rail detector after both were merged.
 
    =======  ======  ==================  ================  ================
    Corner   Rail    -20 C               27 C              85 C
@@ -169,7 +169,7 @@ vref_ok at the skewed corners
    tt       1.80 V  0.5443, 0.5358 V    0.5446, 0.5364 V  0.5438, 0.5357 V
    ss_cold  1.62 V  0.5382, 0.5291 V                      0.5381, 0.5291 V
    ff_hot   1.98 V  0.5502, 0.5419 V                      0.5495, 0.5420 V
-   sf_hot   1.62 V  (0.5353, 0.5291 V)                    0.5369, 0.5280 V
+   sf_hot   1.62 V  0.5367, 0.5276 V                      0.5369, 0.5280 V
    fs_cold  1.62 V  0.5403, 0.5329 V                      0.5402, 0.5335 V
    =======  ======  ==================  ================  ================
 
@@ -177,11 +177,11 @@ vref_ok at the skewed corners
    ss_cold and fs_cold at -20 C, and ff_hot and sf_hot at 85 C. vref_ok_low_start reads at most
    4.8e-9 in every run of the table that reads ``por_n``. late_reference releases at 1.800, 1.620
    and 1.980 V at tt, ss_cold and ff_hot
-   (``signoff sim signoff/lagrailwatch.toml powerup --corner CORNER``), and at 1.620 V at sf_hot,
-   where the rail detector holds reset until the rail reaches 1.62 V. The detector draws 0.636 uA
+   (``signoff sim signoff/lagrailwatch.toml powerup --corner CORNER``). The detector draws 0.636 uA
    at tt with vref good and 0.572 uA with vref at 0.40 V, against 0.255 uA before, read on a
-   scratch operating point of the detector alone with a meter in its supply. By the 0.47 uA that
-   lgw_por drew before, that puts the block near 0.85 uA against its 0.9 uA.
+   scratch operating point of the detector alone with a meter in its supply. With both detectors
+   rebuilt the iq bench reads 4.853 uA for the macro at tt against 4.372 uA for the landed cells,
+   which puts lgw_por near 0.95 uA, above its share of 0.9 uA in the quiescent budget.
    Twenty mismatch samples at tt (scratch sweep, seeds 1 to 20) spread its threshold by 18.4 mV at
    one sigma, against 14.4 mV for the former detector on the same deck, and no row reads that.
 
