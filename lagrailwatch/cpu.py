@@ -8,6 +8,7 @@ from pathlib import Path
 
 SIMULATOR = "ngspice"
 LEVELS = 4
+LOGS = ("run.log", "command.log")
 FIGURE = re.compile(r"^\s*cpu_seconds\s*=\s*(\S+)\s*$", re.MULTILINE)
 NUMBER = re.compile(r"\d+(\.\d*)?")
 
@@ -70,7 +71,7 @@ def run_seconds(text, where):
 
 
 def bench_name(log, folder):
-    """Bench of a run: spec/BENCH/[RUN/]run.log, under faults/FAULT/ for a planted fault's runs."""
+    """Bench of a run: spec/BENCH/[RUN/]LOG, under faults/FAULT/ for a planted fault's runs."""
     parts = log.relative_to(folder).parts
     if "spec" not in parts or len(parts) < parts.index("spec") + 3:
         raise CpuError(f"{log} is not in a run folder of a bench")
@@ -82,9 +83,12 @@ def bench_name(log, folder):
 
 def tally(folder):
     folder = Path(folder)
-    logs = sorted(folder.rglob("run.log"))
+
+    # A deck's run logs to run.log and a command's to command.log. A planted fault's folder keeps
+    # its own sign-off log beside the runs of its spec folder.
+    logs = sorted(log for name in LOGS for log in folder.rglob(name) if "spec" in log.relative_to(folder).parts)
     if not logs:
-        raise CpuError(f"no run.log under {folder}")
+        raise CpuError(f"no run log under {folder}")
     benches = {}
     for log in logs:
         name = bench_name(log, folder)

@@ -54,19 +54,21 @@ def test_missing_doubled_or_garbled_figure_fails(text):
         cpu.run_seconds(text, "iq")
 
 
-def write_run(folder, path, seconds):
-    log = folder / path / "run.log"
+def write_run(folder, path, seconds, name="run.log"):
+    log = folder / path / name
     log.parent.mkdir(parents=True)
     log.write_text(LOG.replace("6.81", f"{seconds:.2f}"))
 
 
 def test_tally_sums_each_bench_and_orders_by_time(tmp_path):
-    write_run(tmp_path, "spec/trim/tt_sample_1", 90)
-    write_run(tmp_path, "spec/trim/tt_sample_2", 150)
+    write_run(tmp_path, "spec/trim/tt_sample_1", 90, "command.log")
+    write_run(tmp_path, "spec/trim/tt_sample_2", 150, "command.log")
+    (tmp_path / "spec" / "trim" / "tt_sample_2" / "hold.log").write_text("no figure in a simulation's own log\n")
     write_run(tmp_path, "spec/dip/tt", 20)
     write_run(tmp_path, "spec/dip/ff_hot", 40)
     write_run(tmp_path, "spec/por/tt", 300)
-    write_run(tmp_path, "faults/shorted_por_diode/spec/por/tt", 30)
+    write_run(tmp_path, "faults/shorted_por_diode/run/spec/por/tt", 30)
+    (tmp_path / "faults" / "shorted_por_diode" / "run.log").write_text("SIGNOFF FAIL\n")
     write_run(tmp_path, "spec/flow", 50)
     benches = {bench.name: bench for bench in cpu.tally(tmp_path)}
     assert [bench.name for bench in cpu.tally(tmp_path)] == ["por", "trim", "dip", "flow", "fault shorted_por_diode: por"]
@@ -86,7 +88,7 @@ def test_table_gives_minutes(tmp_path):
 
 
 def test_empty_folder_fails(tmp_path):
-    with pytest.raises(cpu.CpuError, match="no run.log"):
+    with pytest.raises(cpu.CpuError, match="no run log"):
         cpu.tally(tmp_path)
 
 
@@ -101,4 +103,11 @@ def test_log_outside_a_run_folder_fails(tmp_path):
     (tmp_path / "spec").mkdir()
     (tmp_path / "spec" / "run.log").write_text(LOG)
     with pytest.raises(cpu.CpuError, match="not in a run folder"):
+        cpu.tally(tmp_path)
+
+
+def test_logs_outside_spec_folders_alone_fail(tmp_path):
+    (tmp_path / "faults" / "missing_contact").mkdir(parents=True)
+    (tmp_path / "faults" / "missing_contact" / "run.log").write_text("SIGNOFF FAIL\n")
+    with pytest.raises(cpu.CpuError, match="no run log"):
         cpu.tally(tmp_path)
