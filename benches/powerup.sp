@@ -119,6 +119,10 @@ foreach case 1 2 3 4
     alterparam brownout_after=1
     alterparam vref_low=0
     reset
+
+    * The last two cases read no crossing on a slow segment, so they return to the default
+    * tolerances, which saves about a quarter of the bench's time.
+    option reltol=1e-3 trtol=7
     tran 100n 80u
     meas tran powerup_done when v(phase)=0.5 fall=1
   end
@@ -127,6 +131,7 @@ foreach case 1 2 3 4
     alterparam vref_low=0.45
     alterparam vref_late=50u
     reset
+    option reltol=1e-3 trtol=7
     tran 500n 1.15m
     meas tran powerup_done when v(phase)=0.5 fall=1
   end
