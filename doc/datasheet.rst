@@ -12,8 +12,8 @@ given below against the supply.
 The macro contains a beta-multiplier bias with start-up, a res_high_po divider with a 5-bit trim
 ladder and tap tree, a two-stage comparator with a pfet_01v8_lvt input pair and switched-current
 hysteresis, a current-starved deglitch delay with an enable settle window, and a power-on
-detector, a stack of two diodes into a bias-free pull-down with a Schmitt trigger, that also
-waits for the bias and the reference. The divider, tap tree, comparator and
+detector, a stack of two lvt NMOS diodes into a bias-free pull-down with a Schmitt trigger, that
+also waits for the bias and the reference. The divider, tap tree, comparator and
 hysteresis sink form the drawn core ``lgw_core``. The trim search ``lgw_trim`` is synthesised
 logic on sky130_fd_sc_hd and belongs to the test set-up, not to the macro.
 
@@ -30,7 +30,7 @@ Every figure below names the run that made it and the netlist that was simulated
      - Run
    * - CI
      - ``signoff run signoff/lagrailwatch.toml`` and ``signoff run signoff/lgw_core.toml`` in
-       ``.ci/run`` on a clean clone of commit b298891 with an empty HOME. The macro's benches
+       ``.ci/run`` on a clean clone of commit 38f4d59 with an empty HOME. The macro's benches
        simulate lgw_core from the Magic extraction of its layout and the other blocks from their
        schematics with estimated wire loads (written "extracted core" below).
    * - records
@@ -165,52 +165,52 @@ Characteristics
    * - Dip response
      - 2 us dip to 1.40 V, from the start of the dip
      - at most 1 us
-     - 0.51 us at tt, 0.65 us at ss_cold
+     - 0.49 us at tt, 0.65 us at ss_cold, 0.46 us at sf_hot, 0.42 us at fs_cold
      - CI, extracted core
    * - Rail at reset release
      - 10 us and 1 ms ramps
      - at least 1.50 V
-     - 1.530 V lowest
+     - 1.529 V lowest (fs_cold)
      - CI, extracted core
    * - Release less the static rising trip
      - both ramps and their recoveries, trip read at 0.2 mV/us in the same run
      - at least 0 mV
-     - 0.002 mV lowest (ff_hot)
+     - 0.026 mV lowest (ff_hot)
      - CI, extracted core
    * - Reset held during power-up
      - highest ``rst_n`` over the rail from 0.6 to 1.50 V
      - at most 0.3
-     - 2.1e-4
+     - 4.6e-4 (fs_cold)
      - CI, extracted core
    * - Bias settled before release
      - 10 us and 1 ms ramps
      - at least 0 us
-     - 18.0 us shortest (ss_cold)
+     - 16.7 us shortest (fs_cold)
      - CI, extracted core
    * - Power-on detector release
-     - slow rail sweep, detector output
+     - slow rail sweep, detector output, -20, 27 and 85 C
      - 0.9 to 1.35 V
-     - 1.003 to 1.275 V
+     - 0.987 to 1.246 V
      - CI, extracted core
    * - Power-on detector fall
      - same sweep, down to 0.55 V
      - 0.65 to 1.30 V
-     - 0.888 to 1.016 V
+     - 0.883 to 1.171 V
      - CI, extracted core
    * - Power-on detector hysteresis
      - same sweep
      - at least 50 mV
-     - 115 mV lowest (ff_hot)
+     - 73 mV lowest (ss_cold)
      - CI, extracted core
    * - Reference detector
      - slow vref sweep with the rail good
      - 0.50 to 0.58 V
-     - 0.525 to 0.566 V
+     - 0.528 to 0.549 V
      - CI, extracted core
    * - Quiescent current
      - tt, 1.8 V, 27 C, enabled, rail good
      - at most 12 uA
-     - 4.37 uA
+     - 4.85 uA
      - CI, extracted core
    * - Qcrit at 1.48 V over Qcrit at 1.80 V
      - same corner, five corners
@@ -349,7 +349,7 @@ Ripple immunity and dip response
 With the rail at its lowest operating level of 1.62 V, a square ripple of 100 mV peak to peak
 with 1 ns edges, first at 1 MHz and then at 50 MHz, gave no reset and no comparator flip at any
 corner, with the higher hysteresis preset. A 2 us dip to 1.40 V with 100 ns edges asserts
-``rst_n`` 0.51 us after the start of the dip at tt and 0.65 us at ss_cold, against 1 us. In that
+``rst_n`` 0.49 us after the start of the dip at tt and 0.65 us at ss_cold, against 1 us. In that
 dip the PMOS bias line moves by at most 3.0 % of the edge's height, so the comparator keeps its
 bias while it decides. All these figures are from CI on the extracted core.
 
@@ -361,25 +361,32 @@ deglitch delay has run. ``por_n`` waits for the rail detector, for the bias and 
 reference, so a rail that rises before vref is present keeps the part in reset. With vref held
 at 0.45 V through a 1 ms ramp, release came at 1.62 V or above (row late_reference). On 10 us
 and 1 ms ramps from 0 V, and on recovery from a brown-out to 0.6 V, the highest ``rst_n`` below
-1.50 V was 2.1e-4 of the rail, and release came at 1.530 V or above, at least 18.0 us after the
-bias current had settled within 10 % (CI, extracted core).
+1.50 V was 4.6e-4 of the rail, and release came at 1.529 V or above, at least 16.7 us after the
+bias current had settled within 10 % (CI, extracted core, five process corners).
 
 The power-up bench crosses 1.51 to 1.56 V at 0.2 mV/us on each ramp, and reads the static rising
 trip in the same run, at the comparator's output on one more slow segment after a dip to 1.45 V.
-Every release came 0.002 to 0.068 mV above that trip (CI, extracted core), the deglitch delay at
-that rate less the solver's scatter of about 0.03 mV, so the hysteresis is in force from the
+Both are read on the forced rail ahead of its 1 Ohm source, with a breakpoint every 12.5 ns
+(0.0025 mV of rail) on the slow segments. Every release came 0.026 to 0.081 mV above that trip
+(CI, extracted core), one deglitch delay at that rate, so the hysteresis is in force from the
 first release on.
 
-The power-on detector is a stack of two lvt PMOS diodes, each in its own well, into a native
-NMOS with its gate at its source, which needs no bias, and a Schmitt trigger. On a slow sweep its
-output rose at 1.003 to 1.275 V and fell at 0.888 to 1.016 V, and it did not fall with the rail
-held at 1.57 V (CI, extracted core). The detector draws 0.47 uA at tt (schematic, read outside CI
-on a copy of the iq bench).
+The rail detector is a stack of two lvt NMOS diodes, each with its body at its source, into a
+chain of native NMOS devices with their gates at vss, which needs no bias. Its Schmitt trigger is
+an lvt NMOS loaded by a PMOS mirror of the stack's own current, with more mirror units switched
+in while the rail reads bad. Every term of the release is an NMOS one, so the skewed process
+corners move them together. On slow sweeps at -20, 27 and 85 C at each of the five process
+corners its output rose at 0.987 to 1.246 V and fell at 0.883 to 1.171 V, with at least 73 mV of
+hysteresis, and it did not fall with the rail held at 1.57 V (CI, extracted core). The reference
+detector compares vref with a threshold made of a fraction of a pnp's base-emitter voltage and a
+PTAT drop on bias resistor units, through a matched lvt PMOS pair. Its switch points lay within
+0.528 to 0.549 V at the five corners (CI, extracted core). lgw_por draws about 0.95 uA at tt, an
+estimate from the iq bench, which reads 0.48 uA more than with the former detectors.
 
 Quiescent current
 -----------------
 
-The macro draws 4.37 uA from the rail at tt, 1.8 V and 27 C with ``en`` at 1 and the rail good,
+The macro draws 4.85 uA from the rail at tt, 1.8 V and 27 C with ``en`` at 1 and the rail good,
 read from a transient after every start-up has settled (CI, extracted core). The limit is 12 uA.
 
 Critical charge of the protected cell
@@ -592,13 +599,13 @@ row named.
        still agrees with the transistors at code 00000.
      - trim_step_min (-6.8 to -6.7 mV at tt, ss_cold and ff_hot)
    * - shorted_por_diode
-     - The second diode of the power-on detector's stack has its source and body typed as the
-       rail, so the first diode is bypassed and the detector releases one drop early.
-     - por_release_v (0.601 V at tt, 0.664 V at ss_cold, no release at ff_hot)
+     - The second diode of the rail detector's stack has its drain and gate typed as the rail,
+       so the first diode is bypassed and the detector releases one drop early.
+     - por_release_v (0.603 to 0.795 V over the five corners and three temperatures)
    * - deglitch_cleared_good
      - The deglitch capacitor is pulled to its good level while ``por_ok`` is low, so ``rst_n``
        follows ``por_ok`` at power-up instead of waiting for the comparator.
-     - release_margin (-323 to -15 mV over the three corners)
+     - release_margin (-527 to -15 mV over the five corners)
    * - kept_bit_inverted
      - The search keeps the trial bit on a good decision and drops it on a bad one.
      - logic_bench (6039 failed checks)

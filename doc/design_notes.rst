@@ -217,7 +217,9 @@ Release margin at the bench's step
    where the former detector read 0.037 mV. The bench's largest step of 500 ns is 0.1 mV of rail on
    the slow segment, and the deglitch delay is worth about 0.04 mV there. With a largest step of
    100 ns on copies of the same deck the margin of case 1 reads 0.069 mV with the new detector and
-   0.054 mV with the former one.
+   0.054 mV with the former one. The bench's resolution was then mended (Release margin at the
+   solver's floor), and with both detectors rebuilt the margins at ff_hot read 0.026 to 0.027 mV
+   in the CI run that the README's results name.
 
 Bias resistor
    Rb is four units of 66 um, 266 kOhm at tt and 27 C in an operating point of the four units
@@ -603,7 +605,9 @@ Release margin at the solver's floor
    and the trip and the releases are still printed at ``vdd``. With a breakpoint every 12.5 ns
    (0.0025 mV of rail) the margins read 0.026 to 0.027 mV at ff_hot, 0.051 to 0.052 mV at sf_hot
    and 0.055 to 0.056 mV at fs_cold in ``signoff sim`` runs of the bench, and at ff_hot a run with
-   6.25 ns read the same four margins to 0.001 mV. The bench takes about 2 CPU minutes a corner.
+   6.25 ns read the same four margins to 0.001 mV. In the CI run that the README's results name
+   the bench took 3.0 to 3.4 CPU minutes a corner. Its last two cases read no slow crossing, so
+   they run at the default tolerances, which took a quarter off the bench's time.
 
 Bias lead lost on slow ramps
    The bias probe, a unit mirror with its drain at 0 V, read about 11 % more current at 1.98 V than

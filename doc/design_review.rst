@@ -114,8 +114,9 @@ finding is covered by a bench, that bench is part of ``signoff run``.
        falling trip is 1.125 V, and reset can release near 1.35 V or lower.
      - serious
      - ``vref_ok`` must be low below 0.5 V and high by 0.58 V at every corner. A detector stage of
-       its own, with an lvt gate voltage and a PTAT resistor drop, switches at 0.525 to 0.566 V on
-       the schematic in the sign-off run that the README's results name.
+       its own, first with an lvt gate voltage and a PTAT resistor drop and since DR38 with a pnp
+       threshold and a matched lvt PMOS pair, switches at 0.528 to 0.549 V at five corners in the
+       sign-off run that the README's results name.
      - vrefok bench (vref_ok_rise, vref_ok_fall, vref_ok_low_start) and powerup bench, case 6 with
        vref held at 0.45 V (late_reference)
    * - DR14
@@ -310,5 +311,19 @@ finding is covered by a bench, that bench is part of ``signoff run``.
      - A trim sample was profiled (design notes, Trim sample cost) and now takes about a third of
        its CPU time: 2 reset clocks, the search clock stopped after the store is written, KLU, and
        both holds in one ngspice process. Every run prints its own CPU time from the process's
-       counters, and CI tabulates it per bench. The longest benches start first.
+       counters, and CI tabulates it per bench. The clean-clone run that the README names took
+       20.9 minutes.
      - CI run on a clean clone, with its wall time and the CPU table in the README
+   * - DR38
+     - The reference detector left its window at the skewed corners: vref_ok rose at 0.584 V at
+       fs_cold and fell at 0.497 V at sf_hot (vrefok bench, extracted core).
+     - moderate
+     - A DC study of the detector alone showed that its PMOS load followed the corner well and
+       that the lvt gate voltage itself spread by 56 mV from sf to fs at -20 C, more than ss and
+       ff move it, so no single gate voltage holds the 80 mV window. The threshold is now 27/60
+       of a pnp's base-emitter voltage, which moves by 8 mV over the five corners, plus one bias
+       unit on the divider's halves, compared with vref by a matched lvt PMOS pair whose own
+       threshold cancels (design notes, vref_ok at the skewed corners). Its spread over mismatch
+       (18.4 mV at one sigma in a scratch run) is open in the pending list.
+     - vrefok bench at tt, ss_cold, ff_hot, sf_hot and fs_cold (vref_ok_rise, vref_ok_fall,
+       vref_ok_low_start), and at -20 and 85 C at each process corner outside CI

@@ -31,12 +31,13 @@ curves.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit b298891, made on
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 38f4d59, made on
 2026-12-26 with an empty HOME. Both `signoff run signoff/lgw_core.toml` and
 `signoff run signoff/lagrailwatch.toml` ended SIGNOFF PASS, with nothing failing. The items that
-CI printed from `signoff/pending` are parts of the plan that are not built yet, the redrawn core
-and the overvoltage path. Later commits change only documents and add the CI time to
-`signoff/pending`. Each run writes its table to `build/signoff/NAME/spec/table.md`.
+CI printed from `signoff/pending` are parts of the plan that are not built yet (the redrawn core
+and the overvoltage path) and the reference detector's spread over mismatch, which no row reads
+yet. Later commits change only documents. Each run writes its table to
+`build/signoff/NAME/spec/table.md`.
 
 The Netlist column says what was simulated. In every bench of the macro, lgw_core is the Magic
 extraction of its drawn layout and the other blocks are their schematics with estimated wire loads
@@ -47,86 +48,102 @@ compares the real-number model, with parameters from block simulations of the ex
 with the whole macro on transistors. The logic rows come from Icarus runs of the RTL around the
 model and from the routed trim logic.
 
-| Row | Limit | tt | tt, ss_cold and ff_hot | Netlist | Status |
-|---|---|---|---|---|---|
-| trip_fall_trimmed, falling trip after one trim at 27 C, at -20, 27 and 85 C, 10 mismatch samples | 1.48 to 1.52 V | 1.496 to 1.504 V | 1.496 to 1.505 V | extracted core | met |
-| trip_fall_untrimmed, falling trip at code 00000, 27 C, mean less and plus 3 sigma of 10 samples | reported | 1.455 to 1.542 V | 1.454 to 1.543 V | extracted core | reported |
-| hysteresis, both presets, static | 20 to 50 mV | 30.5 and 37.5 mV | 28.4 to 41.3 mV | extracted core | met |
-| sampled_hysteresis, both presets at -20, 27 and 85 C on the trim samples (project row) | 20 to 50 mV | 27.9 to 42.2 mV | 27.0 to 43.2 mV | extracted core | met |
-| core_hysteresis, both presets, lgw_core configuration | 20 to 50 mV | 30.7 and 37.4 mV | 28.6 to 41.1 mV | extracted core alone | met |
-| ripple_immunity, resets at 1.62 V with 1 and 50 MHz ripple | 0 | 0 | 0 | extracted core | met |
-| ripple_flips, comparator flips in the same run (project row) | 0 | 0 | 0 | extracted core | met |
-| dip_response, reset after the start of a 2 us dip to 1.40 V | at most 1 us | 0.51 us | 0.65 us (ss_cold) | extracted core | met |
-| bias_step_ratio, largest step of vdd less pbias over the dip edge's height (project row) | at most 0.05 | 0.029 | 0.030 (ff_hot) | extracted core | met |
-| reset_hold, highest rst_n/vdd from 0.6 to 1.50 V | at most 0.3 | 8.8e-5 | 2.1e-4 (ss_cold) | extracted core | met |
-| reset_release, rail at release | at least 1.50 V | 1.532 V | 1.530 V (ss_cold) | extracted core | met |
-| release_margin, release less the static rising trip read in the same run | at least 0 mV | 0.039 mV | 0.002 mV (ff_hot) | extracted core | met |
-| bias_startup, release after the bias settles within 10 % | at least 0 us | 18.8 us | 18.0 us (ss_cold) | extracted core | met |
-| late_reference, release with vref held at 0.45 V on a 1 ms ramp (project row) | at least 1.50 V | 1.80 V | 1.62 V (ss_cold) | extracted core | met |
-| vref_ok_rise, vref at which por_n rises on a slow sweep (project row) | 0.50 to 0.58 V | 0.546 V | 0.530 to 0.566 V | extracted core | met |
-| vref_ok_fall, vref at which por_n falls on the same sweep (project row) | 0.50 to 0.58 V | 0.541 V | 0.525 to 0.560 V | extracted core | met |
-| vref_ok_low_start, por_n over the rail with vref at 0.40 V (project row) | at most 0.1 | 2.9e-9 | 4.8e-9 (ff_hot) | extracted core | met |
-| por_release_v, rail at which the detector's Schmitt output rises on a slow sweep (project row) | 0.9 to 1.35 V | 1.110 V | 1.003 to 1.275 V | extracted core | met |
-| por_fall_v, rail at which it falls on the same sweep down to 0.55 V (project row) | 0.65 to 1.30 V | 0.930 V | 0.888 to 1.016 V | extracted core | met |
-| por_high_rail_falls, falls of the detector with the rail held at 1.57 V (project row) | 0 | 0 | 0 | extracted core | met |
-| por_hysteresis_mv, rising less falling switch point of the detector (project row) | at least 50 mV | 179 mV | 115 mV (ff_hot) | extracted core | met |
-| qcrit_ratio, Qcrit at 1.48 V over Qcrit at 1.80 V (also sf_hot and fs_cold) | at least 0.65 | 0.743 | 0.716 (ff_hot) | schematic | met |
-| qcrit_oxide_ratio, lowest Qcrit from 1.48 to 2.12 V with an oxide breakdown of 1e-6 A/V^5, over fresh Qcrit at 1.80 V (project row) | at least 0.65 | 0.724 | 0.700 (ff_hot) | schematic | met |
-| cell_write_read, bits read wrong | 0 | 0 | 0 | schematic | met |
-| quiescent_current, tt only | at most 12 uA | 4.37 uA | | extracted core | met |
-| function_typical, whole-circuit sequence errors | 0 | 0 | | extracted core | met |
-| function_corners, whole-circuit sequence errors | 0 | 0 | 0 | extracted core | met |
-| stored_code_trip, trip after a power cycle with code +4 restored from the store (project row) | 1.48 to 1.52 V | 1.498 V | 1.497 to 1.499 V | extracted core | met |
-| model_agreement, model's falling trip less the transistors' at code 00000 | -5 to 5 mV | 1.23 mV | 0.93 to 1.23 mV | model and extracted core | met |
-| trim_step_min and trim_step_max, fall of the trip from each code to the next, 32 tap ratios (project rows) | 3 to 9 mV | 5.36 to 6.82 mV | 5.34 to 6.87 mV | extracted core | met |
-| logic_bench, failed checks of the trim bench | 0 | 0 | | RTL and model in Icarus | met |
-| logic_reset, output bits x or z after reset | 0 | 0 | | RTL in Icarus | met |
-| logic_setup_slack, slow and fast, 5 % derate | at least 0 ns | 396.1 ns (slow) | | routed trim logic | met |
-| logic_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.132 ns (fast) | | routed trim logic | met |
-| logic_route_violations | 0 | 0 | | routed trim logic | met |
+Rows marked with five corners in the Corners column run at sf_hot and fs_cold as well as at tt,
+ss_cold and ff_hot, because the power-on path and the 6T cell weigh PMOS against NMOS devices.
+The Other corners column gives the worst figure or the span over every corner of the row but tt.
+The por rows read the rail detector at -20, 27 and 85 C in each corner's run, so each of their
+figures spans three temperatures.
+
+| Row | Limit | Corners | tt | Other corners | Netlist | Status |
+|---|---|---|---|---|---|---|
+| trip_fall_trimmed, falling trip after one trim at 27 C, at -20, 27 and 85 C, 10 mismatch samples | 1.48 to 1.52 V | 3 | 1.496 to 1.504 V | 1.496 to 1.505 V | extracted core | met |
+| trip_fall_untrimmed, falling trip at code 00000, 27 C, mean less and plus 3 sigma of 10 samples | reported | 3 | 1.455 to 1.542 V | 1.454 to 1.543 V | extracted core | reported |
+| hysteresis, both presets, static | 20 to 50 mV | 3 | 30.5 and 37.5 mV | 28.4 to 41.3 mV | extracted core | met |
+| sampled_hysteresis, both presets at -20, 27 and 85 C on the trim samples (project row) | 20 to 50 mV | 3 | 27.9 to 42.2 mV | 27.0 to 43.2 mV | extracted core | met |
+| core_hysteresis, both presets, lgw_core configuration | 20 to 50 mV | 3 | 30.7 and 37.4 mV | 28.6 to 41.1 mV | extracted core alone | met |
+| ripple_immunity, resets at 1.62 V with 1 and 50 MHz ripple | 0 | 3 | 0 | 0 | extracted core | met |
+| ripple_flips, comparator flips in the same run (project row) | 0 | 3 | 0 | 0 | extracted core | met |
+| dip_response, reset after the start of a 2 us dip to 1.40 V | at most 1 us | 5 | 0.49 us | 0.65 us (ss_cold) | extracted core | met |
+| bias_step_ratio, largest step of vdd less pbias over the dip edge's height (project row) | at most 0.05 | 3 | 0.028 | 0.029 (ff_hot) | extracted core | met |
+| reset_hold, highest rst_n/vdd from 0.6 to 1.50 V | at most 0.3 | 5 | 1.1e-4 | 4.6e-4 (fs_cold) | extracted core | met |
+| reset_release, rail at release | at least 1.50 V | 5 | 1.532 V | 1.529 V (fs_cold) | extracted core | met |
+| release_margin, release less the static rising trip read in the same run | at least 0 mV | 5 | 0.053 mV | 0.026 mV (ff_hot) | extracted core | met |
+| bias_startup, release after the bias settles within 10 % | at least 0 us | 5 | 18.6 us | 16.7 us (fs_cold) | extracted core | met |
+| late_reference, release with vref held at 0.45 V on a 1 ms ramp (project row) | at least 1.50 V | 3 | 1.80 V | 1.62 V (ss_cold) | extracted core | met |
+| vref_ok_rise, vref at which por_n rises on a slow sweep (project row) | 0.50 to 0.58 V | 5 | 0.545 V | 0.537 to 0.549 V | extracted core | met |
+| vref_ok_fall, vref at which por_n falls on the same sweep (project row) | 0.50 to 0.58 V | 5 | 0.536 V | 0.528 to 0.542 V | extracted core | met |
+| vref_ok_low_start, por_n over the rail with vref at 0.40 V (project row) | at most 0.1 | 5 | 2.9e-9 | 4.8e-9 (ff_hot) | extracted core | met |
+| por_release_v, rail at which the detector's Schmitt output rises on a slow sweep (project row) | 0.9 to 1.35 V | 5 | 1.023 to 1.223 V | 0.987 to 1.246 V | extracted core | met |
+| por_fall_v, rail at which it falls on the same sweep down to 0.55 V (project row) | 0.65 to 1.30 V | 5 | 0.922 to 1.148 V | 0.883 to 1.171 V | extracted core | met |
+| por_high_rail_falls, falls of the detector with the rail held at 1.57 V (project row) | 0 | 5 | 0 | 0 | extracted core | met |
+| por_hysteresis_mv, rising less falling switch point of the detector (project row) | at least 50 mV | 5 | 75 mV | 73 mV (ss_cold) | extracted core | met |
+| qcrit_ratio, Qcrit at 1.48 V over Qcrit at 1.80 V | at least 0.65 | 5 | 0.743 | 0.716 (ff_hot) | schematic | met |
+| qcrit_oxide_ratio, lowest Qcrit from 1.48 to 2.12 V with an oxide breakdown of 1e-6 A/V^5, over fresh Qcrit at 1.80 V (project row) | at least 0.65 | 3 | 0.724 | 0.700 (ff_hot) | schematic | met |
+| cell_write_read, bits read wrong | 0 | 5 | 0 | 0 | schematic | met |
+| quiescent_current, tt only | at most 12 uA | 1 | 4.85 uA | | extracted core | met |
+| function_typical, whole-circuit sequence errors | 0 | 1 | 0 | | extracted core | met |
+| function_corners, whole-circuit sequence errors | 0 | 3 | 0 | 0 | extracted core | met |
+| stored_code_trip, trip after a power cycle with code +4 restored from the store (project row) | 1.48 to 1.52 V | 3 | 1.498 V | 1.497 to 1.499 V | extracted core | met |
+| model_agreement, model's falling trip less the transistors' at code 00000 | -5 to 5 mV | 3 | 1.24 mV | 0.88 to 1.04 mV | model and extracted core | met |
+| trim_step_min and trim_step_max, fall of the trip from each code to the next, 32 tap ratios (project rows) | 3 to 9 mV | 3 | 5.36 to 6.82 mV | 5.34 to 6.87 mV | extracted core | met |
+| logic_bench, failed checks of the trim bench | 0 | 1 | 0 | | RTL and model in Icarus | met |
+| logic_reset, output bits x or z after reset | 0 | 1 | 0 | | RTL in Icarus | met |
+| logic_setup_slack, slow and fast, 5 % derate | at least 0 ns | 1 | 396.1 ns (slow) | | routed trim logic | met |
+| logic_hold_slack, slow and fast, 5 % derate | at least 0 ns | 1 | 0.132 ns (fast) | | routed trim logic | met |
+| logic_route_violations | 0 | 1 | 0 | | routed trim logic | met |
 
 The power-up bench crosses the rising trip at 0.2 mV/us on every ramp, and its first case ends with
 a dip to 1.45 V and one more slow segment, where the comparator's rising crossing is the static
-rising trip. release_margin is the rail at each release less that trip. A correct release comes
-one deglitch delay after the crossing, 0.03 to 0.07 mV of rail at that rate, and the solver's own
-scatter on these crossings is about 0.03 mV, so the lowest figure (0.002 mV, on the recovery from
-a brown-out at ff_hot) sits at that floor. bias_startup reads a unit mirror of pbias, and the bias
-current settles within 10 % at least 18.0 us before any release.
+rising trip. release_margin is the forced rail at each release less the forced rail at that trip,
+both read ahead of the rail's 1 Ohm source, so that no edge's own load current dips the reading.
+A breakpoint every 12.5 ns on the slow segments resolves each crossing to 0.0025 mV of rail, and
+the deck sets reltol to 1e-5 and trtol to 1. A run outside CI at half that step moved the four
+margins at ff_hot by at most 0.001 mV. A correct release comes one deglitch delay after the
+crossing, and the margins of 0.026 to 0.081 mV over the five corners are that delay at 0.2 mV/us.
+bias_startup reads a unit mirror of pbias, and the bias current settles within 10 % at least
+16.7 us before any release.
 
 The five planted faults of `signoff/lagrailwatch.toml` and `signoff/lgw_core.toml` were caught in
 the same run. Swapped tap-tree select lines failed trim_step_min (-6.8 to -6.7 mV at the three
-corners). A bypassed diode in the power-on detector's stack failed por_release_v (0.601 V at tt,
-0.664 V at ss_cold and no release at ff_hot). A deglitch capacitor cleared to good while `por_ok`
-is low failed release_margin (-323 to -15 mV over the three corners). An inverted kept bit in the
+corners). A bypassed diode in the rail detector's stack failed por_release_v (0.603 to 0.795 V
+over the five corners and three temperatures). A deglitch capacitor cleared to good while `por_ok`
+is low failed release_margin (-527 to -15 mV over the five corners). An inverted kept bit in the
 trim logic failed logic_bench (6039 failed checks), and a missing source and drain contact in the
 core's layout failed LVS.
 
-The whole of `.ci/run` took 27.5 minutes of wall time on 8 cores, against a target of 25 minutes.
-The build and the tests took 0.5 minutes, and the two sign-offs then ran side by side. The macro's
-took 27.0 minutes, 23.7 for its rows and 3.3 for its faults, and the core's 0.5 minutes. The table
-gives the CPU minutes of each bench in that run, summed over its runs. Each run is one
-single-threaded process, so the time from the creation of its folder to its last file is taken as
-its CPU time. The benches start in the order of the configuration, so the system bench, the second
-longest, started only after the trim samples had ended, at 16.4 minutes, and set the end of the
-rows. The CI time stays in `signoff/pending`.
+The whole of `.ci/run` took 20.9 minutes of wall time on 8 cores, against a target of 25
+minutes. The two sign-offs run side by side after the build and the tests, and the macro's sets
+the end with 11.6 minutes for its rows and 8.9 minutes for its faults. Every run prints its own
+CPU time, which a deck reads from the ngspice process's counters and a command bench from its own
+and its simulations' counters, and CI tabulates them per bench (`python3 -m lagrailwatch.cpu
+FOLDER`). The table gives that run's CPU minutes, 109.7 in all. signoff schedules the runs in the
+order of the locked rows, so the trim samples start first. The planted fault aimed at
+release_margin reruns the power-up bench at five corners beside the other faults and is the
+longest part of the fault check. Two earlier clean-clone runs, made before the power-up bench's
+last two cases returned to the default tolerances, took 20.6 and 24.4 minutes with 105 and 122
+CPU minutes for the same rows, so the wall time varies by about a sixth with the machine's load.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| trim | 30 | 116.4 | 4.8 |
-| system | 6 | 25.6 | 5.1 |
-| ripple | 3 | 13.7 | 5.1 |
-| powerup | 3 | 5.6 | 2.2 |
-| vrefok | 3 | 3.1 | 1.2 |
-| model | 3 | 2.9 | 1.0 |
-| dip | 3 | 2.2 | 0.8 |
-| por | 3 | 1.9 | 0.8 |
-| flow | 1 | 1.7 | 1.7 |
-| hyst | 3 | 1.0 | 0.4 |
-| qcrit | 5 | 0.4 | 0.1 |
+| trim | 30 | 28.0 | 1.1 |
+| system | 6 | 17.6 | 3.4 |
+| powerup | 5 | 15.8 | 3.4 |
+| fault deglitch_cleared_good: powerup | 5 | 15.3 | 3.3 |
+| ripple | 3 | 10.0 | 3.4 |
+| por | 5 | 5.6 | 1.2 |
+| fault shorted_por_diode: por | 5 | 4.7 | 1.1 |
+| vrefok | 5 | 3.9 | 1.0 |
+| dip | 5 | 2.1 | 0.5 |
+| fault swapped_tap_select: model | 3 | 1.9 | 0.7 |
+| model | 3 | 1.9 | 0.7 |
+| flow | 1 | 1.5 | 1.5 |
+| hyst | 3 | 0.7 | 0.2 |
+| qcrit | 5 | 0.3 | 0.1 |
 | iq | 1 | 0.2 | 0.2 |
+| fault kept_bit_inverted: trimbench | 1 | 0.0 | 0.0 |
 | trimbench | 1 | 0.0 | 0.0 |
-| faults: deglitch_cleared_good, swapped_tap_select, shorted_por_diode, kept_bit_inverted | 10 | 10.3 | 2.1 |
-| core (lgw_core configuration) | 3 | 1.1 | 0.4 |
+| core (lgw_core configuration) | 3 | 0.4 | 0.2 |
+| total | 90 | 109.7 | |
 
 ## Records outside CI
 
@@ -142,8 +159,9 @@ commit that made them.
 
 The crossings were run at commit 1926310, before the power-on detector became a diode stack.
 Every row was met there. The detector's por bench was run again at the two fast, hot, 1.62 V
-crossings on the stack, outside CI, and read the same switch points as at ff_hot (design notes,
-Detector thresholds with the stack).
+crossings on the first stack, outside CI, and read the same switch points as at ff_hot (design
+notes, Detector thresholds with the stack). The rail detector and the reference detector have
+since been rebuilt for the skewed process corners, and neither has been run at the crossings.
 
 ## Drawn core
 
@@ -220,7 +238,7 @@ SIGNOFF_HEADER and SIGNOFF_NETLIST name a model header and the cell netlist.
 | model/ | The real-number model `lgw_model.sv` and its Icarus benches for the falling trip and the trip spread |
 | flow/ | The OpenROAD flow configuration, SDC and script of lgw_trim |
 | plots/ | The scripts and configuration behind the Qcrit curve and the demo picture |
-| lagrailwatch/ | The Qcrit bisection, the model bench with its parameter extraction, and the model's records |
+| lagrailwatch/ | The Qcrit bisection, the model bench with its parameter extraction, the model's records, and the reader of each run's CPU time |
 | crossings/ | The crossing corners and the script behind `make crossings` |
 | signoff/ | Both configurations, the copies of the locked limits, and the list of open items |
 | tests/ | pytest tests, tests/cases/ for inputs written here, tests/faults/ for planted faults |
