@@ -67,7 +67,7 @@ figures spans three temperatures.
 | bias_step_ratio, largest step of vdd less pbias over the dip edge's height (project row) | at most 0.05 | 3 | 0.028 | 0.029 (ff_hot) | extracted core | met |
 | reset_hold, highest rst_n/vdd from 0.6 to 1.50 V | at most 0.3 | 5 | 1.1e-4 | 4.6e-4 (fs_cold) | extracted core | met |
 | reset_release, rail at release | at least 1.50 V | 5 | 1.532 V | 1.529 V (fs_cold) | extracted core | met |
-| release_margin, release less the static rising trip read in the same run | at least 0 mV | 5 | 0.053 mV | 0.026 mV (ff_hot) | extracted core | met |
+| release_margin, release less the static rising trip read in the same run, each crossing resolved to 0.0025 mV | at least 0 mV | 5 | 0.053 mV | 0.026 mV (ff_hot) | extracted core | met |
 | bias_startup, release after the bias settles within 10 % | at least 0 us | 5 | 18.6 us | 16.7 us (fs_cold) | extracted core | met |
 | late_reference, release with vref held at 0.45 V on a 1 ms ramp (project row) | at least 1.50 V | 3 | 1.80 V | 1.62 V (ss_cold) | extracted core | met |
 | vref_ok_rise, vref at which por_n rises on a slow sweep (project row) | 0.50 to 0.58 V | 5 | 0.545 V | 0.537 to 0.549 V | extracted core | met |
