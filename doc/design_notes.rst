@@ -662,6 +662,21 @@ Clock buffer in the trim and system benches
    devices changes the order of the mismatch draws, so each sample is a different part than
    before, and the trim rows are judged on the new draws.
 
+Measures voided by a control block
+   Each deck now ends with a control block that prints the run's CPU time. In the hyst, dip, iq
+   and core decks, which measure with ``.meas`` lines, a control block with ``run`` made ngspice
+   evaluate every measure a second time as it left the block, and each ``param`` measure printed
+   "failed" there, so ``signoff sim`` voided hysteresis and dip_response at tt. Those four decks
+   quit from their control block after the CPU line, and the figures at tt came back unchanged
+   (30.5 and 37.5 mV, 0.507 us, 4.37 uA on the landed detectors).
+
+CPU table stopped by a fault's own log
+   The first clean-clone run with the CPU table ended with both sign-offs passing but the table
+   script failing, because each planted fault keeps the sign-off log of its patched copy as
+   ``run.log`` beside its runs, and the script took it for a deck's run and found no CPU figure.
+   The command benches log to ``command.log``, which the script did not read at all. It now reads
+   ``run.log`` and ``command.log`` below a ``spec`` folder only, and a test holds both cases.
+
 Trim sample cost
    The trim bench was the longest of CI, 116 of the 186 shared wall-minutes in the clean-clone run
    of b298891. One nominal sample of commit e710e6d at tt (extracted core) took 107 CPU seconds in
