@@ -66,6 +66,43 @@ Output stage on the shared line
    kicked pbias by about 3.5 mV at every decision. The load now mirrors a local line, made by a
    quarter-current leg of four diode-connected units sunk from nbias, and the kick lands there.
 
+Core layout
+-----------
+
+These failures came from DRC runs of the hysteresis and control block of ``lgw_core`` drawn
+alone.
+
+Poly contacts near the row taps
+   Magic's rules keep a poly contact 0.235 um from a p-type tap (licon.9 with psdm.5a) and
+   0.19 um from any diffusion (licon.14), where the KLayout deck passed. The first sink rows took
+   their dummies' gate contacts above the diffusion, 0.135 um under the row's tap, and the next
+   row's gate contacts sat 0.215 um over that tap. The dummies now take their gate contacts below
+   the diffusion like the strings. Each tap sits 0.3 um above its row and 0.655 um below the next
+   row's gate contacts, and the block is 3.2 um lower than with the taps raised clear of the
+   dummies' contacts.
+
+Lone contact pads under the met1 area
+   Every contacted column of the shared drawing routine carries a met1 pad of 0.26 by 0.29 um,
+   which is under the 0.083 um² of met1.6 when no wire reaches it. The pads of the dummies, of the
+   strings' ends on vss and of the inner nodes of the p-channel stacks are grown to 0.37 um tall.
+   The p-channel sources drop to the vdd rail in met1 instead of reaching the n-tap through li
+   alone.
+
+Tap licons off the grid
+   The tap routine spreads its licons evenly along the strip. On the 17.1 um n-tap their pitch
+   fell off the 5 nm grid, and two licons snapped to 0.165 um (licon.3). Every tap strip is now
+   0.41 um plus a whole number of microns long, which spaces its licons 1 um apart.
+
+Implant sliver beside the sink switches
+   The last dummy of the standard rows and the first sink switch stood 0.33 um apart in nsdm. The
+   cell-wide merge of implants closed that gap into a bridge 0.37 um wide, under the 0.38 um of
+   nsdm.2. The switches moved 0.1 um to the right, which leaves the gap open at 0.43 um.
+
+Gap track under the next nbias via
+   Where a string's end column lines up with a gate of the row above, the via of the upper track
+   in the gap came 0.13 um from that gate's nbias via (met1.2). Both tracks of every gap moved
+   0.02 um down.
+
 Bias and power-on reset
 -----------------------
 
