@@ -26,6 +26,9 @@ Mdummy1 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 
 * Small loads keep the gate charge on first low for a fast dip response, since the offset is trimmed.
 Mload_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Mload_out first mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The loads are drawn as ABBA fingers of half width, with a shorted finger of that size at each end.
+Mload_dummy0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Mload_dummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * second stage, four units against two gain devices that each match a mirror load
 Mgain0 second first vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -66,6 +66,55 @@ Output stage on the shared line
    kicked pbias by about 3.5 mV at every decision. The load now mirrors a local line, made by a
    quarter-current leg of four diode-connected units sunk from nbias, and the kick lands there.
 
+Core layout
+-----------
+
+The entries below come from DRC, LVS and extraction of the comparator drawn alone as the
+``lgw_comparator`` block of the placement script, with ``signoff run --only drc,lvs`` and
+``signoff extract`` on a configuration of that block. Capacitances are the block's own wiring,
+without the routes of the core around it.
+
+Gate contacts beside a tap strip
+   Magic reported licon.14 at every gate contact that stood 0.17 um from a ring's tap strip,
+   since a poly contact keeps 0.19 um from any diffusion, taps included. The load dummies' lower
+   contacts also failed licon.9 with psdm.5a at 0.17 um from the p-tap, which asks for 0.235 um.
+   Each ring now keeps 0.19 um from the contacts on its side, which puts the pair's ring 1.02 um
+   from its diffusion, and the bottom p-tap strip sits 0.235 um under the dummies' contacts.
+
+Contact pads under the metal 1 area
+   A contact pad of 0.26 by 0.29 um covers 0.075 um², under the 0.083 um² of m1.6. Every pad
+   that no metal 1 wire lengthens failed: source columns tied to a tap in li, the dummies' gates
+   and the contacted node between the output gate's series devices. Such pads are drawn 0.26 by
+   0.32 um.
+
+Two vias merged into one
+   The stage source strip and the second-stage units both take pstage at their gates, and their
+   gates face each other over one track. A series strip spaces its gates 4.30 um apart and a
+   contacted strip 4.28 um, so facing vias overlapped into vias up to 0.21 um long (via.1a_b).
+   The series strip now has a pstage track of its own, joined to the other by one metal 1 riser.
+
+N-tap licons narrowed by rounding
+   A tap strip spaces its licons evenly. On a strip of 20.58 um the pitch was 1.0085 um, one
+   licon centre fell on a half grid point, and that licon was drawn 0.165 um wide (licon.1 and
+   licon.3). Each strip is now 0.41 um plus a whole number of pitches on the 5 nm grid long, and
+   the rings' sides put their licons on the grid.
+
+Input capacitance of the drawn pair
+   With the vref clamp on the pair's axis, its gate on the vref track, the block's vref net
+   carried 9.43 fF against 4.80 fF on tap. The clamp's 16 um gate puts about 10 um² of field
+   poly over the substrate, and its upper edge lies beside the tap strip of the pair's well,
+   which is tail. A poly plate of 16 by 0.94 um on tap, in the clamp's mirrored place over the
+   pair and under the vdd rail as the clamp lies under first, brings tap to 9.16 fF against 9.06
+   fF on vref.
+
+Miller coupling of first and second
+   With first and second on neighbouring tracks across the load row, the two nets shared
+   3.11 fF, which loads the gain stage as a Miller capacitance. The gain devices now take first
+   from a track under the load row, so that only a short piece of first runs over the row. Put
+   on the freed track next to the clamp, second took 0.53 fF from vref, whose reference it would
+   kick at each decision. Second now runs one track lower with mirror between it and the clamp,
+   and the couplings are 1.34 fF to first and 0.12 fF to vref.
+
 Bias and power-on reset
 -----------------------
 
