@@ -69,8 +69,10 @@ Output stage on the shared line
 Core layout
 -----------
 
-These failures came from DRC runs of the hysteresis and control block of ``lgw_core`` drawn
-alone.
+The entries below come from DRC, LVS and extraction of the core's blocks drawn alone by the
+placement script (the resistor string with its tree, the comparator, and the hysteresis and control
+block), each with ``signoff run --only drc,lvs`` and ``signoff extract`` on a configuration of that
+block. Capacitances are a block's own wiring, without the routes of the core around it.
 
 Poly contacts near the row taps
    Magic's rules keep a poly contact 0.235 um from a p-type tap (licon.9 with psdm.5a) and
@@ -81,18 +83,6 @@ Poly contacts near the row taps
    row's gate contacts, and the block is 3.2 um lower than with the taps raised clear of the
    dummies' contacts.
 
-Lone contact pads under the met1 area
-   Every contacted column of the shared drawing routine carries a met1 pad of 0.26 by 0.29 um,
-   which is under the 0.083 um² of met1.6 when no wire reaches it. The pads of the dummies, of the
-   strings' ends on vss and of the inner nodes of the p-channel stacks are grown to 0.37 um tall.
-   The p-channel sources drop to the vdd rail in met1 instead of reaching the n-tap through li
-   alone.
-
-Tap licons off the grid
-   The tap routine spreads its licons evenly along the strip. On the 17.1 um n-tap their pitch
-   fell off the 5 nm grid, and two licons snapped to 0.165 um (licon.3). Every tap strip is now
-   0.41 um plus a whole number of microns long, which spaces its licons 1 um apart.
-
 Implant sliver beside the sink switches
    The last dummy of the standard rows and the first sink switch stood 0.33 um apart in nsdm. The
    cell-wide merge of implants closed that gap into a bridge 0.37 um wide, under the 0.38 um of
@@ -102,6 +92,47 @@ Gap track under the next nbias via
    Where a string's end column lines up with a gate of the row above, the via of the upper track
    in the gap came 0.13 um from that gate's nbias via (met1.2). Both tracks of every gap moved
    0.02 um down.
+
+Contact pads under the metal 1 area
+   A contact pad of 0.26 by 0.29 um covers 0.075 um², under the 0.083 um² of m1.6. Every pad
+   that no metal 1 wire lengthens failed: source columns tied to a tap in li, the dummies' gates,
+   the strings' ends on vss and the inner nodes of the series stacks. The drawing routine's pad is
+   now 0.26 by 0.33 um, and a pad left alone is grown to 0.37 um.
+
+Tap licons narrowed by rounding
+   A tap strip spaces its licons evenly. On a strip of 20.58 um the pitch was 1.0085 um, one
+   licon centre fell on a half grid point, and that licon was drawn 0.165 um wide (licon.1 and
+   licon.3). The routine now puts each licon's centre on the 5 nm grid before it draws the
+   square.
+
+Gate contacts beside a tap strip
+   Magic reported licon.14 at every gate contact that stood 0.17 um from a ring's tap strip,
+   since a poly contact keeps 0.19 um from any diffusion, taps included. The load dummies' lower
+   contacts also failed licon.9 with psdm.5a at 0.17 um from the p-tap, which asks for 0.235 um.
+   Each ring now keeps 0.19 um from the contacts on its side, which puts the pair's ring 1.02 um
+   from its diffusion, and the bottom p-tap strip sits 0.235 um under the dummies' contacts.
+
+Two vias merged into one
+   The stage source strip and the second-stage units both take pstage at their gates, and their
+   gates face each other over one track. A series strip spaces its gates 4.30 um apart and a
+   contacted strip 4.28 um, so facing vias overlapped into vias up to 0.21 um long (via.1a_b).
+   The series strip now has a pstage track of its own, joined to the other by one metal 1 riser.
+
+Input capacitance of the drawn pair
+   With the vref clamp on the pair's axis, its gate on the vref track, the block's vref net
+   carried 9.43 fF against 4.80 fF on tap. The clamp's 16 um gate puts about 10 um² of field
+   poly over the substrate, and its upper edge lies beside the tap strip of the pair's well,
+   which is tail. A poly plate of 16 by 0.94 um on tap, in the clamp's mirrored place over the
+   pair and under the vdd rail as the clamp lies under first, brings tap to 9.16 fF against 9.06
+   fF on vref.
+
+Miller coupling of first and second
+   With first and second on neighbouring tracks across the load row, the two nets shared
+   3.11 fF, which loads the gain stage as a Miller capacitance. The gain devices now take first
+   from a track under the load row, so that only a short piece of first runs over the row. Put
+   on the freed track next to the clamp, second took 0.53 fF from vref, whose reference it would
+   kick at each decision. Second now runs one track lower with mirror between it and the clamp,
+   and the couplings are 1.34 fF to first and 0.12 fF to vref.
 
 Bias and power-on reset
 -----------------------
