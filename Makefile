@@ -23,7 +23,8 @@ $(VENV)/installed: requirements.txt
 
 layout: build/gds/lgw_core.gds
 
-build/gds/lgw_core.gds: layout/lgw_core.py cells/lgw_core.sp cells/lgw_comparator.sp cells/lgw_divider.sp | venv
+# the script writes the LEF beside the GDS from the same shapes
+build/gds/lgw_core.gds: layout/lgw_core.py | venv
 	$(PYTHON) layout/lgw_core.py
 
 # The core's configuration simulates lgw_bias from this copy, in which every kit device is a

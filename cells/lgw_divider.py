@@ -41,9 +41,9 @@ lines.append("* lower string")
 lines += string("low", "tap0", "lower", "vss", LOW_UNITS)
 lines.append("")
 
-lines.append("* shorted dummies at both ends of the string array")
-lines.append(res("dummy_string_left", "vss", "vss", BIG_L))
-lines.append(res("dummy_string_right", "vss", "vss", BIG_L))
+lines.append("* two shorted dummies at each end of the string row")
+for index in range(4):
+    lines.append(res(f"dummy_string{index}", "vss", "vss", BIG_L))
 lines.append("")
 
 lines.append("* select lines, tap index u = {~trim4, trim3..trim0}")

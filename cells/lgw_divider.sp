@@ -75,9 +75,11 @@ Rlow10 lower10 lower11 vss sky130_fd_pr__res_high_po w=0.35 l=33.74
 Rlow11 lower11 lower12 vss sky130_fd_pr__res_high_po w=0.35 l=33.74
 Rlow12 lower12 vss vss sky130_fd_pr__res_high_po w=0.35 l=33.74
 
-* shorted dummies at both ends of the string array
-Rdummy_string_left vss vss vss sky130_fd_pr__res_high_po w=0.35 l=33.74
-Rdummy_string_right vss vss vss sky130_fd_pr__res_high_po w=0.35 l=33.74
+* two shorted dummies at each end of the string row
+Rdummy_string0 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=33.74
+Rdummy_string1 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=33.74
+Rdummy_string2 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=33.74
+Rdummy_string3 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=33.74
 
 * select lines, tap index u = {~trim4, trim3..trim0}
 Mtrim0_n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

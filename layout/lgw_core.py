@@ -3,383 +3,1033 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build/gds/lgw_core.gds"
+BUILD = ROOT / "build/gds"
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "res": (66, 13),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "met1_label": (68, 5),
-    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "rpm": (86, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "met2_label": (69, 5), "met2_pin": (69, 16), "via2": (69, 44),
+    "met3": (70, 20), "met3_label": (70, 5), "met3_pin": (70, 16), "rpm": (86, 20),
     "hvtp": (78, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "boundary": (235, 4),
 }
 
-# hysteresis sink strings, interleaved over the sink rows
-SINK_STRINGS = [("Mbase_standard_", 12), ("Mbase_lvt_", 14), ("Mstep_standard_", 23), ("Mstep_lvt_", 24)]
-SINK_ROWS = 4
-
-BIG_L = 33.74
-COLUMN = 0.6
-DEVICE_GAP = 0.6
-FLAVOUR_GAP = 1.2
-RES_PITCH = 1.4
-TRACK_PITCH = 0.7
-TRUNK_PITCH = 0.8
-CHANNEL_MARGIN = 0.9
-FINGER_W = 4
+# implants and markers drawn per device are merged over the cell, so that no gap narrower than
+# their spacing rule is left between neighbours
+MERGED = {"nsdm": 0.19, "psdm": 0.19, "npc": 0.14, "lvtn": 0.19, "hvtp": 0.19, "nwell": 0.64, "rpm": 0.5}
 
 
-def read_netlist(names):
-    subckts, current = {}, None
-    for name in names:
-        text = (ROOT / "cells" / name).read_text().replace("\n+", " ")
-        for line in text.splitlines():
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt":
-                current = subckts[words[1]] = {"ports": words[2:], "lines": []}
-            elif words[0].lower() == ".ends":
-                current = None
-            elif current is not None and words[0][0] in "MRX":
-                current["lines"].append(words)
-            elif current is not None and not words[0].startswith("."):
-                raise ValueError(f"{name}: no drawing for {words[0]}")
-    return subckts
+def snap(value):
+    return round(value / 0.005) * 0.005
 
 
-def flatten(subckts, cell, prefix="", nets=None):
-    ports = subckts[cell]["ports"]
-    nets = nets or {p: p for p in ports}
-    local = lambda n: nets.get(n, f"{prefix}{n}")
-    devices = []
-    for words in subckts[cell]["lines"]:
-        plain = [w for w in words if "=" not in w]
-        params = dict(w.split("=") for w in words if "=" in w)
-        if words[0][0] == "X":
-            inner = plain[-1]
-            mapping = dict(zip(subckts[inner]["ports"], map(local, plain[1:-1])))
-            devices += flatten(subckts, inner, f"{prefix}{plain[0].lower()}_", mapping)
-            continue
-        kind = "res" if words[0][0] == "R" else ("pmos" if "pfet" in plain[-1] else "nmos")
-        terminals = ["a", "b"] if kind == "res" else ["d", "g", "s", "b"]
-        devices.append({
-            "name": words[0], "path": prefix + words[0], "kind": kind, "model": plain[-1],
-            "nets": dict(zip(terminals, map(local, plain[1:5]))),
-            "w": float(params["w"]), "l": float(params["l"]),
-        })
-    return devices
+class Sheet:
+    def __init__(self, name):
+        self.name = name
+        self.boxes, self.labels, self.pins = [], [], []
+        self.terminals = {}
+        self.origin = (0.0, 0.0)
 
-
-class Shapes:
-    def __init__(self):
-        self.boxes, self.pins = [], []
-
-    def add(self, layer, x1, y1, x2, y2):
-        self.boxes.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    def box(self, layer, x1, y1, x2, y2):
+        ox, oy = self.origin
+        self.boxes.append((layer, snap(min(x1, x2) + ox), snap(min(y1, y2) + oy),
+                           snap(max(x1, x2) + ox), snap(max(y1, y2) + oy)))
 
     def square(self, layer, x, y, half):
-        self.add(layer, x - half, y - half, x + half, y + half)
+        self.box(layer, x - half, y - half, x + half, y + half)
 
-    def contact(self, x, y, net):
+    def terminal(self, device, net, x, y):
+        ox, oy = self.origin
+        self.terminals.setdefault(device, []).append((net, snap(x + ox), snap(y + oy)))
+
+    def pin(self, device, net):
+        ox, oy = self.origin
+        found = [(x - ox, y - oy) for n, x, y in self.terminals.get(device, []) if n == net]
+        assert found, f"{self.name}: {device} has no terminal on {net}"
+        return found
+
+    def contact(self, x, y):
         self.square("mcon", x, y, 0.085)
-        self.pins.append((net, x, y + 0.145))
-
-    def bbox(self, layers=None):
-        chosen = [b for b in self.boxes if layers is None or b[0] in layers]
-        return (min(b[1] for b in chosen), min(b[2] for b in chosen),
-                max(b[3] for b in chosen), max(b[4] for b in chosen))
+        self.box("met1", x - 0.13, y - 0.165, x + 0.13, y + 0.165)
 
 
-def flavour(device):
-    return next((f for f in ("lvt", "hvt") if device["model"].endswith(f)), "")
-
-
-def draw_mos(shapes, x, device):
-    w, l = device["w"], device["l"]
-    nets = device["nets"]
-    gap = max(0.055, COLUMN - l / 2 - 0.085)
-    extension = gap + 0.235
-    gate = x + extension + l / 2
-    right = gate + l / 2 + extension
-    shapes.add("diff", x, 0, right, w)
-
-    # gate with its contact below the diffusion
-    shapes.add("poly", gate - l / 2, -0.17, gate + l / 2, w + 0.13)
-    pad = max(l / 2, 0.165)
-    shapes.add("poly", gate - pad, -0.5, gate + pad, -0.17)
-    shapes.add("npc", gate - 0.185, -0.52, gate + 0.185, -0.15)
-    shapes.square("licon", gate, -0.335, 0.085)
-    shapes.add("li", gate - 0.085, -0.505, gate + 0.085, -0.165)
-    shapes.contact(gate, -0.335, nets["g"])
-
-    # source and drain columns
+def mos(sheet, x, y, model, w, l, devices, nets, top_gates=(), gap=None):
+    # one diffusion under a row of gates; nets alternate diffusion and gate, None for an
+    # uncontacted node between two gates of a series stack
+    assert len(nets) == 2 * len(devices) + 1 and nets[0] and nets[-1]
+    gap = gap or (0.055 if l >= 0.5 else 0.22)
     count = max(1, int((w + 0.03) / 0.34 + 1e-6))
-    first = (w - (0.34 * count - 0.17)) / 2 + 0.085
-    for side, net in ((-1, nets["s"]), (1, nets["d"])):
-        column = gate + side * (l / 2 + gap + 0.085)
-        for i in range(count):
-            shapes.square("licon", column, first + 0.34 * i, 0.085)
-        top = max(first + 0.34 * (count - 1) + 0.165, first + 0.275)
-        shapes.add("li", column - 0.085, first - 0.165, column + 0.085, top)
-        shapes.contact(column, first, net)
+    first = y + (w - (0.34 * count - 0.17)) / 2 + 0.085
+    last = first + 0.34 * (count - 1)
+    cursor = x + 0.065 + 0.085
+    for index, net in enumerate(nets):
+        if index % 2 == 0:
+            if net is not None:
+                column = cursor
+                for i in range(count):
+                    sheet.square("licon", column, first + 0.34 * i, 0.085)
+                sheet.box("li", column - 0.085, first - 0.165, column + 0.085, max(last + 0.165, first + 0.275))
+                sheet.contact(column, last)
+                for device in devices[max(0, index // 2 - 1):index // 2 + 1]:
+                    sheet.terminal(device, net, column, last)
+                cursor += 0.085 + gap
+            else:
+                cursor += 0.3 if l >= 0.5 else 0.39
+            continue
+
+        # gate with its contact below the diffusion, or above it
+        left = cursor
+        gate = left + l / 2
+        pad = max(l / 2, 0.165)
+        device = devices[index // 2]
+        if device in top_gates:
+            sheet.box("poly", left, y - 0.13, left + l, y + w + 0.17)
+            sheet.box("poly", gate - pad, y + w + 0.17, gate + pad, y + w + 0.5)
+            centre = y + w + 0.335
+        else:
+            sheet.box("poly", left, y - 0.17, left + l, y + w + 0.13)
+            sheet.box("poly", gate - pad, y - 0.5, gate + pad, y - 0.17)
+            centre = y - 0.335
+        sheet.square("licon", gate, centre, 0.085)
+        sheet.box("npc", gate - 0.185, centre - 0.185, gate + 0.185, centre + 0.185)
+        sheet.box("li", gate - 0.085, centre - 0.17, gate + 0.085, centre + 0.17)
+        sheet.contact(gate, centre)
+        sheet.terminal(device, net, gate, centre)
+        cursor = left + l
+        following = nets[index + 1]
+        cursor += gap + 0.085 if following is not None else 0
+
+    right = cursor - gap + 0.065
+    sheet.box("diff", x, y, right, y + w)
+    pmos = "pfet" in model
+    sheet.box("psdm" if pmos else "nsdm", x - 0.125, y - 0.125, right + 0.125, y + w + 0.125)
+    if model.endswith("lvt"):
+        sheet.box("lvtn", x - 0.18, y - 0.18, right + 0.18, y + w + 0.18)
+    if model.endswith("hvt"):
+        sheet.box("hvtp", x - 0.18, y - 0.18, right + 0.18, y + w + 0.18)
+    if pmos:
+        sheet.box("nwell", x - 0.18, y - 0.18, right + 0.18, y + w + 0.18)
     return right
 
 
-def draw_res(shapes, x, device):
-    l = device["l"]
-    shapes.add("poly", x - 0.175, -2.08, x + 0.175, l + 2.08)
-    shapes.add("res", x - 0.175, 0, x + 0.175, l)
-    for y1, y2 in ((-2.0, 0), (l, l + 2.0)):
-        shapes.add("licon", x - 0.095, y1, x + 0.095, y2)
-        shapes.add("li", x - 0.175, y1, x + 0.175, y2)
-    shapes.contact(x, -1.915, device["nets"]["a"])
-
-    # the top head comes down beside the body
-    shapes.square("mcon", x, l + 1.915, 0.085)
-    shapes.add("met1", x - 0.13, l + 1.77, x + 0.83, l + 2.06)
-    shapes.pins.append((device["nets"]["b"], x + 0.7, l + 2.06))
-    return x + RES_PITCH
-
-
-def implant_band(shapes, layer, boxes, enclosure):
-    region = db.Region()
-    for x1, y1, x2, y2 in boxes:
-        region.insert(db.DBox(x1 - enclosure, y1 - enclosure, x2 + enclosure, y2 + enclosure).to_itype(0.001))
-    region = region.sized(300).sized(-300).merged()
-    for polygon in region.each():
-        box = polygon.bbox().to_dtype(0.001)
-        shapes.add(layer, box.left, box.bottom, box.right, box.top)
+def resistor(sheet, x, y, l, device, bottom, top, contacts=True):
+    # a vertical res_high_po unit of 0.35 um with one licon slot in each head
+    sheet.box("poly", x - 0.175, y - 2.08, x + 0.175, y + l + 2.08)
+    sheet.box("res", x - 0.175, y, x + 0.175, y + l)
+    for y1, y2 in ((y - 2.0, y), (y + l, y + l + 2.0)):
+        sheet.box("licon", x - 0.095, y1, x + 0.095, y2)
+        sheet.box("li", x - 0.175, y1, x + 0.175, y2)
+    for layer, margin in (("rpm", 0.3), ("psdm", 0.2), ("npc", 0.2)):
+        sheet.box(layer, x - 0.175 - margin, y - 2.08 - margin, x + 0.175 + margin, y + l + 2.08 + margin)
+    sheet.terminal(device, bottom, x, y - 1.915)
+    sheet.terminal(device, top, x, y + l + 1.915)
+    if contacts:
+        sheet.contact(x, y - 1.915)
+        sheet.contact(x, y + l + 1.915)
 
 
-def tap_line(shapes, x1, x2, y, vertical=False):
-    if vertical:
-        shapes.add("tap", y, x1, y + 0.41, x2)
-        shapes.add("li", y + 0.12, x1 + 0.04, y + 0.29, x2 - 0.04)
-    else:
-        shapes.add("tap", x1, y, x2, y + 0.41)
-        shapes.add("li", x1 + 0.04, y + 0.12, x2 - 0.04, y + 0.29)
+def tap(sheet, x1, x2, y, kind, net, contacts, name=None):
+    # a 0.41 um strip of p-tap or n-tap with li along it, reached through met1 at the given columns
+    sheet.box("tap", x1, y, x2, y + 0.41)
+    sheet.box("li", x1 + 0.04, y + 0.12, x2 - 0.04, y + 0.29)
+    sheet.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y - 0.125, x2 + 0.125, y + 0.535)
     count = max(1, int(x2 - x1 - 0.24))
     for i in range(count + 1):
-        along = round((x1 + 0.205 + (x2 - x1 - 0.41) * i / count) / 0.005) * 0.005
-        shapes.square("licon", *((y + 0.205, along) if vertical else (along, y + 0.205)), 0.085)
+        sheet.square("licon", snap(x1 + 0.205 + (x2 - x1 - 0.41) * i / count), y + 0.205, 0.085)
+    for x in contacts:
+        sheet.contact(x, y + 0.205)
+        sheet.terminal(name or f"{net}_tap", net, x, y + 0.205)
 
 
-def draw_row(devices, style):
-    shapes = Shapes()
-    if style == "res":
-        x = 0.5
-        for device in devices:
-            x = draw_res(shapes, x, device)
-        left, bottom, right, top = shapes.bbox(["poly"])
-        for layer, margin in (("rpm", 0.3), ("psdm", 0.2), ("npc", 0.2)):
-            shapes.add(layer, left - margin, bottom - margin, right + margin, top + margin)
-        return shapes
+def strap(sheet, device, net, y):
+    # li from a diffusion column straight to a tap strip of the same net
+    for x, y0 in sheet.pin(device, net):
+        sheet.box("li", x - 0.085, min(y0, y), x + 0.085, max(y0, y))
 
-    # wide devices are drawn as parallel fingers, which LVS merges again
-    fingers = []
-    for device in devices:
-        count = -int(-device["w"] // FINGER_W)
-        fingers += [dict(device, w=round(device["w"] / count / 0.005) * 0.005)] * count
 
-    x, diffs, previous = 1.0, [], None
-    for device in fingers:
-        if previous is not None:
-            x += DEVICE_GAP if flavour(device) == flavour(previous) else FLAVOUR_GAP
-        start = x
-        x = draw_mos(shapes, x, device)
-        diffs.append((device, (start, 0, x, device["w"])))
-        previous = device
-    bodies = {d["nets"]["b"] for d in devices}
-    assert len(bodies) == 1, f"one body net a row, found {bodies}"
-    body = bodies.pop()
-    pmos = devices[0]["kind"] == "pmos"
-    implant, tap_implant = ("psdm", "nsdm") if pmos else ("nsdm", "psdm")
-    implant_band(shapes, implant, [b for _, b in diffs], 0.125)
-    for name in ("lvt", "hvt"):
-        marked = [b for d, b in diffs if flavour(d) == name]
-        if marked:
-            implant_band(shapes, "lvtn" if name == "lvt" else "hvtp", marked, 0.18)
-    height = max(d["w"] for d in fingers)
+def node(sheet, name, net, x, y):
+    # a contact on li that a wire or a link can reach
+    sheet.contact(x, y)
+    sheet.terminal(name, net, x, y)
 
-    # body tie, a strip above the row or a guard ring around it
-    if style == "strip":
-        y = height + 0.8
-        tap_line(shapes, 0.1, x + 0.3, y)
-        shapes.add(tap_implant, -0.025, y - 0.125, x + 0.425, y + 0.535)
-        shapes.contact(0.4, y + 0.205, body)
-        well = (-0.4, -0.8, x + 0.8, y + 0.71)
+
+def link(sheet, net, first, second):
+    # met1 straight between two terminals above one another
+    (x1, y1), (x2, y2) = sheet.pin(first, net)[0], sheet.pin(second, net)[0]
+    assert abs(x1 - x2) < 0.001, f"{first} and {second} are not in one column"
+    sheet.box("met1", x1 - 0.13, min(y1, y2) - 0.145, x1 + 0.13, max(y1, y2) + 0.145)
+
+
+def pad(sheet, device, net):
+    # a contact pad left alone is grown to the least met1 area
+    for x, y in sheet.pin(device, net):
+        sheet.box("met1", x - 0.13, y - 0.185, x + 0.13, y + 0.185)
+
+
+def column(sheet, x, y1, y2, kind):
+    # the upright side of a ring, drawn like a tap strip turned on its side, with its licons on
+    # the grid
+    sheet.box("tap", x, y1, x + 0.41, y2)
+    sheet.box("li", x + 0.12, y1 + 0.04, x + 0.29, y2 - 0.04)
+    sheet.box("psdm" if kind == "p" else "nsdm", x - 0.125, y1 - 0.125, x + 0.535, y2 + 0.125)
+    count = max(1, int(y2 - y1 - 0.24))
+    for i in range(count + 1):
+        sheet.square("licon", x + 0.205, snap(y1 + 0.205 + (y2 - y1 - 0.41) * i / count), 0.085)
+
+
+def plate(sheet, x1, y1, x2, y2, device, net):
+    # field poly with one contact at the middle of its lower edge, and no diffusion under it
+    sheet.box("poly", x1, y1, x2, y2)
+    x, y = (x1 + x2) / 2, y1 + 0.165
+    sheet.square("licon", x, y, 0.085)
+    sheet.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    sheet.box("li", x - 0.085, y - 0.17, x + 0.085, y + 0.17)
+    sheet.contact(x, y)
+    sheet.terminal(device, net, x, y)
+
+
+def tie(sheet, device, net, y):
+    # A mcon pad that no met1 wire lengthens is under the met1 minimum area, so each terminal
+    # tied in li gets a pad of 0.26 by 0.32.
+    if y is not None:
+        strap(sheet, device, net, y)
+    for x, y0 in sheet.pin(device, net):
+        sheet.box("met1", x - 0.13, y0 - 0.16, x + 0.13, y0 + 0.16)
+
+
+def ring(sheet, kind, net, x1, y1, x2, y2, top, bottom):
+    # tap strips on four sides, an n-well under an n-tap ring and all it encloses
+    tap(sheet, x1, x2, y1, kind, net, [])
+    tap(sheet, x1, x2, y2 - 0.41, kind, net, [])
+    column(sheet, x1, y1, y2, kind)
+    column(sheet, x2 - 0.41, y1, y2, kind)
+    if kind == "n":
+        sheet.box("nwell", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+
+    # ties to met2, by position rather than by terminal name, since other blocks tap the same nets
+    for y, xs in ((y2 - 0.205, top), (y1 + 0.205, bottom)):
+        for x in xs:
+            sheet.contact(x, y)
+            via1(sheet, x, y)
+
+
+def via1(sheet, x, y):
+    sheet.square("via1", x, y, 0.075)
+    sheet.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    sheet.box("met2", x - 0.16, y - 0.15, x + 0.16, y + 0.15)
+
+
+def via2(sheet, x, y):
+    sheet.square("via2", x, y, 0.1)
+    sheet.box("met2", x - 0.2, y - 0.185, x + 0.2, y + 0.185)
+    sheet.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def reach(sheet, end, net):
+    # a device's terminals on the net, or with .top or .bottom only its highest or lowest one
+    device, _, side = end.partition(".")
+    found = sorted(sheet.pin(device, net), key=lambda point: point[1])
+    return {"top": found[-1:], "bottom": found[:1]}.get(side, found)
+
+
+def wire(sheet, net, layer, track, *ends):
+    # met2 runs along x at y = track, each device end dropping to it in met1; met1 and met3 run
+    # along y at x = track between two met2 wires of the net, with a via at each end
+    if layer == "li":
+        xs = [x for end in ends for x, _ in (reach(sheet, end, net) if isinstance(end, str) else [(end, 0)])]
+        sheet.box("li", min(xs) - 0.175, track - 0.17, max(xs) + 0.175, track + 0.17)
+        return
+    if layer == "met2":
+        xs = []
+        for end in ends:
+            if isinstance(end, str):
+                for x, y in reach(sheet, end, net):
+                    sheet.box("met1", x - 0.13, min(y, track) - 0.16, x + 0.13, max(y, track) + 0.16)
+                    via1(sheet, x, track)
+                    xs.append(x)
+            else:
+                xs.append(end)
+        sheet.box("met2", min(xs) - 0.16, track - 0.15, max(xs) + 0.16, track + 0.15)
+        return
+    y1, y2 = ends
+    if layer == "met1":
+        sheet.box("met1", track - 0.13, y1 - 0.16, track + 0.13, y2 + 0.16)
+        via1(sheet, track, y1)
+        via1(sheet, track, y2)
     else:
-        x1, y1, x2, y2 = -0.2, -1.3, x + 1.0, height + 0.8
-        tap_line(shapes, x1, x2, y1)
-        tap_line(shapes, x1, x2, y2 - 0.41)
-        tap_line(shapes, y1, y2, x1, vertical=True)
-        tap_line(shapes, y1, y2, x2 - 0.41, vertical=True)
-        shapes.add(tap_implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y1 + 0.535)
-        shapes.add(tap_implant, x1 - 0.125, y2 - 0.535, x2 + 0.125, y2 + 0.125)
-        shapes.add(tap_implant, x1 - 0.125, y1 - 0.125, x1 + 0.535, y2 + 0.125)
-        shapes.add(tap_implant, x2 - 0.535, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-        shapes.contact(x1 + 0.205, y1 + 0.205, body)
-        well = (x1 - 0.4, y1 - 0.4, x2 + 0.4, y2 + 0.4)
-    if pmos:
-        shapes.add("nwell", *well)
-    return shapes
+        sheet.box("met3", track - 0.2, y1 - 0.2, track + 0.2, y2 + 0.2)
+        via2(sheet, track, y1)
+        via2(sheet, track, y2)
 
 
-def symmetric_order(first, second):
-    # mirror pairs shared out evenly, so that both strings have the array's centroid
-    size = len(first) + len(second)
-    kinds = [None] * size
-    if size % 2:
-        kinds[size // 2] = 0 if len(first) % 2 else 1
-    pairs = size // 2
-    second_pairs = len(second) // 2
-    for k in range(pairs):
-        pick = int((k + 1) * second_pairs / pairs) > int(k * second_pairs / pairs)
-        kinds[k] = kinds[size - 1 - k] = int(pick)
-    pools = [iter(first), iter(second)]
-    return [next(pools[kind]) for kind in kinds]
+def port(sheet, net, layer, x1, y1, x2, y2):
+    sheet.box(layer, x1, y1, x2, y2)
+    sheet.box(f"{layer}_pin", x1, y1, x2, y2)
+    ox, oy = sheet.origin
+    sheet.labels.append((net, layer, snap((x1 + x2) / 2 + ox), snap((y1 + y2) / 2 + oy)))
+    sheet.pins.append((net, layer, db.DBox(snap(x1 + ox), snap(y1 + oy), snap(x2 + ox), snap(y2 + oy))))
 
 
-def tree_order(switches, net):
-    order = []
-    for device in switches:
-        if device["nets"]["s"] == net:
-            order += tree_order(switches, device["nets"]["d"]) + [device]
-    return order
-
-
-def plan_rows(devices):
-    placed = set()
-
-    def take(select):
-        chosen = [d for d in devices if d["path"] not in placed and select(d)]
-        placed.update(d["path"] for d in chosen)
-        return chosen
-
-    big = take(lambda d: d["kind"] == "res" and d["l"] == BIG_L)
-    dummies = [d for d in big if "dummy" in d["name"]]
-    upper = [d for d in big if d["name"].startswith("Rtop")]
-    lower = [d for d in big if d["name"].startswith("Rlow")]
-    ladder = take(lambda d: d["kind"] == "res" and d["path"].startswith("xdivider_"))[::-1]
-
-    by_name = {d["path"]: d for d in devices}
-    units = [((u + 0.5) / count, s, by_name[f"{prefix}{u}"])
-             for s, (prefix, count) in enumerate(SINK_STRINGS) for u in range(count)]
-    sinks = [d for *_, d in sorted(units, key=lambda t: t[:2])]
-    placed.update(d["path"] for d in sinks)
-    share = -(-len(sinks) // SINK_ROWS)
-
-    switches = take(lambda d: d["model"].endswith("nfet_01v8_lvt"))
-    quad = take(lambda d: d["model"].endswith("pfet_01v8_lvt"))
-    tree = tree_order(switches, "tap")
-    assert len(tree) == len(switches), "the tap tree does not end on tap"
-
-    rows = [(dummies[:1] + symmetric_order(upper, lower) + dummies[1:], "res"),
-            (ladder, "res"),
-            (tree, "strip"),
-            (quad, "ring"),
-            (take(lambda d: d["kind"] == "pmos"), "strip"),
-            (take(lambda d: d["kind"] == "nmos"), "strip")]
-    rows += [(sinks[i:i + share], "strip") for i in range(0, len(sinks), share)]
-    rows.append((take(lambda d: d["kind"] == "res"), "res"))
-    rows = [row for row in rows if row[0]]
-    missing = [d["path"] for d in devices if d["path"] not in placed]
-    assert not missing, f"devices without a row: {missing}"
-    return rows
-
-
-def pack(intervals):
-    tracks, ends = {}, []
-    for net, (low, high) in sorted(intervals.items(), key=lambda item: item[1]):
-        slot = next((i for i, end in enumerate(ends) if end + 0.5 < low), len(ends))
-        if slot == len(ends):
-            ends.append(high)
-        ends[slot] = high
-        tracks[net] = slot
-    return tracks, len(ends)
-
-
-def main():
-    subckts = read_netlist(["lgw_divider.sp", "lgw_comparator.sp", "lgw_core.sp"])
-    ports = subckts["lgw_core"]["ports"]
-    rows = [draw_row(devices, style) for devices, style in plan_rows(flatten(subckts, "lgw_core"))]
-
-    # centre every row on the widest
-    extents = [row.bbox() for row in rows]
-    width = max(x2 - x1 for x1, _, x2, _ in extents)
-    shifts = [round(((width - (x2 - x1)) / 2 - x1) / 0.01) * 0.01 for x1, _, x2, _ in extents]
-    pins = [[(net, x + dx, y) for net, x, y in row.pins] for row, dx in zip(rows, shifts)]
-    for row_pins in pins:
-        xs = sorted(x for _, x, _ in row_pins)
-        assert all(b - a >= 0.5 for a, b in zip(xs, xs[1:])), "two pins share a column"
-
-    # one met3 trunk for each net that reaches more than one channel
-    reach = {}
-    for r, row_pins in enumerate(pins):
-        for net, x, _ in row_pins:
-            reach.setdefault(net, {}).setdefault(r, []).append(x)
-    trunks = {}
-    for net in sorted(reach, key=lambda n: -len(reach[n])):
-        if len(reach[net]) < 2:
-            continue
-        span = (min(reach[net]), max(reach[net]))
-        xs = sorted(x for xs in reach[net].values() for x in xs)
-        target = round(xs[len(xs) // 2] / 0.1) * 0.1
-        for k in range(2000):
-            x = target + (k + 1) // 2 * TRUNK_PITCH * (1 if k % 2 else -1)
-            if all(abs(x - tx) >= TRUNK_PITCH or ts[1] < span[0] or ts[0] > span[1]
-                   for tx, ts in trunks.values()):
-                break
-        else:
-            raise RuntimeError(f"no free column for the trunk of {net}")
-        trunks[net] = (x, span)
-
-    # stack rows and channels from the top down
+def build(sheet):
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell("lgw_core")
-    index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-    draw = lambda layer, x1, y1, x2, y2: cell.shapes(index[layer]).insert(db.DBox(x1, y1, x2, y2))
-    track_y, cursor, labelled = {}, 0.0, set()
-    for r, (row, dx) in enumerate(zip(rows, shifts)):
-        x1, bottom, x2, top = extents[r]
-        dy = round((cursor - top) / 0.01) * 0.01
-        for layer, bx1, by1, bx2, by2 in row.boxes:
-            draw(layer, bx1 + dx, by1 + dy, bx2 + dx, by2 + dy)
-        intervals = {}
-        for net, x, _ in pins[r]:
-            low, high = intervals.get(net, (x, x))
-            intervals[net] = (min(low, x), max(high, x))
-        for net in intervals:
-            if net in trunks:
-                tx = trunks[net][0]
-                intervals[net] = (min(intervals[net][0], tx), max(intervals[net][1], tx))
-        tracks, count = pack({n: (lo - 0.3, hi + 0.3) for n, (lo, hi) in intervals.items()})
-        channel_top = bottom + dy - CHANNEL_MARGIN
-        for net, (lo, hi) in intervals.items():
-            y = channel_top - 0.15 - tracks[net] * TRACK_PITCH
-            track_y[net, r] = y
-            draw("met2", lo - 0.3, y - 0.15, hi + 0.3, y + 0.15)
-        for net, x, ytop in pins[r]:
-            y = track_y[net, r]
-            draw("met1", x - 0.13, y - 0.16, x + 0.13, ytop + dy)
-            draw("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-            if net in ports and net not in labelled:
-                cell.shapes(index["met1_label"]).insert(db.DText(net, db.DTrans(x, y)))
-                labelled.add(net)
-        cursor = channel_top - 0.3 - (count - 1) * TRACK_PITCH - CHANNEL_MARGIN
+    cell = layout.create_cell(sheet.name)
+    regions = {}
+    for layer, x1, y1, x2, y2 in sheet.boxes:
+        regions.setdefault(layer, db.Region()).insert(db.DBox(x1, y1, x2, y2).to_itype(0.001))
+    for layer, region in regions.items():
+        region = region.merged()
+        if layer in MERGED:
+            grow = int(round(MERGED[layer] * 1000))
+            region = region.sized(grow).sized(-grow).merged()
+        regions[layer] = region
+        cell.shapes(layout.layer(*LAYERS[layer])).insert(region)
+    for net, layer, x, y in sheet.labels:
+        cell.shapes(layout.layer(*LAYERS[f"{layer}_label"])).insert(db.DText(net, db.DTrans(x, y)))
+    return layout, cell, regions
 
-    for net, (x, span) in trunks.items():
-        ys = [track_y[net, r] for r in reach[net]]
-        draw("met3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
-        for y in ys:
-            draw("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
-    missing = set(ports) - labelled
-    assert not missing, f"ports without a pin: {missing}"
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(GDS))
+WIDTH = 85.6
+PITCH = 1.2
+
+
+def slot(index):
+    return WIDTH / 2 + (index - 34.5) * PITCH
+
+
+# The string row, one res_high_po unit a slot from left to right, as (device, bottom net, top net).
+# Upper (Rtop) and lower (Rlow) units interleave on both sides of the ladder, and each group's
+# centroid lies within half a slot of the row's centre.
+STRING_ROW = [
+    ("Rdummy_string0", "vss", "vss"), ("Rdummy_string1", "vss", "vss"), ("Rtop0", "upper1", "top"),
+    ("Rlow6", "lower7", "lower6"), ("Rtop1", "upper1", "upper2"), ("Rtop2", "upper3", "upper2"),
+    ("Rlow5", "lower5", "lower6"), ("Rtop3", "upper3", "upper4"), ("Rlow4", "lower5", "lower4"),
+    ("Rtop4", "upper5", "upper4"), ("Rtop5", "upper5", "upper6"), ("Rlow3", "lower3", "lower4"),
+    ("Rtop6", "upper7", "upper6"), ("Rtop7", "upper7", "upper8"), ("Rlow2", "lower3", "lower2"),
+    ("Rtop8", "upper9", "upper8"), ("Rlow1", "lower1", "lower2"), ("Rtop9", "upper9", "upper10"),
+    ("Rlow0", "lower1", "tap0"), ("Rdummy_bottom", "tap0", "tap0"), ("Rstep1", "tap1", "tap0"),
+    ("Rstep2", "tap1", "tap2"), ("Rstep3", "tap3", "tap2"), ("Rstep4", "tap3", "tap4"),
+    ("Rstep5", "tap5", "tap4"), ("Rstep6", "tap5", "tap6"), ("Rstep7", "tap7", "tap6"),
+    ("Rstep8", "tap7", "tap8"), ("Rstep9", "tap9", "tap8"), ("Rstep10", "tap9", "tap10"),
+    ("Rstep11", "tap11", "tap10"), ("Rstep12", "tap11", "tap12"), ("Rstep13", "tap13", "tap12"),
+    ("Rstep14", "tap13", "tap14"), ("Rstep15", "tap15", "tap14"), ("Rstep16", "tap15", "tap16"),
+    ("Rstep17", "tap17", "tap16"), ("Rstep18", "tap17", "tap18"), ("Rstep19", "tap19", "tap18"),
+    ("Rstep20", "tap19", "tap20"), ("Rstep21", "tap21", "tap20"), ("Rstep22", "tap21", "tap22"),
+    ("Rstep23", "tap23", "tap22"), ("Rstep24", "tap23", "tap24"), ("Rstep25", "tap25", "tap24"),
+    ("Rstep26", "tap25", "tap26"), ("Rstep27", "tap27", "tap26"), ("Rstep28", "tap27", "tap28"),
+    ("Rstep29", "tap29", "tap28"), ("Rstep30", "tap29", "tap30"), ("Rstep31", "ladder_top", "tap30"),
+    ("Rdummy_top", "ladder_top", "ladder_top"), ("Rtop19", "upper19", "ladder_top"),
+    ("Rtop18", "upper19", "upper18"), ("Rlow7", "lower7", "lower8"), ("Rtop17", "upper17", "upper18"),
+    ("Rtop16", "upper17", "upper16"), ("Rlow8", "lower9", "lower8"), ("Rtop15", "upper15", "upper16"),
+    ("Rtop14", "upper15", "upper14"), ("Rlow9", "lower9", "lower10"), ("Rtop13", "upper13", "upper14"),
+    ("Rtop12", "upper13", "upper12"), ("Rlow10", "lower11", "lower10"), ("Rtop11", "upper11", "upper12"),
+    ("Rlow11", "lower11", "lower12"), ("Rtop10", "upper11", "upper10"), ("Rlow12", "vss", "lower12"),
+    ("Rdummy_string2", "vss", "vss"), ("Rdummy_string3", "vss", "vss"),
+]
+STRING_GROUPS = {"upper": "Rtop", "lower": "Rlow", "ladder": "Rstep"}
+
+BIG_L = 33.74
+UNIT_L = 0.96
+BODY = 4.5
+LADDER = BODY + BIG_L - UNIT_L
+TOP_HEAD = BODY + BIG_L + 1.915
+BOTTOM_HEAD = BODY - 1.915
+LADDER_BOTTOM_HEAD = LADDER - 1.915
+
+# string channels, three tracks above and three below the row
+UPPER_TRACK, LOWER_TRACK, JUMP_TRACK = 41.0, 41.7, 42.4
+UPPER_LOW_TRACK, LOWER_LOW_TRACK, JUMP_LOW_TRACK = 1.9, 1.2, 0.5
+STRING_HEIGHT = 42.8
+
+STRING_WIRES = [
+    # above the row
+    ("upper2", "li", TOP_HEAD, "Rtop1", "Rtop2"),
+    ("upper4", "met2", UPPER_TRACK, "Rtop3", "Rtop4"),
+    ("upper6", "met2", UPPER_TRACK, "Rtop5", "Rtop6"),
+    ("upper8", "met2", UPPER_TRACK, "Rtop7", "Rtop8"),
+    ("upper10", "met2", JUMP_TRACK, "Rtop9", "Rtop10"),
+    ("upper12", "met2", UPPER_TRACK, "Rtop11", "Rtop12"),
+    ("upper14", "met2", UPPER_TRACK, "Rtop13", "Rtop14"),
+    ("upper16", "met2", UPPER_TRACK, "Rtop15", "Rtop16"),
+    ("upper18", "met2", UPPER_TRACK, "Rtop17", "Rtop18"),
+    ("lower2", "met2", LOWER_TRACK, "Rlow1", "Rlow2"),
+    ("lower4", "met2", LOWER_TRACK, "Rlow3", "Rlow4"),
+    ("lower6", "met2", LOWER_TRACK, "Rlow5", "Rlow6"),
+    ("lower8", "met2", LOWER_TRACK, "Rlow7", "Rlow8"),
+    ("lower10", "met2", LOWER_TRACK, "Rlow9", "Rlow10"),
+    ("lower12", "met2", LOWER_TRACK, "Rlow11", "Rlow12"),
+    ("top", "met2", JUMP_TRACK, "Rtop0", slot(2)),
+    ("ladder_top", "met2", UPPER_TRACK, "Rtop19"),
+    ("tap0", "li", TOP_HEAD, "Rlow0", "Rdummy_bottom", "Rstep1"),
+    ("ladder_top", "li", TOP_HEAD, "Rdummy_top", "Rtop19", slot(51) + 0.6),
+    ("vss", "li", TOP_HEAD, "Rdummy_string0", "Rdummy_string1", slot(0) - 0.6),
+    ("vss", "li", TOP_HEAD, "Rdummy_string2", "Rdummy_string3", slot(69) + 0.6),
+
+    # below the row
+    ("upper1", "met2", UPPER_LOW_TRACK, "Rtop0", "Rtop1"),
+    ("upper3", "met2", UPPER_LOW_TRACK, "Rtop2", "Rtop3"),
+    ("upper5", "li", BOTTOM_HEAD, "Rtop4", "Rtop5"),
+    ("upper7", "li", BOTTOM_HEAD, "Rtop6", "Rtop7"),
+    ("upper9", "met2", UPPER_LOW_TRACK, "Rtop8", "Rtop9"),
+    ("upper11", "met2", UPPER_LOW_TRACK, "Rtop10", "Rtop11"),
+    ("upper13", "li", BOTTOM_HEAD, "Rtop12", "Rtop13"),
+    ("upper15", "li", BOTTOM_HEAD, "Rtop14", "Rtop15"),
+    ("upper17", "li", BOTTOM_HEAD, "Rtop16", "Rtop17"),
+    ("upper19", "li", BOTTOM_HEAD, "Rtop18", "Rtop19"),
+    ("lower1", "met2", LOWER_LOW_TRACK, "Rlow0", "Rlow1"),
+    ("lower3", "met2", LOWER_LOW_TRACK, "Rlow2", "Rlow3"),
+    ("lower5", "met2", LOWER_LOW_TRACK, "Rlow4", "Rlow5"),
+    ("lower7", "met2", JUMP_LOW_TRACK, "Rlow6", "Rlow7"),
+    ("lower9", "met2", LOWER_LOW_TRACK, "Rlow8", "Rlow9"),
+    ("lower11", "met2", LOWER_LOW_TRACK, "Rlow10", "Rlow11"),
+    ("vss", "li", BOTTOM_HEAD, "Rdummy_string0", "Rdummy_string1", slot(0) - 0.6),
+    ("vss", "li", BOTTOM_HEAD, "Rlow12", "Rdummy_string2", "Rdummy_string3", slot(69) + 0.6),
+    ("vss", "met2", JUMP_LOW_TRACK, "Rdummy_string0.bottom", slot(0) + 0.6),
+    ("vss", "met2", JUMP_LOW_TRACK, "Rdummy_string3.bottom", slot(69) - 0.2),
+
+    # the ladder's nodes, even taps over it and odd taps under it
+    ("ladder_top", "li", LADDER_BOTTOM_HEAD, "Rstep31", "Rdummy_top", slot(51) + 0.6),
+    ("tap0", "li", LADDER_BOTTOM_HEAD, "Rdummy_bottom", slot(19) - 0.6),
+]
+
+# li straps that join the two heads of each end dummy
+STRING_STRAPS = [
+    ("vss", slot(0) - 0.6, BOTTOM_HEAD, TOP_HEAD),
+    ("vss", slot(69) + 0.6, BOTTOM_HEAD, TOP_HEAD),
+    ("tap0", slot(19) - 0.6, LADDER_BOTTOM_HEAD, TOP_HEAD),
+    ("ladder_top", slot(51) + 0.6, LADDER_BOTTOM_HEAD, TOP_HEAD),
+]
+
+# The tap tree, one row a level under the ladder. Each pair of switches shares its output in the
+# middle of its diffusion and sits centred on a slot. From the second level on, a pair's inputs lie
+# straight under the outputs of the level above, so its diffusion widens with the level.
+# Rows are (level, diffusion y, centre slots, input offset from the centre, left gate, right gate).
+TREE = [
+    (1, 33.0, [20, 22, 24, 26, 28, 30, 32, 34, 36, 38, 40, 42, 44, 46, 48, 50], 0.87, "trim0_b", "trim0"),
+    (2, 29.8, [21, 25, 29, 33, 37, 41, 45, 49], 1.2, "trim1_b", "trim1"),
+    (3, 26.6, [23, 31, 39, 47], 2.4, "trim2_b", "trim2"),
+    (4, 23.4, [27, 43], 4.8, "trim3_b", "trim3"),
+    (5, 20.2, [35], 9.6, "trim4", "trim4_b"),
+]
+TREE_LEFT, TREE_RIGHT = slot(19) - 0.2, slot(51) + 0.2
+
+# select inverters under the tree, as (bit, left x of both diffusions, x of the input's and the
+# output's met3 landing)
+INVERTERS = [(0, 27.0, 26.0, 29.2), (1, 33.0, 32.0, 35.2), (2, 39.0, 38.0, 41.2),
+             (3, 47.0, 46.0, 49.2), (4, 53.0, 52.0, 55.2)]
+INVERTER_N, INVERTER_P = 9.76, 12.8
+INPUT_TRACK, OUTPUT_TRACK = 11.3, 12.0
+
+# the tree's output lands straight over the comparator's tap landing
+TAP_X = 44.08
+
+
+def string(sheet):
+    for index, (device, bottom, top) in enumerate(STRING_ROW):
+        if device.startswith("Rstep") or device in ("Rdummy_top", "Rdummy_bottom"):
+            resistor(sheet, slot(index), LADDER, UNIT_L, device, bottom, top, contacts=False)
+        else:
+            resistor(sheet, slot(index), BODY, BIG_L, device, bottom, top)
+    for net, layer, track, *ends in STRING_WIRES:
+        wire(sheet, net, layer, track, *ends)
+    for net, x, y1, y2 in STRING_STRAPS:
+        sheet.box("li", x - 0.085, y1 - 0.17, x + 0.085, y2 + 0.17)
+
+    # ladder nodes, even taps over the ladder and odd taps under it
+    for tap_index in range(1, 31):
+        side = TOP_HEAD if tap_index % 2 == 0 else LADDER_BOTTOM_HEAD
+        wire(sheet, f"tap{tap_index}", "li", side, f"Rstep{tap_index}", f"Rstep{tap_index + 1}")
+
+    # tree rows, each over its two gate lines and the track that joins it to the next level
+    inputs = [f"tap{k}" for k in range(31)] + ["ladder_top"]
+    gates = {}
+    for level, y, centres, offset, left_gate, right_gate in TREE:
+        outputs = [f"branch{level}_{j}" for j in range(len(centres))] if level < 5 else ["tap"]
+        for j, centre in enumerate(centres):
+            mos(sheet, slot(centre) - offset - 0.15, y, "nfet_01v8_lvt", 0.42, 0.5,
+                [f"Msel{level}_{2 * j}", f"Msel{level}_{2 * j + 1}"],
+                [inputs[2 * j], left_gate, outputs[j], right_gate, inputs[2 * j + 1]], gap=(offset - 0.67) / 2)
+        tap(sheet, TREE_LEFT, TREE_RIGHT, y + 0.77, "p", "vss", [])
+        lefts = [f"Msel{level}_{2 * j}" for j in range(len(centres))]
+        rights = [f"Msel{level}_{2 * j + 1}" for j in range(len(centres))]
+        gates[left_gate], gates[right_gate] = (y - 1.0, lefts), (y - 1.7, rights)
+        if level > 1:
+            for j, net in enumerate(inputs):
+                link(sheet, net, f"Msel{level - 1}_{2 * j}", f"Msel{level}_{j}")
+        inputs = outputs
+
+    # level one reaches each ladder node straight up
+    for k in range(32):
+        net = f"tap{k}" if k < 31 else "ladder_top"
+        (x, _), = sheet.pin(f"Msel1_{k}", net)
+        node(sheet, f"node{k}", net, x, TOP_HEAD if k % 2 == 0 else LADDER_BOTTOM_HEAD)
+        link(sheet, net, f"node{k}", f"Msel1_{k}")
+
+    # select inverters, each n and p diffusion in one column with the gates joined
+    for bit, x, input_x, output_x in INVERTERS:
+        trim, inverted = f"trim{bit}", f"trim{bit}_b"
+        mos(sheet, x, INVERTER_N, "nfet_01v8", 0.42, 0.15, [f"Mtrim{bit}_n"], ["vss", trim, inverted],
+            top_gates=[f"Mtrim{bit}_n"], gap=0.26)
+        mos(sheet, x, INVERTER_P, "pfet_01v8", 0.84, 0.15, [f"Mtrim{bit}_p"], ["vdd", trim, inverted], gap=0.26)
+        strap(sheet, f"Mtrim{bit}_n", "vss", INVERTER_N - 0.56)
+        strap(sheet, f"Mtrim{bit}_p", "vdd", INVERTER_P + 1.4)
+        wire(sheet, trim, "met2", INPUT_TRACK, f"Mtrim{bit}_n", f"Mtrim{bit}_p", input_x)
+        wire(sheet, inverted, "met2", OUTPUT_TRACK, f"Mtrim{bit}_n", f"Mtrim{bit}_p", output_x)
+    tap(sheet, TREE_LEFT, TREE_RIGHT, INVERTER_N - 0.76, "p", "vss", [TREE_RIGHT - 0.6], "tree_tap")
+    tap(sheet, 26.0, 57.0, INVERTER_P + 1.19, "n", "vdd", [56.6], "inverter_tap")
+    sheet.box("nwell", 25.82, INVERTER_P - 0.18, 57.18, INVERTER_P + 1.78)
+
+    # li spines tie every tree row's p-tap to the one under the inverters
+    for x in (TREE_LEFT + 0.125, TREE_RIGHT - 0.125):
+        sheet.box("li", x - 0.085, INVERTER_N - 0.66, x + 0.085, TREE[0][1] + 1.08)
+
+    # select lines along their tree rows, up from the inverters and out to the cell's edge
+    for bit, _, input_x, output_x in INVERTERS:
+        for net, x, y in ((f"trim{bit}", input_x, INPUT_TRACK), (f"trim{bit}_b", output_x, OUTPUT_TRACK)):
+            line, devices = gates[net]
+            ends = [EDGE] if net == f"trim{bit}" else []
+            wire(sheet, net, "met2", line, x, *ends, *devices)
+            wire(sheet, net, "met3", x, y, line)
+        line = gates[f"trim{bit}"][0]
+        port(sheet, f"trim{bit}", "met2", 0.0, line - 0.15, 0.5, line + 0.15)
+
+    # supplies and the tap's way down
+    wire(sheet, "vdd", "met2", INVERTER_P + 2.4, "inverter_tap", 58.5)
+    wire(sheet, "vss", "met2", INVERTER_N - 1.5, "tree_tap", TREE_RIGHT - 1.4)
+    wire(sheet, "tap", "met2", TREE[-1][1] - 2.4, "Msel5_0", TAP_X)
+    return STRING_HEIGHT, {
+        "top": [(slot(2), JUMP_TRACK)], "ladder_top": [(slot(52), UPPER_TRACK)],
+        "tap": [(TAP_X, TREE[-1][1] - 2.4)],
+        "vdd": [(58.5, INVERTER_P + 2.4)],
+        "vss": [(slot(0) + 0.6, JUMP_LOW_TRACK), (slot(69) - 0.2, JUMP_LOW_TRACK),
+                (TREE_RIGHT - 1.4, INVERTER_N - 1.5)],
+    }
+
+
+COMPARATOR_HEIGHT = 9.7
+AXIS = 42.8
+
+# The core reuses some of these device names at its own level, so the sheet keeps the
+# comparator's devices under the instance's name.
+INSTANCE = "xcomparator_"
+
+NFET, PFET, PFET_LVT = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
+
+# x, y, model, w, l, devices, nets (diffusion and gate in turn), devices contacted above ("all"
+# for every one), licon-to-gate gap
+COMPARATOR_STRIPS = [
+    # enable, output gate and stage enable, each NFET under its PFET partner
+    (1.1, 1.2, NFET, 0.42, 0.15, ["Mclamp_enable", "Menable_n"],
+     ["second", "en_b", "vss", "en", "en_b"], "all", 0.24),
+    (3.4, 1.2, NFET, 0.42, 0.15, ["Mgate_n0", "Mgate_n1"],
+     ["good_b", "second", "gate_mid", "en", "vss"], "all", 0.24),
+    (5.7, 1.2, NFET, 0.42, 0.15, ["Mout_n"], ["vss", "good_b", "good"], "all", 0.24),
+    (7.2, 1.2, NFET, 0.42, 0.15, ["Mstage_enable"], ["pstage", "en", "stage_sink0"], "all", 0.24),
+    (1.9, 6.0, PFET, 0.84, 0.15, ["Menable_p"], ["vdd", "en", "en_b"], (), 0.24),
+    (3.4, 6.0, PFET, 0.42, 0.15, ["Mgate_p0", "Mgate_p1"],
+     ["vdd", "second", "good_b", "en", "vdd"], (), 0.24),
+    (5.7, 6.0, PFET, 0.84, 0.15, ["Mout_p"], ["vdd", "good_b", "good"], (), 0.24),
+    (7.2, 6.0, PFET, 0.42, 0.15, ["Mstage_off"], ["pstage", "en", "vdd"], (), 0.24),
+
+    # stage sink, an uncontacted series strip
+    (8.7, 1.2, NFET, 2, 4, ["Mstage_sink1", "Mstage_sink2", "Mstage_sink3", "Mstage_sink4"],
+     ["stage_sink0", "nbias", None, "nbias", None, "nbias", None, "nbias", "vss"], "all", None),
+
+    # tail units and switch
+    (8.7, 6.0, PFET, 2, 4, ["Mtail0", "Mtail1", "Mtail2", "Mtail3"],
+     ["vdd", "pbias", "tail_source", "pbias", "vdd", "pbias", "tail_source", "pbias", "vdd"],
+     (), None),
+    (26.6, 6.0, PFET, 1, 0.15, ["Mtail_switch"], ["tail_source", "en_b", "tail"], (), 0.24),
+
+    # input pair, ABBA by device with two fingers each, between the dummies
+    (34.97, 4.83, PFET_LVT, 2, 1,
+     ["Mdummy0", "Mdummy0", "Mref0", "Mref0", "Mtap0", "Mtap0",
+      "Mtap1", "Mtap1", "Mref1", "Mref1", "Mdummy1", "Mdummy1"],
+     ["tail", "tail", "tail", "tail", "tail", "vref", "mirror", "vref", "tail",
+      "tap", "first", "tap", "tail", "tap", "first", "tap", "tail",
+      "vref", "mirror", "vref", "tail", "tail", "tail", "tail", "tail"],
+     ["Mdummy0", "Mtap0", "Mtap1", "Mdummy1"], None),
+
+    # vref clamp, its gate on the axis under the vref track
+    (34.51, 2.78, NFET, 0.42, 16, ["Mclamp_bias"], ["second", "vref", "vss"], "all", None),
+
+    # mirror load ABBA in half-width fingers, dummies, and the gain devices outside them
+    (29.95, 1.2, NFET, 0.5, 2, ["Mgain0", "Mgain0", "Mload_dummy0"],
+     ["vss", "first", "second", "first", "vss", "vss", "vss"], (), None),
+    (38.09, 1.2, NFET, 0.5, 2, ["Mload_diode", "Mload_out", "Mload_out", "Mload_diode"],
+     ["mirror", "mirror", "vss", "mirror", "first", "mirror", "vss", "mirror", "mirror"], "all", None),
+    (48.51, 1.2, NFET, 0.5, 2, ["Mload_dummy1", "Mgain1", "Mgain1"],
+     ["vss", "vss", "vss", "first", "second", "first", "vss"], (), None),
+
+    # second stage switch and units over the stage source
+    (57.0, 6.0, PFET, 1, 0.15, ["Msecond_switch"], ["second", "en_b", "second_source"], (), 0.24),
+    (58.6, 6.0, PFET, 2, 4, ["Msecond0", "Msecond1", "Msecond2", "Msecond3"],
+     ["vdd", "pstage", "second_source", "pstage", "vdd", "pstage", "second_source", "pstage", "vdd"],
+     (), None),
+    (58.6, 1.6, PFET, 2, 4, ["Mstage_source4", "Mstage_source3", "Mstage_source2", "Mstage_source1"],
+     ["vdd", "pstage", None, "pstage", None, "pstage", None, "pstage", "pstage"], "all", None),
+]
+
+# The clamp's gate puts field poly on vref under the pair. A poly plate on tap lies over the pair
+# where the clamp lies under it, 8 um long so that the two inputs' extracted capacitances agree
+# with the core's routes to them included.
+COMPARATOR_PLATES = [(38.8, 7.96, 46.8, 8.9, "tap_plate", "tap")]
+
+# kind, net, x1, y1, x2, y2 of the outer edge, and the x of the met2 ties on the top and bottom
+COMPARATOR_RINGS = [
+    # guard around the block, pair's well, PFET wells
+    ("p", "vss", 0.385, 0.135, 85.215, 9.55, [], [1.0, 12.5, 25.0, 37.5, 50.0, 62.5, 75.0, 84.6]),
+    ("n", "tail", 34.195, 3.81, 51.405, 7.85, [36.4, 49.2], []),
+    ("n", "vdd", 1.105, 4.98, 32.515, 8.83, [1.5, 9.0, 17.0, 25.0, 31.5], []),
+    ("n", "vdd", 56.28, 0.92, 76.89, 8.83, [57.0, 66.0, 76.0], []),
+]
+
+# device, net, y of the tap strip or column pad its terminals are tied to in li, or None for the
+# pad alone
+COMPARATOR_STRAPS = [
+    # NFET sources and dummies
+    ("Menable_n", "vss", 0.34), ("Mgate_n1", "vss", 0.34), ("Mout_n", "vss", 0.34),
+    ("Mstage_sink4", "vss", 0.34),
+    ("Mgain0", "vss", 0.34), ("Mload_dummy0", "vss", 0.34), ("Mload_diode", "vss", 0.34),
+    ("Mload_dummy1", "vss", 0.34), ("Mgain1", "vss", 0.34),
+    ("Mclamp_bias", "vss", 1.45), ("Mgate_n0", "gate_mid", None),
+
+    # PFET sources
+    ("Menable_p", "vdd", 5.185), ("Mgate_p0", "vdd", 5.185), ("Mgate_p1", "vdd", 5.185),
+    ("Mout_p", "vdd", 5.185), ("Mstage_off", "vdd", 5.185),
+    ("Mtail0", "vdd", 8.625), ("Mtail2", "vdd", 8.625), ("Mtail3", "vdd", 8.625),
+    ("Msecond0", "vdd", 8.625), ("Msecond2", "vdd", 8.625), ("Msecond3", "vdd", 8.625),
+    ("Mstage_source4", "vdd", 1.125),
+
+    # pair's sources and dummies to its well
+    ("Mdummy0", "tail", 7.645), ("Mref0", "tail", 7.645), ("Mtap0", "tail", 7.645),
+    ("Mtap1", "tail", 7.645), ("Mref1", "tail", 7.645), ("Mdummy1", "tail", 7.645),
+]
+
+# net, layer, track, ends (devices, or an x to reach)
+COMPARATOR_WIRES = [
+    # input pair, tap over the quad and vref under it, each spanning the four vref gates
+    ("vref", "met2", 3.535, "Mref0", "Mref1", "Mclamp_bias"),
+    ("tap", "met2", 8.125, "Mtap0", "Mtap1", "tap_plate", 38.32, 47.28),
+    ("mirror", "met2", 2.5, "Mload_diode", "Mload_out", "Mref0", "Mref1"),
+    ("first", "met2", 3.035, "Mload_out", "Mtap0", "Mtap1"),
+    ("first", "met2", 0.865, "Mgain0", "Mload_out", "Mgain1"),
+    ("tail", "met2", 7.625, "Mtail_switch", 49.2),
+    ("tail_source", "met2", 7.0, "Mtail0", "Mtail3", "Mtail_switch"),
+
+    # second stage
+    ("second", "met2", 2.0, "Mclamp_enable", "Mgate_n0", "Mgate_p0", "Mgain0", "Mclamp_bias",
+     "Mgain1", "Msecond_switch"),
+    ("second_source", "met2", 7.0, "Msecond_switch", "Msecond0", "Msecond3"),
+    ("pstage", "met2", 5.035, "Mstage_enable", "Mstage_off", "Msecond0", "Msecond1", "Msecond2",
+     "Msecond3", 75.93),
+    ("pstage", "met2", 4.535, "Mstage_source4", "Mstage_source3", "Mstage_source2", "Mstage_source1"),
+    ("pstage", "met1", 75.93, 4.535, 5.035),
+    ("stage_sink0", "met2", 2.5, "Mstage_enable", "Mstage_sink1"),
+    ("nbias", "met2", 3.535, "Mstage_sink1", "Mstage_sink2", "Mstage_sink3", "Mstage_sink4", 16.1),
+    ("pbias", "met2", 5.665, "Mtail0", "Mtail1", "Mtail2", "Mtail3", 17.4),
+
+    # enable and output
+    ("en", "met2", 3.035, "Menable_n", "Menable_p", "Mgate_n1", "Mgate_p1", "Mstage_enable",
+     "Mstage_off", 5.75),
+    ("en_b", "met2", 4.035, "Mclamp_enable", "Menable_n", "Menable_p", "Mtail_switch",
+     "Msecond_switch"),
+    ("good_b", "met2", 3.535, "Mgate_n0", "Mgate_p0", "Mout_n", "Mout_p"),
+    ("good", "met2", 4.535, "Mout_n", "Mout_p", 7.15),
+
+    # rails over the rings
+    ("vss", "met2", 0.34, 1.0, 84.6),
+    ("vdd", "met2", 8.625, 1.5, 84.1),
+]
+
+COMPARATOR_LANDINGS = {
+    "tap": [(44.08, 8.125)],
+    "vref": [(41.52, 3.535)],
+    "en": [(5.75, 3.035)],
+    "pbias": [(17.4, 5.665)],
+    "nbias": [(16.1, 3.535)],
+    "good": [(7.15, 4.535)],
+    "vdd": [(3.0, 8.625), (83.0, 8.625)],
+    "vss": [(2.0, 0.34), (84.0, 0.34)],
+}
+
+
+def comparator(sheet):
+    named = lambda names: [INSTANCE + name for name in names]
+    for x, y, model, w, l, devices, nets, top, gap in COMPARATOR_STRIPS:
+        top = devices if top == "all" else top
+        mos(sheet, x, y, model, w, l, named(devices), nets, named(top), gap)
+    for x1, y1, x2, y2, device, net in COMPARATOR_PLATES:
+        plate(sheet, x1, y1, x2, y2, INSTANCE + device, net)
+    for kind, net, x1, y1, x2, y2, top, bottom in COMPARATOR_RINGS:
+        ring(sheet, kind, net, x1, y1, x2, y2, top, bottom)
+    for device, net, y in COMPARATOR_STRAPS:
+        tie(sheet, INSTANCE + device, net, y)
+    for net, layer, track, *ends in COMPARATOR_WIRES:
+        wire(sheet, net, layer, track, *[INSTANCE + e if isinstance(e, str) else e for e in ends])
+    return COMPARATOR_HEIGHT, COMPARATOR_LANDINGS
+
+
+LVT, STANDARD = "nfet_01v8_lvt", "nfet_01v8"
+HYSTERESIS_HEIGHT = 24.36
+
+# sink rows from the bottom, each with its diffusion y, the y and end of the tap above it, and its
+# strips from left to right as (x, model, w, l, name, first device, last device, gate, left net,
+# right net). Base and step of one flavour share each row and change sides from row to row, with a
+# dummy of the neighbouring segment's size at both ends.
+SINK_ROWS = [
+    (0.55, 1.85, 77.66, [
+        (0.25, LVT, 1, 8, "Mdummy_lvt_", 0, 0, "vss", "vss", "vss"),
+        (9.185, LVT, 1, 8, "Mbase_lvt_", 13, 11, "nbias", "vss", "base_lvt_11"),
+        (34.72, LVT, 0.42, 8, "Mstep_lvt_", 20, 23, "nbias", "step_lvt_20", "vss"),
+        (68.555, LVT, 0.42, 8, "Mdummy_lvt_", 1, 1, "vss", "vss", "vss"),
+    ]),
+    (2.915, 4.215, 69.66, [
+        (0.25, LVT, 0.42, 8, "Mdummy_lvt_", 2, 2, "vss", "vss", "vss"),
+        (9.185, LVT, 0.42, 8, "Mstep_lvt_", 19, 16, "nbias", "step_lvt_20", "step_lvt_16"),
+        (43.02, LVT, 1, 8, "Mbase_lvt_", 9, 10, "nbias", "base_lvt_9", "base_lvt_11"),
+        (60.255, LVT, 1, 8, "Mdummy_lvt_", 3, 3, "vss", "vss", "vss"),
+    ]),
+    (5.28, 6.58, 69.66, [
+        (0.25, LVT, 1, 8, "Mdummy_lvt_", 4, 4, "vss", "vss", "vss"),
+        (9.185, LVT, 1, 8, "Mbase_lvt_", 8, 7, "nbias", "base_lvt_9", "base_lvt_7"),
+        (26.42, LVT, 0.42, 8, "Mstep_lvt_", 12, 15, "nbias", "step_lvt_12", "step_lvt_16"),
+        (60.255, LVT, 0.42, 8, "Mdummy_lvt_", 5, 5, "vss", "vss", "vss"),
+    ]),
+    (7.645, 8.945, 69.66, [
+        (0.25, LVT, 0.42, 8, "Mdummy_lvt_", 6, 6, "vss", "vss", "vss"),
+        (9.185, LVT, 0.42, 8, "Mstep_lvt_", 11, 8, "nbias", "step_lvt_12", "step_lvt_8"),
+        (43.02, LVT, 1, 8, "Mbase_lvt_", 5, 6, "nbias", "base_lvt_5", "base_lvt_7"),
+        (60.255, LVT, 1, 8, "Mdummy_lvt_", 7, 7, "vss", "vss", "vss"),
+    ]),
+    (10.01, 11.31, 69.66, [
+        (0.25, LVT, 1, 8, "Mdummy_lvt_", 8, 8, "vss", "vss", "vss"),
+        (9.185, LVT, 1, 8, "Mbase_lvt_", 4, 3, "nbias", "base_lvt_5", "base_lvt_3"),
+        (26.42, LVT, 0.42, 8, "Mstep_lvt_", 4, 7, "nbias", "step_lvt_4", "step_lvt_8"),
+        (60.255, LVT, 0.42, 8, "Mdummy_lvt_", 9, 9, "vss", "vss", "vss"),
+    ]),
+    (12.375, 13.675, 84.66, [
+        (0.25, LVT, 0.42, 8, "Mdummy_lvt_", 10, 10, "vss", "vss", "vss"),
+        (9.185, LVT, 0.42, 8, "Mstep_lvt_", 3, 0, "nbias", "step_lvt_4", "step_sink"),
+        (43.02, LVT, 1, 8, "Mbase_lvt_", 2, 0, "nbias", "base_lvt_3", "sink"),
+        (68.555, LVT, 1, 8, "Mdummy_lvt_", 11, 11, "vss", "vss", "vss"),
+    ]),
+    (14.74, 17.04, 62.66, [
+        (0.25, STANDARD, 2, 4, "Mdummy_standard_", 0, 0, "vss", "vss", "vss"),
+        (5.185, STANDARD, 2, 4, "Mbase_standard_", 3, 0, "nbias", "base_standard_4", "sink"),
+        (23.02, STANDARD, 1, 4, "Mstep_standard_", 0, 7, "nbias", "step_sink", "step_standard_8"),
+        (58.055, STANDARD, 1, 4, "Mdummy_standard_", 1, 1, "vss", "vss", "vss"),
+    ]),
+    (18.105, 20.405, 62.66, [
+        (0.25, STANDARD, 1, 4, "Mdummy_standard_", 2, 2, "vss", "vss", "vss"),
+        (5.185, STANDARD, 1, 4, "Mstep_standard_", 15, 8, "nbias", "step_standard_16", "step_standard_8"),
+        (40.22, STANDARD, 2, 4, "Mbase_standard_", 4, 7, "nbias", "base_standard_4", "base_standard_8"),
+        (58.055, STANDARD, 2, 4, "Mdummy_standard_", 3, 3, "vss", "vss", "vss"),
+    ]),
+    (21.47, 23.77, 59.66, [
+        (0.25, STANDARD, 2, 4, "Mdummy_standard_", 4, 4, "vss", "vss", "vss"),
+        (5.185, STANDARD, 2, 4, "Mbase_standard_", 11, 8, "nbias", "vss", "base_standard_8"),
+        (23.02, STANDARD, 1, 4, "Mstep_standard_", 16, 22, "nbias", "step_standard_16", "vss"),
+        (53.755, STANDARD, 1, 4, "Mdummy_standard_", 5, 5, "vss", "vss", "vss"),
+    ]),
+]
+
+# control logic beside the standard rows. The n-channel strips carry their gates on top and the
+# p-channel strips theirs below, each gate over its twin, so that every terminal drops into the
+# channel between them and no two nets meet in met1.
+LOGIC = [
+    (63.4, 14.4, STANDARD, 0.42, 0.5, ["Mstep_switch", "Msink_switch"],
+     ["step_sink", "hyst_sel", "sink", "sink_on", "ladder_top"]),
+    (65.655, 14.4, STANDARD, 0.42, 0.5, ["Msink_dump"], ["sink", "sink_dump", "vdd"]),
+    (67.2, 14.4, STANDARD, 0.42, 0.15, ["Msink_on_n0", "Msink_on_n1", "Msink_on_n2"],
+     ["sink_on", "hyst_on_b", "vss", "preset_int", "sink_on", "en_b", "vss"]),
+    (70.3, 14.4, STANDARD, 0.42, 0.15, ["Mdump_n0", "Mdump_n1"],
+     ["vss", "sink_on", "sink_dump", "en_b", "vss"]),
+    (72.6, 14.4, STANDARD, 0.42, 0.15, ["Mor_n0", "Mor_n1"], ["vss", "preset_int", "good_b", "good", "vss"]),
+    (74.9, 14.4, STANDARD, 0.42, 0.15, ["Menable_n", "Mhyst_inv_n"],
+     ["en_b", "en", "vss", "hyst_on", "hyst_on_b"]),
+    (77.2, 14.4, STANDARD, 0.84, 0.15, ["Mout_n"], ["cmp_good", "good_b", "vss"]),
+    (67.2, 21.5, "pfet_01v8", 0.84, 0.15, ["Msink_on_p0", "Msink_on_p1", "Msink_on_p2"],
+     ["vdd", "hyst_on_b", "sink_on_p0", "preset_int", "sink_on_p1", "en_b", "sink_on"]),
+    (70.3, 21.5, "pfet_01v8", 0.84, 0.15, ["Mdump_p0", "Mdump_p1"],
+     ["vdd", "sink_on", "dump_p0", "en_b", "sink_dump"]),
+    (72.6, 21.5, "pfet_01v8", 0.84, 0.15, ["Mor_p0", "Mor_p1"],
+     ["vdd", "preset_int", "or_mid", "good", "good_b"]),
+    (74.9, 21.5, "pfet_01v8", 0.84, 0.15, ["Menable_p", "Mhyst_inv_p"],
+     ["en_b", "en", "vdd", "hyst_on", "hyst_on_b"]),
+    (77.2, 21.5, "pfet_01v8", 1.68, 0.15, ["Mout_p"], ["cmp_good", "good_b", "vdd"]),
+    (78.7, 21.5, "pfet_01v8_hvt", 2, 0.15, [f"Mdivider_switch_{i}" for i in range(6)],
+     ["top", "en_b", "vdd", "en_b", "top", "en_b", "vdd", "en_b", "top", "en_b", "vdd", "en_b", "top"]),
+]
+
+# the n-channel sources tie to the tap of the top lvt row
+LOGIC_TAP_Y = 13.88
+N_TAP = (66.9, 84.31, 23.77)
+P_WELL = (66.72, 21.32, 84.49, 24.36)
+DIVIDER_SWITCH = [f"Mdivider_switch_{i}" for i in range(6)]
+
+# met2 tracks, then met1 risers between two tracks of one net
+HYSTERESIS_WIRES = [
+    # string joins, base on the lower track of each gap and step on the upper
+    ("base_lvt_11", "met2", 1.61, "Mbase_lvt_10", "Mbase_lvt_11"),
+    ("step_lvt_20", "met2", 2.11, "Mstep_lvt_19", "Mstep_lvt_20"),
+    ("base_lvt_9", "met2", 3.975, "Mbase_lvt_8", "Mbase_lvt_9"),
+    ("step_lvt_16", "met2", 4.475, "Mstep_lvt_15", "Mstep_lvt_16"),
+    ("base_lvt_7", "met2", 6.34, "Mbase_lvt_6", "Mbase_lvt_7"),
+    ("step_lvt_12", "met2", 6.84, "Mstep_lvt_11", "Mstep_lvt_12"),
+    ("base_lvt_5", "met2", 8.705, "Mbase_lvt_4", "Mbase_lvt_5"),
+    ("step_lvt_8", "met2", 9.205, "Mstep_lvt_7", "Mstep_lvt_8"),
+    ("base_lvt_3", "met2", 11.07, "Mbase_lvt_2", "Mbase_lvt_3"),
+    ("step_lvt_4", "met2", 11.57, "Mstep_lvt_3", "Mstep_lvt_4"),
+    ("sink", "met2", 13.435, "Mbase_lvt_0", "Mbase_standard_0", "Msink_switch", "Msink_dump"),
+    ("step_sink", "met2", 13.935, "Mstep_lvt_0", "Mstep_standard_0", "Mstep_switch"),
+    ("base_standard_4", "met2", 16.8, "Mbase_standard_3", "Mbase_standard_4"),
+    ("step_standard_8", "met2", 17.3, "Mstep_standard_7", "Mstep_standard_8"),
+    ("base_standard_8", "met2", 20.165, "Mbase_standard_7", "Mbase_standard_8"),
+    ("step_standard_16", "met2", 20.665, "Mstep_standard_15", "Mstep_standard_16"),
+
+    # nbias riser through every row, over the first gate of each lvt row
+    ("nbias", "met1", 13.475, 0.215, 2.58),
+    ("nbias", "met1", 13.475, 2.58, 4.945),
+    ("nbias", "met1", 13.475, 4.945, 7.31),
+    ("nbias", "met1", 13.475, 7.31, 9.675),
+    ("nbias", "met1", 13.475, 9.675, 12.04),
+    ("nbias", "met1", 13.475, 12.04, 14.405),
+    ("nbias", "met1", 13.475, 14.405, 17.77),
+    ("nbias", "met1", 13.475, 17.77, 21.135),
+
+    # rails
+    ("vss", "met2", 0.215, 0.4, 0.6),
+    ("vss", "met2", 23.975, 0.4, 0.6),
+    ("vss", "met1", 0.4, 0.215, 23.975),
+    ("vss", "met2", 13.935, "Msink_on_n0", "Msink_on_n2", "Mdump_n0", "Mdump_n1", "Mor_n0", "Mor_n1",
+     "Menable_n", "Mout_n", 84.9),
+    ("vdd", "met2", 23.975, 1.6, "Msink_dump", "Msink_on_p0", "Mdump_p0", "Mor_p0", "Menable_p", "Mout_p",
+     "Mdivider_switch_1", "Mdivider_switch_3", "Mdivider_switch_5", 83.8),
+
+    # logic channel
+    ("hyst_sel", "met2", 16.05, 63.7, "Mstep_switch"),
+    ("sink_on", "met2", 16.05, "Msink_switch", "Msink_on_n0", "Msink_on_n1", "Msink_on_p2", "Mdump_n0",
+     "Mdump_p0"),
+    ("good_b", "met2", 16.05, "Mor_n1", "Mor_p1", "Mout_n", "Mout_p"),
+    ("ladder_top", "met2", 16.55, 65.0, "Msink_switch"),
+    ("sink_dump", "met2", 16.55, "Msink_dump", "Mdump_n0", "Mdump_p1"),
+    ("good", "met2", 16.55, "Mor_n1", "Mor_p1", 74.1),
+    ("en", "met2", 16.55, 75.1, "Menable_n", "Menable_p"),
+    ("hyst_on", "met2", 16.55, "Mhyst_inv_n", "Mhyst_inv_p", 76.6),
+    ("cmp_good", "met2", 16.55, "Mout_n", "Mout_p", 77.7),
+    ("preset_int", "met2", 17.05, 67.0, "Msink_on_n1", "Msink_on_p1", "Mor_n0", "Mor_p0"),
+    ("top", "met2", 17.05, *DIVIDER_SWITCH, 80.1),
+    ("hyst_on_b", "met2", 17.55, "Msink_on_n0", "Msink_on_p0", "Mhyst_inv_n", "Mhyst_inv_p"),
+    ("en_b", "met2", 18.05, "Msink_on_n2", "Msink_on_p2", "Mdump_n1", "Mdump_p1", "Menable_n", "Menable_p",
+     *DIVIDER_SWITCH),
+]
+
+# terminals that no wire reaches in met1
+LONE_PADS = [
+    ("Msink_on_p0", "sink_on_p0"), ("Msink_on_p1", "sink_on_p1"), ("Mdump_p0", "dump_p0"),
+    ("Mor_p0", "or_mid"),
+]
+
+HYSTERESIS_LANDINGS = {
+    "vss": [(0.4, 0.215), (0.4, 23.975), (84.9, 13.935)],
+    "vdd": [(1.6, 23.975), (83.8, 23.975)],
+    "nbias": [(17.6, 0.215)],
+    "hyst_sel": [(63.7, 16.05)],
+    "ladder_top": [(65.0, 16.55)],
+    "preset_int": [(67.0, 17.05)],
+    "good": [(74.1, 16.55)],
+    "en": [(75.1, 16.55)],
+    "hyst_on": [(76.6, 16.55)],
+    "cmp_good": [(77.7, 16.55)],
+    "top": [(80.1, 17.05)],
+}
+
+
+def hysteresis(sheet):
+    # sink strings and their dummies, each vss terminal tied to the tap above its row
+    for y, tap_y, tap_end, strips in SINK_ROWS:
+        gates = []
+        for x, model, w, l, name, first, last, gate, left, right in strips:
+            step = 1 if last >= first else -1
+            devices = [f"{name}{i}" for i in range(first, last + step, step)]
+            nets = [left] + [gate, None] * len(devices)
+            nets[-1] = right
+            mos(sheet, x, y, model, w, l, devices, nets)
+            if gate == "nbias":
+                gates += devices
+        wire(sheet, "nbias", "met2", y - 0.335, *gates)
+        tap(sheet, 0.25, tap_end, tap_y, "p", "vss", [0.4])
+        for x, model, w, l, name, first, last, gate, left, right in strips:
+            for net, i in ((left, first), (right, last)):
+                if net == "vss":
+                    strap(sheet, f"{name}{i}", "vss", tap_y + 0.205)
+                    pad(sheet, f"{name}{i}", "vss")
+
+    # control logic with its n-tap and well
+    for x, y, model, w, l, devices, nets in LOGIC:
+        pmos = model.startswith("pfet")
+        mos(sheet, x, y, model, w, l, devices, nets, top_gates=() if pmos else devices,
+            gap=0.065 if l >= 0.5 else 0.24)
+        rail, rail_y = ("vdd", N_TAP[2] + 0.205) if pmos else ("vss", LOGIC_TAP_Y)
+        for i, device in enumerate(devices):
+            if rail in (nets[2 * i], nets[2 * i + 2]):
+                strap(sheet, device, rail, rail_y)
+    tap(sheet, N_TAP[0], N_TAP[1], N_TAP[2], "n", "vdd", [])
+    sheet.box("nwell", *P_WELL)
+    for device, net in LONE_PADS:
+        pad(sheet, device, net)
+
+    for net, layer, track, *ends in HYSTERESIS_WIRES:
+        wire(sheet, net, layer, track, *ends)
+    return HYSTERESIS_HEIGHT, {net: list(points) for net, points in HYSTERESIS_LANDINGS.items()}
+
+
+def centroids(row=STRING_ROW):
+    # each group's centroid from the row's centre, in slots
+    centre = (len(row) - 1) / 2
+    offsets = {}
+    for group, prefix in STRING_GROUPS.items():
+        places = [index for index, (device, _, _) in enumerate(row) if device.startswith(prefix)]
+        offsets[group] = sum(places) / len(places) - centre
+    return offsets
+
+
+def write_lef(path, name, regions, pins, width, height):
+    names = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3"}
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', f"MACRO {name}",
+             "  CLASS BLOCK ;", f"  FOREIGN {name} 0 0 ;", "  ORIGIN 0 0 ;", f"  SIZE {width:.3f} BY {height:.3f} ;"]
+    rect = lambda box: f"        RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;"
+    for net in sorted(pins):
+        use = {"vdd": "POWER", "vss": "GROUND"}.get(net, "SIGNAL")
+        direction = "OUTPUT" if net == "cmp_good" else "INOUT" if use != "SIGNAL" else "INPUT"
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
+        for layer, box in pins[net]:
+            lines += [f"      LAYER {names[layer]} ;", rect(box)]
+        lines += ["    END", f"  END {net}"]
+
+    # everything that is not a pin is an obstruction, shape by shape
+    lines.append("  OBS")
+    for layer in names:
+        pinned = db.Region()
+        for net in pins:
+            for pin_layer, box in pins[net]:
+                if pin_layer == layer:
+                    pinned.insert(box.to_itype(0.001))
+        rest = regions[layer] - pinned
+        lines.append(f"    LAYER {names[layer]} ;")
+        for polygon in rest.each():
+            for piece in polygon.decompose_trapezoids():
+                lines.append("  " + rect(piece.bbox().to_dtype(0.001)))
+    lines += ["  END", f"END {name}", "END LIBRARY"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+# the cell from the bottom up, between the vss and vdd rails, with each edge wire ending on the edge
+EDGE = 0.16
+RAIL = 1.4
+H, C, S = 1.8, 30.8, 43.5
+HEIGHT = round(S + STRING_HEIGHT + 1.6, 3)
+VSS_RAIL, VDD_RAIL = RAIL / 2, HEIGHT - RAIL / 2
+
+# The wires between the blocks, in the channel over the hysteresis block, the channel over the
+# comparator, and in met3 across the blocks between landings, as (net, layer, track, from, to).
+# H, C and S are the bottoms of the hysteresis block, the comparator and the string. Every port
+# leaves the cell on met2 at its left or right edge. Over the comparator, vref and tap run as
+# mirror images about the input pair's axis, tap's half ending open at the right edge.
+CELL_WIRES = [
+    # over the hysteresis block
+    ("vdd", "met2", 26.8, 1.6, 3.0), ("vdd", "met2", 26.8, 83.0, 83.8),
+    ("vss", "met2", 27.5, 0.4, 2.0), ("vss", "met2", 27.5, 84.0, 84.9),
+    ("nbias", "met2", 28.2, EDGE, 17.6), ("hyst_sel", "met2", 28.2, 63.7, WIDTH - EDGE),
+    ("pbias", "met2", 28.9, EDGE, 17.4), ("preset_int", "met2", 28.9, 67.0, WIDTH - EDGE),
+    ("good", "met2", 29.6, 7.15, 74.1), ("hyst_on", "met2", 29.6, 76.6, WIDTH - EDGE),
+    ("en", "met2", 30.3, EDGE, 75.1), ("cmp_good", "met2", 30.3, 77.7, WIDTH - EDGE),
+
+    # over the comparator
+    ("vref", "met2", 41.2, EDGE, 41.52), ("tap", "met2", 41.2, TAP_X, WIDTH - EDGE - 0.5),
+    ("ladder_top", "met2", 41.9, 63.8, 65.0),
+    ("top", "met2", 42.6, 3.8, 80.1),
+    ("vss", "met2", 43.3, 61.4, 84.0),
+
+    # supplies
+    ("vss", "met3", 0.4, VSS_RAIL, H + 0.215), ("vss", "met3", 0.4, H + 23.975, 27.5),
+    ("vss", "met3", 84.9, VSS_RAIL, H + 13.935), ("vss", "met3", 84.9, H + 13.935, 27.5),
+    ("vss", "met3", 2.0, 27.5, C + 0.34), ("vss", "met3", 2.0, C + 0.34, S + 0.5),
+    ("vss", "met3", 84.0, 27.5, C + 0.34), ("vss", "met3", 84.0, C + 0.34, 43.3), ("vss", "met3", 84.0, 43.3, S + 0.5),
+    ("vss", "met3", 61.4, 43.3, S + 8.26),
+    ("vdd", "met3", 1.6, H + 23.975, 26.8), ("vdd", "met3", 83.8, H + 23.975, 26.8),
+    ("vdd", "met3", 3.0, 26.8, C + 8.625), ("vdd", "met3", 3.0, C + 8.625, VDD_RAIL),
+    ("vdd", "met3", 83.0, 26.8, C + 8.625), ("vdd", "met3", 83.0, C + 8.625, VDD_RAIL),
+    ("vdd", "met3", 58.5, S + 15.2, VDD_RAIL),
+
+    # bias, enable and the comparator's output
+    ("nbias", "met3", 17.6, H + 0.215, 28.2), ("nbias", "met3", 16.1, 28.2, C + 3.535),
+    ("pbias", "met3", 17.4, 28.9, C + 5.665),
+    ("en", "met3", 75.1, H + 16.55, 30.3), ("en", "met3", 5.75, 30.3, C + 3.035),
+    ("good", "met3", 74.1, H + 16.55, 29.6), ("good", "met3", 7.15, 29.6, C + 4.535),
+
+    # hysteresis controls and output
+    ("hyst_sel", "met3", 63.7, H + 16.05, 28.2), ("preset_int", "met3", 67.0, H + 17.05, 28.9),
+    ("hyst_on", "met3", 76.6, H + 16.55, 29.6), ("cmp_good", "met3", 77.7, H + 16.55, 30.3),
+
+    # string ends, and the comparator's inputs
+    ("ladder_top", "met3", 65.0, H + 16.55, 41.9), ("ladder_top", "met3", 63.8, 41.9, S + 41.0),
+    ("top", "met3", 80.1, H + 17.05, 42.6), ("top", "met3", 3.8, 42.6, S + 42.4),
+    ("tap", "met3", TAP_X, C + 8.125, 41.2), ("tap", "met3", TAP_X, 41.2, S + 17.8),
+    ("vref", "met3", 41.52, C + 3.535, 41.2),
+]
+PORTS = ["vref", "trim4", "trim3", "trim2", "trim1", "trim0", "hyst_sel", "hyst_on", "preset_int", "en",
+         "pbias", "nbias", "cmp_good", "vdd", "vss"]
+
+
+def main(folder=ROOT / "build"):
+    sheet = Sheet("lgw_core")
+    landings = {}
+    for block, y in ((hysteresis, H), (comparator, C), (string, S)):
+        sheet.origin = (0.0, y)
+        _, points = block(sheet)
+        for net, xy in points.items():
+            landings.setdefault(net, set()).update((snap(x), snap(y + py)) for x, py in xy)
+    sheet.origin = (0.0, 0.0)
+
+    # every met3 end meets a landing of its net or a met2 wire of this list
+    tracks = {(net, snap(track)) for net, layer, track, *_ in CELL_WIRES if layer == "met2"}
+    for net, layer, track, *ends in CELL_WIRES:
+        if layer == "met3":
+            for y in ends:
+                assert (snap(track), snap(y)) in landings.get(net, ()) or (net, snap(y)) in tracks \
+                    or y in (VSS_RAIL, VDD_RAIL), f"{net} met3 at x {track} ends on nothing at y {y}"
+        wire(sheet, net, layer, track, *ends)
+
+    # rails and edge pins
+    for net, y1 in (("vss", 0.0), ("vdd", HEIGHT - RAIL)):
+        for layer in ("met2", "met3"):
+            port(sheet, net, layer, 0.0, y1, WIDTH, y1 + RAIL)
+        for i in range(42):
+            sheet.square("via2", 1.0 + 2.0 * i, y1 + RAIL / 2, 0.1)
+    for net, layer, track, start, end in CELL_WIRES:
+        if layer == "met2" and (EDGE in (start, end) or WIDTH - EDGE in (start, end)):
+            x = 0.0 if start == EDGE else WIDTH - 0.5
+            port(sheet, net, "met2", x, track - 0.15, x + 0.5, track + 0.15)
+    sheet.box("boundary", 0.0, 0.0, WIDTH, HEIGHT)
+
+    layout, cell, regions = build(sheet)
+    named = {net for net, *_ in sheet.pins}
+    assert named == set(PORTS), f"ports without a pin: {set(PORTS) - named}"
     box = cell.dbbox()
-    print(f"lgw_core {box.width():.2f} x {box.height():.2f} um, {len(trunks)} trunks")
+    assert [round(v, 3) for v in (box.left, box.bottom, box.right, box.top)] == [0.0, 0.0, WIDTH, HEIGHT], box
+    (folder / "gds").mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / "gds" / "lgw_core.gds"))
+    pins = {}
+    for net, layer, box in sheet.pins:
+        pins.setdefault(net, []).append((layer, box))
+    write_lef(folder / "lef" / "lgw_core.lef", "lgw_core", regions, pins, WIDTH, HEIGHT)
+
+    print(f"lgw_core {WIDTH:.2f} x {HEIGHT:.2f} um, {WIDTH * HEIGHT:.0f} um²")
+    for group, offset in centroids().items():
+        print(f"{group} centroid {offset:+.2f} slots from the string row's centre")
 
 
 if __name__ == "__main__":

@@ -19,6 +19,6 @@ for layer in view.each_layer():
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-output = ROOT / "doc/lgw_core_layout.png"
-view.save_image(str(output), 900, 1030)
+output = ROOT / "doc/lgw_core.png"
+view.save_image(str(output), 900, 925)
 print(f"{output.relative_to(ROOT)} {output.stat().st_size // 1024} kB")
