@@ -510,15 +510,39 @@ roll-off that the paper reports at higher degradation lies above the window. The
 Layout
 ------
 
-.. figure:: lgw_core_layout.png
+.. figure:: lgw_core.png
 
    lgw_core as drawn by ``layout/lgw_core.py``.
 
-lgw_core is 147.67 by 173.31 um, 25593 um². From the top are the upper string and the trim
-ladder, common-centroid with dummies at both ends, then the tap tree, the lvt input quad with
-its dummies inside a guard ring, the comparator's rows, and the hysteresis sink strings,
-interleaved in four rows. In CI it is clean in DRC and matches its schematic in LVS, and its
-extraction gave 28.6 to 41.1 mV of hysteresis on the core bench. The other blocks are not drawn.
+lgw_core is 85.60 by 87.90 um, 7524 um². ``layout/lgw_core.py`` is its placement, a typed table of
+strips and a typed wire list for each block, and writes the LEF from the same shapes. From the top
+are the resistor row, the comparator, and the hysteresis and control block, between a vdd rail
+along the top edge and a vss rail along the bottom, each in met2 and met3. The resistor row holds
+the upper and lower string units interleaved on both sides of the 31 ladder steps, with two
+dummies at each end, and the tap tree sits under the ladder. The comparator's lvt input pair is an
+ABBA quad with dummies in a well and n-tap ring of its own, over its mirror load in ABBA fingers
+with dummies, and a p-tap ring guards the whole comparator. The hysteresis sink strings are
+interleaved in nine rows with a dummy at each end of each row. In CI the cell is clean in DRC,
+matches its schematic in LVS and passes the LEF check. The other blocks are not drawn.
+
+.. list-table:: lgw_core pins
+   :header-rows: 1
+
+   * - Edge
+     - Layer
+     - Pins
+   * - Left
+     - met2
+     - trim0 to trim4, vref, nbias, pbias, en
+   * - Right
+     - met2
+     - hyst_sel, preset_int, hyst_on, cmp_good
+   * - Top
+     - met2 and met3 rail
+     - vdd
+   * - Bottom
+     - met2 and met3 rail
+     - vss
 
 Real-number model
 -----------------

@@ -97,7 +97,7 @@ Contact pads under the metal 1 area
    A contact pad of 0.26 by 0.29 um covers 0.075 um², under the 0.083 um² of m1.6. Every pad
    that no metal 1 wire lengthens failed: source columns tied to a tap in li, the dummies' gates,
    the strings' ends on vss and the inner nodes of the series stacks. The drawing routine's pad is
-   now 0.26 by 0.33 um, and a pad left alone is grown to 0.37 um.
+   now 0.26 by 0.33 um, 0.086 um².
 
 Tap licons narrowed by rounding
    A tap strip spaces its licons evenly. On a strip of 20.58 um the pitch was 1.0085 um, one
@@ -125,6 +125,26 @@ Input capacitance of the drawn pair
    which is tail. A poly plate of 16 by 0.94 um on tap, in the clamp's mirrored place over the
    pair and under the vdd rail as the clamp lies under first, brings tap to 9.16 fF against 9.06
    fF on vref.
+
+Inputs unequal over the whole core
+   In the whole core, vref came from the left edge along the channel over the comparator, 0.7 um
+   under the jog of top, and carried 15.09 fF against 12.22 fF on tap (23.5 %, the core bench's
+   wiring figures at tt). One track lower it carried 14.09 fF (15.2 %). The tap line now runs on
+   from its landing to the right edge as the mirror image of vref's line about the pair's axis,
+   which gave tap 16.43 fF, and the plate on tap was cut from 16 to 8 um. tap then carries
+   14.15 fF against 14.08 fF on vref (0.5 %).
+
+Tree inputs beside the outputs above
+   The second level of the tap tree took each input from a met2 jog under the first level. The
+   jog was 0.33 um long, so the first level's output drop and the second level's input drop stood
+   0.07 um apart in met1 (met1.2, 128 marks). From the second level on, each pair's diffusion is
+   widened so that its inputs lie straight under the outputs of the level above, and a met1 drop
+   joins them with no jog.
+
+Select lines drawn in pieces
+   LVS found every trim port without its gates. The select line along a tree row, its extension
+   to the cell's edge and its reach to the inverter's landing were drawn as three wires, each
+   only as long as its own ends. Each select line is now one wire through all its ends.
 
 Miller coupling of first and second
    With first and second on neighbouring tracks across the load row, the two nets shared

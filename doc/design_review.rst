@@ -183,7 +183,9 @@ finding is covered by a bench, that bench is part of ``signoff run``.
      - Upper and lower units interleave about one centre, with the 31 ladder units in the middle
        of one row and two dummies at each end. The layout script prints each group's centroid
        offset from the row's centre.
-     - not built yet, listed in signoff/pending (``lgw_core_placement``)
+     - ``tests/test_layout.py`` holds each group's centroid within one slot of the row's centre
+       (upper and lower -0.5, ladder +0.5); the model bench's step rows (trim_step_min,
+       trim_step_max) on the extracted core
    * - DR21
      - The layout script reads the netlist, orders devices by a generated rule and routes with a
        search for free tracks. The input quad is ABBA only because of the order of lines in the
@@ -193,19 +195,22 @@ finding is covered by a bench, that bench is part of ``signoff run``.
      - An explicit placement table and a typed wire list, with no netlist reader, router or track
        search. ABBA quad with end dummies, mirror interleaved with dummies, tap and vref wiring
        within 10 % of each other.
-     - not built yet, listed in signoff/pending (``lgw_core_placement``)
+     - LVS of the lgw_core configuration; the core bench prints the extracted wiring capacitance
+       of tap and vref and fails beyond 10 % (``lagrailwatch/wiring.py``, tested in
+       ``tests/test_wiring.py``); planted fault open_tap_gate
    * - DR22
      - lgw_core has no pins on its edge, no vdd and vss rails and no LEF, so it can't be placed or
        connected without reading the GDS.
      - serious
      - Every port on metal at the cell's edge, met2 and met3 rails along the top and bottom, and a
        LEF written by the same script and named in the configuration's lef key.
-     - not built yet, listed in signoff/pending (``lgw_core_lef``)
+     - signoff's LEF check of the lgw_core configuration through its lef key;
+       ``tests/test_layout.py`` finds every LEF pin on the cell's boundary
    * - DR23
      - lgw_core measures 147.67 by 173.31 um (25,593 um²), and most of it is routing channels.
      - moderate
      - Area target of 12,000 um² from the explicit placement.
-     - not built yet, listed in signoff/pending (``lgw_core_area``)
+     - lgw_core.area_um2 in the core's sign-off report
    * - DR24
      - release_margin compared the rail at release with the comparator's rising crossing on the
        same ramp. ``rst_n`` follows that crossing through the deglitch, so the figure was positive

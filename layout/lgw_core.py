@@ -3,7 +3,6 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build/gds"
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "res": (66, 13),
@@ -36,6 +35,7 @@ class Sheet:
                            snap(max(x1, x2) + ox), snap(max(y1, y2) + oy)))
 
     def square(self, layer, x, y, half):
+        x, y = snap(x), snap(y)
         self.box(layer, x - half, y - half, x + half, y + half)
 
     def terminal(self, device, net, x, y):
@@ -160,12 +160,6 @@ def link(sheet, net, first, second):
     sheet.box("met1", x1 - 0.13, min(y1, y2) - 0.145, x1 + 0.13, max(y1, y2) + 0.145)
 
 
-def pad(sheet, device, net):
-    # a contact pad left alone is grown to the least met1 area
-    for x, y in sheet.pin(device, net):
-        sheet.box("met1", x - 0.13, y - 0.185, x + 0.13, y + 0.185)
-
-
 def column(sheet, x, y1, y2, kind):
     # the upright side of a ring, drawn like a tap strip turned on its side, with its licons on
     # the grid
@@ -186,15 +180,6 @@ def plate(sheet, x1, y1, x2, y2, device, net):
     sheet.box("li", x - 0.085, y - 0.17, x + 0.085, y + 0.17)
     sheet.contact(x, y)
     sheet.terminal(device, net, x, y)
-
-
-def tie(sheet, device, net, y):
-    # A mcon pad that no met1 wire lengthens is under the met1 minimum area, so each terminal
-    # tied in li gets a pad of 0.26 by 0.32.
-    if y is not None:
-        strap(sheet, device, net, y)
-    for x, y0 in sheet.pin(device, net):
-        sheet.box("met1", x - 0.13, y0 - 0.16, x + 0.13, y0 + 0.16)
 
 
 def ring(sheet, kind, net, x1, y1, x2, y2, top, bottom):
@@ -584,15 +569,14 @@ COMPARATOR_RINGS = [
     ("n", "vdd", 56.28, 0.92, 76.89, 8.83, [57.0, 66.0, 76.0], []),
 ]
 
-# device, net, y of the tap strip or column pad its terminals are tied to in li, or None for the
-# pad alone
+# device, net and y of the tap strip that its terminals on the net are tied to in li
 COMPARATOR_STRAPS = [
     # NFET sources and dummies
     ("Menable_n", "vss", 0.34), ("Mgate_n1", "vss", 0.34), ("Mout_n", "vss", 0.34),
     ("Mstage_sink4", "vss", 0.34),
     ("Mgain0", "vss", 0.34), ("Mload_dummy0", "vss", 0.34), ("Mload_diode", "vss", 0.34),
     ("Mload_dummy1", "vss", 0.34), ("Mgain1", "vss", 0.34),
-    ("Mclamp_bias", "vss", 1.45), ("Mgate_n0", "gate_mid", None),
+    ("Mclamp_bias", "vss", 1.45),
 
     # PFET sources
     ("Menable_p", "vdd", 5.185), ("Mgate_p0", "vdd", 5.185), ("Mgate_p1", "vdd", 5.185),
@@ -664,7 +648,7 @@ def comparator(sheet):
     for kind, net, x1, y1, x2, y2, top, bottom in COMPARATOR_RINGS:
         ring(sheet, kind, net, x1, y1, x2, y2, top, bottom)
     for device, net, y in COMPARATOR_STRAPS:
-        tie(sheet, INSTANCE + device, net, y)
+        strap(sheet, INSTANCE + device, net, y)
     for net, layer, track, *ends in COMPARATOR_WIRES:
         wire(sheet, net, layer, track, *[INSTANCE + e if isinstance(e, str) else e for e in ends])
     return COMPARATOR_HEIGHT, COMPARATOR_LANDINGS
@@ -825,12 +809,6 @@ HYSTERESIS_WIRES = [
      *DIVIDER_SWITCH),
 ]
 
-# terminals that no wire reaches in met1
-LONE_PADS = [
-    ("Msink_on_p0", "sink_on_p0"), ("Msink_on_p1", "sink_on_p1"), ("Mdump_p0", "dump_p0"),
-    ("Mor_p0", "or_mid"),
-]
-
 HYSTERESIS_LANDINGS = {
     "vss": [(0.4, 0.215), (0.4, 23.975), (84.9, 13.935)],
     "vdd": [(1.6, 23.975), (83.8, 23.975)],
@@ -864,7 +842,6 @@ def hysteresis(sheet):
             for net, i in ((left, first), (right, last)):
                 if net == "vss":
                     strap(sheet, f"{name}{i}", "vss", tap_y + 0.205)
-                    pad(sheet, f"{name}{i}", "vss")
 
     # control logic with its n-tap and well
     for x, y, model, w, l, devices, nets in LOGIC:
@@ -877,8 +854,6 @@ def hysteresis(sheet):
                 strap(sheet, device, rail, rail_y)
     tap(sheet, N_TAP[0], N_TAP[1], N_TAP[2], "n", "vdd", [])
     sheet.box("nwell", *P_WELL)
-    for device, net in LONE_PADS:
-        pad(sheet, device, net)
 
     for net, layer, track, *ends in HYSTERESIS_WIRES:
         wire(sheet, net, layer, track, *ends)

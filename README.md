@@ -165,16 +165,33 @@ since been rebuilt for the skewed process corners, and neither has been run at t
 
 ## Drawn core
 
-![lgw_core as drawn](doc/lgw_core_layout.png)
+![lgw_core as drawn](doc/lgw_core.png)
 
 `layout/lgw_core.py` draws lgw_core with the klayout.db module and writes
-`build/gds/lgw_core.gds`. From the top are the upper string and the trim ladder, common-centroid
-with dummies at both ends, then the tap tree, the lvt input quad with its dummies inside a guard
-ring, the comparator's rows, and the hysteresis sink strings, interleaved in four rows. Pins are
-labelled on metal in the top cell. The cell is 147.67 by 173.31 um, and lgw_core.area_um2 is
-25593 um². In the run above it is clean in DRC, matches its schematic in LVS, and its planted
-fault (a missing source and drain contact, tests/faults/missing_contact.patch) fails LVS as it
-must. The picture is drawn from the GDS by `layout/render.py` (`make render`).
+`build/gds/lgw_core.gds` and, from the same shapes, `build/lef/lgw_core.lef`, which
+`signoff/lgw_core.toml` names in its lef key. The script is the placement. Each block is a typed
+table of strips with their rows and columns, followed by a typed wire list of net, layer, track
+and ends, and the script reads no netlist. From the top are the resistor row with the tap tree
+under its ladder, the comparator, and the hysteresis and control block. The vdd rail runs along
+the top edge and the vss rail along the bottom, each in met2 and met3.
+
+| Structure | Arrangement |
+|---|---|
+| Resistor row | 70 res_high_po units of 0.35 um on a 1.2 um pitch. Two shorted dummies stand at each end, the upper and lower string units interleave on both sides, and the 31 ladder steps with their own two dummies sit in the middle. The script prints each group's centroid offset from the row's centre (upper and lower -0.5 slot, ladder +0.5 slot), and `tests/test_layout.py` holds each under one slot |
+| Tap tree | One row a level under the ladder. From the second level on, each pair's inputs lie straight under the outputs of the level above. The select inverters sit under the tree |
+| Input pair | An ABBA quad of the lvt devices, two fingers each, with a dummy at each end, in a well of its own inside an n-tap ring tied to tail. tap and vref reach it as mirror images about its axis |
+| First-stage mirror | Mload_diode and Mload_out as ABBA half-width fingers with a dummy at each end, centred on the pair's axis, and the gain devices outside them |
+| Hysteresis sinks | Nine rows of uncontacted series strips. Base and step of each flavour share each row and change sides from row to row, with a dummy at each end of each row |
+| Guard | A p-tap ring around the comparator and n-tap rings around its PMOS wells |
+| Pins | trim0 to trim4, vref, nbias, pbias and en on met2 at the left edge, hyst_sel, preset_int, hyst_on and cmp_good at the right edge |
+
+The cell is 85.60 by 87.90 um, and lgw_core.area_um2 is 7524 um² against a target of
+12,000 um². In the run above it is clean in DRC, matches its schematic in LVS and passes the LEF
+check, and its planted fault (tests/faults/open_tap_gate.patch, which leaves one device of the
+input pair off the tap line) fails LVS as it must. The core bench prints the extracted wiring
+capacitance of the comparator's two inputs, 14.15 fF on tap and 14.08 fF on vref, and fails if
+they differ by more than 10 %. The picture is drawn from the GDS by `layout/render.py`
+(`make render`).
 
 ## Ports
 
@@ -211,14 +228,14 @@ that failed is listed in `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the trim logic for d_cosim (`build/rtl/trim_harness.vvp`), draws the core (`build/gds/lgw_core.gds`) and writes the netlist copy of lgw_bias that the core's configuration simulates |
+| `make` | Builds the trim logic for d_cosim (`build/rtl/trim_harness.vvp`), draws the core (`build/gds/lgw_core.gds` with its LEF `build/lef/lgw_core.lef`) and writes the netlist copy of lgw_bias that the core's configuration simulates |
 | `make test` | Runs the pytest tests (the README's test command) |
 | `make demo` | Runs the whole-circuit bench at tt into `build/demo` and draws its waveforms to `build/demo.png` |
 | `make trimbench` | Runs the Icarus benches of the trim logic into `build/trimbench` and fails unless both counts are 0 |
 | `make flow` | Runs the OpenROAD flow of lgw_trim in `build/flow` and prints its slack and route violations |
 | `make records` | Writes the model's records of the trim transfer and the trip spread, and draws `doc/trim_records.png`, outside CI |
 | `make check` | Runs the tests and both sign-offs |
-| `make render` | Draws `doc/lgw_core_layout.png` from the GDS |
+| `make render` | Draws `doc/lgw_core.png` from the GDS |
 | `make crossings` | Runs each block's shortest bench at the crossings and writes `doc/crossings.rst`, outside CI |
 | `make qcrit-curve` | Sweeps the 6T cell's Qcrit from 1.20 to 1.98 V at tt, ss_cold and ff_hot, draws `doc/qcrit_curve.png`, writes its figures to `build/plots/qcrit_curve.csv` and prints the ratio at each corner, outside CI |
 | `make oxide` | Runs the oxide-degradation record of the 6T cell at four corners into `build/plots/oxide`, draws `doc/qcrit_oxide.png`, writes its figures to `build/plots/qcrit_oxide.csv` and prints K_margin and V_opt at each corner, outside CI |
@@ -232,7 +249,7 @@ SIGNOFF_HEADER and SIGNOFF_NETLIST name a model header and the cell netlist.
 | Folder | Content |
 |---|---|
 | cells/ | One SPICE subcircuit a file, with the top `lagrailwatch`. `lgw_divider.sp` is typed out by `lgw_divider.py` |
-| layout/ | `lgw_core.py`, the klayout.db script that draws the core, and `render.py`, which draws its picture |
+| layout/ | `lgw_core.py`, the klayout.db script that draws the core and writes its LEF, and `render.py`, which draws its picture |
 | benches/ | ngspice decks, the trim bench command, the bench fixture, the bench model of the trim store, and the Icarus benches of the trim logic with their command |
 | rtl/ | lgw_trim in SystemVerilog |
 | model/ | The real-number model `lgw_model.sv` and its Icarus benches for the falling trip and the trip spread |
