@@ -146,6 +146,13 @@ Select lines drawn in pieces
    to the cell's edge and its reach to the inverter's landing were drawn as three wires, each
    only as long as its own ends. Each select line is now one wire through all its ends.
 
+Swapped select fault lost on the drawn core
+   The planted fault that swaps the first two levels' select lines patched only the divider's
+   schematic. The placement script reads no netlist, so the drawn tree kept the right order, LVS
+   of the patched core failed, and the model bench found no tap node to probe in any of its
+   runs. The patch now swaps the two levels in the schematic and in the tree's table alike, LVS
+   matches, and the model bench on the extraction reads steps of -6.76 and 13.58 mV at tt.
+
 Miller coupling of first and second
    With first and second on neighbouring tracks across the load row, the two nets shared
    3.11 fF, which loads the gain stage as a Miller capacitance. The gain devices now take first
