@@ -30,7 +30,7 @@ Every figure below names the run that made it and the netlist that was simulated
      - Run
    * - CI
      - ``signoff run signoff/lagrailwatch.toml`` and ``signoff run signoff/lgw_core.toml`` in
-       ``.ci/run`` on a clean clone of commit 38f4d59 with an empty HOME. The macro's benches
+       ``.ci/run`` on a clean clone of commit 14db997 with an empty HOME. The macro's benches
        simulate lgw_core from the Magic extraction of its layout and the other blocks from their
        schematics with estimated wire loads (written "extracted core" below).
    * - records
@@ -140,22 +140,22 @@ Characteristics
    * - Falling trip after trim
      - trimmed at 27 C, read at -20, 27 and 85 C, 10 mismatch samples at each corner
      - 1.48 to 1.52 V
-     - 1.496 to 1.505 V
+     - 1.497 to 1.505 V
      - CI, extracted core
    * - Falling trip at code 00000
      - 27 C, mean less and plus 3 sigma of 10 samples
      - reported
-     - 1.454 to 1.543 V
+     - 1.454 to 1.561 V
      - CI, extracted core
    * - Hysteresis, hyst_sel 0 and 1
      - static, all corners
      - 20 to 50 mV
-     - 30.5 and 37.5 mV at tt, 28.4 to 41.3 mV overall
+     - 30.5 and 37.5 mV at tt, 28.4 to 41.2 mV overall
      - CI, extracted core
    * - Hysteresis on the trim samples
      - both presets at -20, 27 and 85 C
      - 20 to 50 mV
-     - 27.0 to 43.2 mV
+     - 26.6 to 42.9 mV
      - CI, extracted core
    * - False resets under ripple
      - 1.62 V, 100 mV peak to peak, 1 and 50 MHz, 1 ns edges
@@ -165,7 +165,7 @@ Characteristics
    * - Dip response
      - 2 us dip to 1.40 V, from the start of the dip
      - at most 1 us
-     - 0.49 us at tt, 0.65 us at ss_cold, 0.46 us at sf_hot, 0.42 us at fs_cold
+     - 0.43 us at tt, 0.57 us at ss_cold, 0.41 us at sf_hot, 0.36 us at fs_cold
      - CI, extracted core
    * - Rail at reset release
      - 10 us and 1 ms ramps
@@ -175,7 +175,7 @@ Characteristics
    * - Release less the static rising trip
      - both ramps and their recoveries, trip read at 0.2 mV/us in the same run
      - at least 0 mV
-     - 0.026 mV lowest (ff_hot)
+     - 0.036 mV lowest (ff_hot)
      - CI, extracted core
    * - Reset held during power-up
      - highest ``rst_n`` over the rail from 0.6 to 1.50 V
@@ -225,7 +225,7 @@ Characteristics
    * - Model's falling trip less the transistors'
      - code 00000, 1 mV/us
      - -5 to 5 mV
-     - 1.23 mV at tt, 0.93 to 1.23 mV overall
+     - -0.30 mV at tt, -0.50 to -0.30 mV overall
      - CI, model and extracted core
    * - Trim step
      - each code to the next, 32 tap ratios
@@ -287,8 +287,8 @@ synchroniser after 16 clocks. A bad decision means that the trip of the trial co
 longest deglitch delay, no decision waits on the deglitch.
 
 The code must survive every power-on event, because ``por_n`` returns the trim logic to 00000.
-With the code restored from the store after a power cycle, the falling trip read 1.497 to
-1.499 V over the three corners with a reference 1.6 % high (row stored_code_trip, CI, extracted
+With the code restored from the store after a power cycle, the falling trip read 1.499 to
+1.500 V over the three corners with a reference 1.6 % high (row stored_code_trip, CI, extracted
 core).
 
 Trip spread before and after trim
@@ -297,7 +297,7 @@ Trip spread before and after trim
 The specification binds the trimmed trip and asks for the untrimmed spread to be reported. On
 the transistors the trim bench trims 10 mismatch samples at each corner and reads each falling
 trip at -20, 27 and 85 C (CI, extracted core). Before trim the trip at code 00000 spread from
-1.454 to 1.543 V (mean less and plus 3 sigma), and after trim every sample lay between 1.496 and
+1.454 to 1.561 V (mean less and plus 3 sigma), and after trim every sample lay between 1.497 and
 1.505 V at every temperature.
 
 A longer record runs through the model (``make records``). The model takes its tap ratios,
@@ -349,8 +349,8 @@ Ripple immunity and dip response
 With the rail at its lowest operating level of 1.62 V, a square ripple of 100 mV peak to peak
 with 1 ns edges, first at 1 MHz and then at 50 MHz, gave no reset and no comparator flip at any
 corner, with the higher hysteresis preset. A 2 us dip to 1.40 V with 100 ns edges asserts
-``rst_n`` 0.49 us after the start of the dip at tt and 0.65 us at ss_cold, against 1 us. In that
-dip the PMOS bias line moves by at most 3.0 % of the edge's height, so the comparator keeps its
+``rst_n`` 0.43 us after the start of the dip at tt and 0.57 us at ss_cold, against 1 us. In that
+dip the PMOS bias line moves by at most 2.8 % of the edge's height, so the comparator keeps its
 bias while it decides. All these figures are from CI on the extracted core.
 
 Power-up behaviour
@@ -367,7 +367,7 @@ bias current had settled within 10 % (CI, extracted core, five process corners).
 The power-up bench crosses 1.51 to 1.56 V at 0.2 mV/us on each ramp, and reads the static rising
 trip in the same run, at the comparator's output on one more slow segment after a dip to 1.45 V.
 Both are read on the forced rail ahead of its 1 Ohm source, with a breakpoint every 12.5 ns
-(0.0025 mV of rail) on the slow segments. Every release came 0.026 to 0.081 mV above that trip
+(0.0025 mV of rail) on the slow segments. Every release came 0.036 to 0.083 mV above that trip
 (CI, extracted core), one deglitch delay at that rate, so the hysteresis is in force from the
 first release on.
 

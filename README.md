@@ -31,12 +31,12 @@ curves.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 38f4d59, made on
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 14db997, made on
 2026-12-26 with an empty HOME. Both `signoff run signoff/lgw_core.toml` and
 `signoff run signoff/lagrailwatch.toml` ended SIGNOFF PASS, with nothing failing. The items that
-CI printed from `signoff/pending` are parts of the plan that are not built yet (the redrawn core
-and the overvoltage path) and the reference detector's spread over mismatch, which no row reads
-yet. Later commits change only documents. Each run writes its table to
+CI printed from `signoff/pending` are the overvoltage path, which is not built yet, and the
+reference detector's spread over mismatch, which no row reads yet. Later commits change only
+documents. Each run writes its table to
 `build/signoff/NAME/spec/table.md`.
 
 The Netlist column says what was simulated. In every bench of the macro, lgw_core is the Magic
@@ -56,19 +56,19 @@ figures spans three temperatures.
 
 | Row | Limit | Corners | tt | Other corners | Netlist | Status |
 |---|---|---|---|---|---|---|
-| trip_fall_trimmed, falling trip after one trim at 27 C, at -20, 27 and 85 C, 10 mismatch samples | 1.48 to 1.52 V | 3 | 1.496 to 1.504 V | 1.496 to 1.505 V | extracted core | met |
-| trip_fall_untrimmed, falling trip at code 00000, 27 C, mean less and plus 3 sigma of 10 samples | reported | 3 | 1.455 to 1.542 V | 1.454 to 1.543 V | extracted core | reported |
-| hysteresis, both presets, static | 20 to 50 mV | 3 | 30.5 and 37.5 mV | 28.4 to 41.3 mV | extracted core | met |
-| sampled_hysteresis, both presets at -20, 27 and 85 C on the trim samples (project row) | 20 to 50 mV | 3 | 27.9 to 42.2 mV | 27.0 to 43.2 mV | extracted core | met |
+| trip_fall_trimmed, falling trip after one trim at 27 C, at -20, 27 and 85 C, 10 mismatch samples | 1.48 to 1.52 V | 3 | 1.500 to 1.505 V | 1.497 to 1.505 V | extracted core | met |
+| trip_fall_untrimmed, falling trip at code 00000, 27 C, mean less and plus 3 sigma of 10 samples | reported | 3 | 1.455 to 1.560 V | 1.454 to 1.561 V | extracted core | reported |
+| hysteresis, both presets, static | 20 to 50 mV | 3 | 30.5 and 37.5 mV | 28.4 to 41.2 mV | extracted core | met |
+| sampled_hysteresis, both presets at -20, 27 and 85 C on the trim samples (project row) | 20 to 50 mV | 3 | 27.5 to 41.9 mV | 26.6 to 42.9 mV | extracted core | met |
 | core_hysteresis, both presets, lgw_core configuration | 20 to 50 mV | 3 | 30.7 and 37.4 mV | 28.6 to 41.1 mV | extracted core alone | met |
 | ripple_immunity, resets at 1.62 V with 1 and 50 MHz ripple | 0 | 3 | 0 | 0 | extracted core | met |
 | ripple_flips, comparator flips in the same run (project row) | 0 | 3 | 0 | 0 | extracted core | met |
-| dip_response, reset after the start of a 2 us dip to 1.40 V | at most 1 us | 5 | 0.49 us | 0.65 us (ss_cold) | extracted core | met |
-| bias_step_ratio, largest step of vdd less pbias over the dip edge's height (project row) | at most 0.05 | 3 | 0.028 | 0.029 (ff_hot) | extracted core | met |
+| dip_response, reset after the start of a 2 us dip to 1.40 V | at most 1 us | 5 | 0.43 us | 0.57 us (ss_cold) | extracted core | met |
+| bias_step_ratio, largest step of vdd less pbias over the dip edge's height (project row) | at most 0.05 | 3 | 0.027 | 0.028 (ff_hot) | extracted core | met |
 | reset_hold, highest rst_n/vdd from 0.6 to 1.50 V | at most 0.3 | 5 | 1.1e-4 | 4.6e-4 (fs_cold) | extracted core | met |
 | reset_release, rail at release | at least 1.50 V | 5 | 1.532 V | 1.529 V (fs_cold) | extracted core | met |
-| release_margin, release less the static rising trip read in the same run, each crossing resolved to 0.0025 mV | at least 0 mV | 5 | 0.053 mV | 0.026 mV (ff_hot) | extracted core | met |
-| bias_startup, release after the bias settles within 10 % | at least 0 us | 5 | 18.6 us | 16.7 us (fs_cold) | extracted core | met |
+| release_margin, release less the static rising trip read in the same run, each crossing resolved to 0.0025 mV | at least 0 mV | 5 | 0.055 mV | 0.036 mV (ff_hot) | extracted core | met |
+| bias_startup, release after the bias settles within 10 % | at least 0 us | 5 | 18.5 us | 16.7 us (fs_cold) | extracted core | met |
 | late_reference, release with vref held at 0.45 V on a 1 ms ramp (project row) | at least 1.50 V | 3 | 1.80 V | 1.62 V (ss_cold) | extracted core | met |
 | vref_ok_rise, vref at which por_n rises on a slow sweep (project row) | 0.50 to 0.58 V | 5 | 0.545 V | 0.537 to 0.549 V | extracted core | met |
 | vref_ok_fall, vref at which por_n falls on the same sweep (project row) | 0.50 to 0.58 V | 5 | 0.536 V | 0.528 to 0.542 V | extracted core | met |
@@ -83,8 +83,8 @@ figures spans three temperatures.
 | quiescent_current, tt only | at most 12 uA | 1 | 4.85 uA | | extracted core | met |
 | function_typical, whole-circuit sequence errors | 0 | 1 | 0 | | extracted core | met |
 | function_corners, whole-circuit sequence errors | 0 | 3 | 0 | 0 | extracted core | met |
-| stored_code_trip, trip after a power cycle with code +4 restored from the store (project row) | 1.48 to 1.52 V | 3 | 1.498 V | 1.497 to 1.499 V | extracted core | met |
-| model_agreement, model's falling trip less the transistors' at code 00000 | -5 to 5 mV | 3 | 1.24 mV | 0.88 to 1.04 mV | model and extracted core | met |
+| stored_code_trip, trip after a power cycle with code +4 restored from the store (project row) | 1.48 to 1.52 V | 3 | 1.499 V | 1.499 to 1.500 V | extracted core | met |
+| model_agreement, model's falling trip less the transistors' at code 00000 | -5 to 5 mV | 3 | -0.30 mV | -0.50 to -0.40 mV | model and extracted core | met |
 | trim_step_min and trim_step_max, fall of the trip from each code to the next, 32 tap ratios (project rows) | 3 to 9 mV | 3 | 5.36 to 6.82 mV | 5.34 to 6.87 mV | extracted core | met |
 | logic_bench, failed checks of the trim bench | 0 | 1 | 0 | | RTL and model in Icarus | met |
 | logic_reset, output bits x or z after reset | 0 | 1 | 0 | | RTL in Icarus | met |
@@ -99,7 +99,7 @@ both read ahead of the rail's 1 Ohm source, so that no edge's own load current d
 A breakpoint every 12.5 ns on the slow segments resolves each crossing to 0.0025 mV of rail, and
 the deck sets reltol to 1e-5 and trtol to 1. A run outside CI at half that step moved the four
 margins at ff_hot by at most 0.001 mV. A correct release comes one deglitch delay after the
-crossing, and the margins of 0.026 to 0.081 mV over the five corners are that delay at 0.2 mV/us.
+crossing, and the margins of 0.036 to 0.083 mV over the five corners are that delay at 0.2 mV/us.
 bias_startup reads a unit mirror of pbias, and the bias current settles within 10 % at least
 16.7 us before any release.
 
@@ -108,42 +108,42 @@ the same run. Swapped tap-tree select lines failed trim_step_min (-6.8 to -6.7 m
 corners). A bypassed diode in the rail detector's stack failed por_release_v (0.603 to 0.795 V
 over the five corners and three temperatures). A deglitch capacitor cleared to good while `por_ok`
 is low failed release_margin (-527 to -15 mV over the five corners). An inverted kept bit in the
-trim logic failed logic_bench (6039 failed checks), and a missing source and drain contact in the
-core's layout failed LVS.
+trim logic failed logic_bench (6039 failed checks), and a tap line that leaves one device of the
+core's input pair open failed LVS.
 
-The whole of `.ci/run` took 20.9 minutes of wall time on 8 cores, against a target of 25
+The whole of `.ci/run` took 19.0 minutes of wall time on 8 cores, against a target of 25
 minutes. The two sign-offs run side by side after the build and the tests, and the macro's sets
-the end with 11.6 minutes for its rows and 8.9 minutes for its faults. Every run prints its own
+the end with 10.1 minutes for its rows and 8.5 minutes for its faults. Every run prints its own
 CPU time, which a deck reads from the ngspice process's counters and a command bench from its own
 and its simulations' counters, and CI tabulates them per bench (`python3 -m lagrailwatch.cpu
-FOLDER`). The table gives that run's CPU minutes, 109.7 in all. signoff schedules the runs in the
+FOLDER`). The table gives that run's CPU minutes, 97.5 in all. signoff schedules the runs in the
 order of the locked rows, so the trim samples start first. The planted fault aimed at
 release_margin reruns the power-up bench at five corners beside the other faults and is the
-longest part of the fault check. Two earlier clean-clone runs, made before the power-up bench's
-last two cases returned to the default tolerances, took 20.6 and 24.4 minutes with 105 and 122
-CPU minutes for the same rows, so the wall time varies by about a sixth with the machine's load.
+longest part of the fault check. Earlier clean-clone runs of the same benches on the core's
+previous drawing took 20.6 to 24.4 minutes with 105 to 122 CPU minutes, so the wall time varies
+by about a sixth with the machine's load.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| trim | 30 | 28.0 | 1.1 |
-| system | 6 | 17.6 | 3.4 |
-| powerup | 5 | 15.8 | 3.4 |
-| fault deglitch_cleared_good: powerup | 5 | 15.3 | 3.3 |
-| ripple | 3 | 10.0 | 3.4 |
-| por | 5 | 5.6 | 1.2 |
-| fault shorted_por_diode: por | 5 | 4.7 | 1.1 |
-| vrefok | 5 | 3.9 | 1.0 |
-| dip | 5 | 2.1 | 0.5 |
-| fault swapped_tap_select: model | 3 | 1.9 | 0.7 |
+| trim | 30 | 27.5 | 1.1 |
+| powerup | 5 | 14.8 | 3.1 |
+| fault deglitch_cleared_good: powerup | 5 | 14.2 | 3.1 |
+| system | 6 | 14.1 | 2.6 |
+| ripple | 3 | 7.0 | 2.4 |
+| por | 5 | 4.6 | 1.1 |
+| fault shorted_por_diode: por | 5 | 3.9 | 0.8 |
+| vrefok | 5 | 3.0 | 0.7 |
 | model | 3 | 1.9 | 0.7 |
-| flow | 1 | 1.5 | 1.5 |
-| hyst | 3 | 0.7 | 0.2 |
+| fault swapped_tap_select: model | 3 | 1.8 | 0.7 |
+| flow | 1 | 1.7 | 1.7 |
+| dip | 5 | 1.7 | 0.3 |
+| hyst | 3 | 0.6 | 0.3 |
 | qcrit | 5 | 0.3 | 0.1 |
 | iq | 1 | 0.2 | 0.2 |
 | fault kept_bit_inverted: trimbench | 1 | 0.0 | 0.0 |
 | trimbench | 1 | 0.0 | 0.0 |
-| core (lgw_core configuration) | 3 | 0.4 | 0.2 |
-| total | 90 | 109.7 | |
+| core (lgw_core configuration) | 3 | 0.3 | 0.1 |
+| total | 90 | 97.5 | |
 
 ## Records outside CI
 
