@@ -618,8 +618,8 @@ row named.
      - Slip
      - Caught by
    * - swapped_tap_select
-     - The first two levels of the tap tree take trim1 and trim0 in the wrong order, so the trip
-       steps by about +12 and -6 mV. The model, which takes its ratios from the same netlist,
+     - The first two levels of the tap tree take trim1 and trim0 in the wrong order, in the
+       schematic and the drawn tree alike, so the trip steps by about +12 and -6 mV. The model, which takes its ratios from the same netlist,
        still agrees with the transistors at code 00000.
      - trim_step_min (-6.8 to -6.7 mV at tt, ss_cold and ff_hot)
    * - shorted_por_diode
@@ -633,7 +633,7 @@ row named.
    * - kept_bit_inverted
      - The search keeps the trial bit on a good decision and drops it on a bad one.
      - logic_bench (6039 failed checks)
-   * - missing_contact
-     - The layout script starts its source and drain contact columns at the second contact, so a
-       narrow device is left open.
+   * - open_tap_gate
+     - The tap line over the input pair leaves out Mtap1, so both fingers of its gate are open in
+       the drawn core.
      - LVS of lgw_core (mismatch)
