@@ -22,10 +22,20 @@ xtrim2 trim_source trim2 vdd 0 pin_driver
 xtrim1 trim_source trim1 vdd 0 pin_driver
 xtrim0 trim_source trim0 vdd 0 pin_driver
 
-xdut vdd 0 vref en hyst_sel trim4 trim3 trim2 trim1 trim0 preset cmp_out rst_n por_n lagrailwatch
+Vovtrim ovtrim_source 0 0
+xovtrim4 ovtrim_source ovtrim4 vdd 0 pin_driver
+xovtrim3 ovtrim_source ovtrim3 vdd 0 pin_driver
+xovtrim2 ovtrim_source ovtrim2 vdd 0 pin_driver
+xovtrim1 ovtrim_source ovtrim1 vdd 0 pin_driver
+xovtrim0 ovtrim_source ovtrim0 vdd 0 pin_driver
+
+xdut vdd 0 vref en hyst_sel trim4 trim3 trim2 trim1 trim0 preset cmp_out rst_n por_n
++ ovtrim4 ovtrim3 ovtrim2 ovtrim1 ovtrim0 ovcmp_out ov lagrailwatch
 xcmp_load cmp_out vdd 0 output_load
 xrst_load rst_n vdd 0 output_load
 xpor_load por_n vdd 0 output_load
+xovcmp_load ovcmp_out vdd 0 output_load
+xov_load ov vdd 0 output_load
 
 .tran 20n 62u
 

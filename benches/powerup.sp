@@ -73,10 +73,20 @@ xtrim2 trim_source trim2 vdd 0 pin_driver
 xtrim1 trim_source trim1 vdd 0 pin_driver
 xtrim0 trim_source trim0 vdd 0 pin_driver
 
-xdut vdd 0 vref en hyst_sel trim4 trim3 trim2 trim1 trim0 preset cmp_out rst_n por_n lagrailwatch
+Vovtrim ovtrim_source 0 0
+xovtrim4 ovtrim_source ovtrim4 vdd 0 pin_driver
+xovtrim3 ovtrim_source ovtrim3 vdd 0 pin_driver
+xovtrim2 ovtrim_source ovtrim2 vdd 0 pin_driver
+xovtrim1 ovtrim_source ovtrim1 vdd 0 pin_driver
+xovtrim0 ovtrim_source ovtrim0 vdd 0 pin_driver
+
+xdut vdd 0 vref en hyst_sel trim4 trim3 trim2 trim1 trim0 preset cmp_out rst_n por_n
++ ovtrim4 ovtrim3 ovtrim2 ovtrim1 ovtrim0 ovcmp_out ov lagrailwatch
 xcmp_load cmp_out vdd 0 output_load
 xrst_load rst_n vdd 0 output_load
 xpor_load por_n vdd 0 output_load
+xovcmp_load ovcmp_out vdd 0 output_load
+xov_load ov vdd 0 output_load
 
 * a unit mirror of the bias shows its current
 * Its drain sits 0.4 V below the rail, so that the reading does not drift with the rail's own rise.
@@ -85,7 +95,7 @@ Vprobe probe probe_level 0
 Bprobe_level probe_level 0 v = max(v(vdd) - 0.4, 0)
 
 .control
-save v(vdd) v(rail_source) v(phase) v(rst_n) v(cmp_out) i(Vprobe)
+save v(vdd) v(rail_source) v(phase) v(rst_n) v(cmp_out) v(ov) i(Vprobe)
 
 * static rising trip, power-up and recovery on 10 us ramps
 * The first case alone runs on to the dip and the last slow segment, and every release margin of
@@ -153,7 +163,15 @@ foreach case 1 2 3 4
   let bias_settled_time = vecmax(time * unsettled)
   let bias_lead_us = (release_time - bias_settled_time) * 1e6
 
+  * ov pulses above half the rail once the rail is at 0.6 V or above
+  let over = (v(ov) gt 0.5 * v(vdd)) * (v(vdd) ge 0.6)
+  let points = length(time)
+  let over_later = over[1,points-1]
+  let over_earlier = over[0,points-2]
+  let ov_pulses = mean((over_later - over_earlier) gt 0) * (points - 1) + over[0]
+
   echo case $case
+  echo "ov_pulses = $&ov_pulses"
   if $case le 2
     meas tran recovery_time when v(rst_n)=0.75 rise=1 from=$&recovery_from
     meas tran recovery_release_v find v(vdd) at=$&recovery_time

@@ -1,4 +1,5 @@
-.subckt lgw_deglitch cmp_good en preset por_ok pbias nbias bor_good hyst_on preset_int vdd vss
+.subckt lgw_deglitch cmp_good en preset por_ok pbias nbias clear_level bor_good hyst_on preset_int vdd vss
++ delay_side=5.3
 
 * input inverters
 Mcmp_n cmp_bad cmp_good vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -28,10 +29,13 @@ Mup_source up_mid pstarve vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.5
 Mup_switch delay cmp_bad up_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Mdown_switch delay cmp_bad down_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Mdown_source down_mid nstarve vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+Cdelay delay vss sky130_fd_pr__cap_mim_m3_1 w={delay_side} l={delay_side}
 
-* clear to bad while por_ok is low, hold good while en is low
-Mclear delay por_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clear to clear_level while por_ok is low, hold good while en is low
+* The instance ties clear_level to vss to clear its input's state to bad, or to vdd to clear it
+* to good, and the gate passes either level while por_ok is low.
+Mclear_n delay por_b clear_level vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Mclear_p delay por_ok clear_level vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Mhold_nand_p1 hold_b en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Mhold_nand_p2 hold_b por_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Mhold_nand_n1 hold_b en_b hold_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -228,8 +228,8 @@ Vcmp_good cmp_good_source 0 pwl(0 1.8 40u 1.8 40.005u 0 50u 0 50.005u 1.8)
 xcmp_good cmp_good_source cmp_good vdd 0 pin_driver
 
 xbias pbias nbias bias_ok vdd 0 lgw_bias
-xdeglitch cmp_good en preset por_ok pbias nbias bor_good hyst_on preset_int vdd 0 lgw_deglitch
-xreset por_ok bor_good en cmp_good rst_n por_n cmp_out vdd 0 lgw_reset
+xdeglitch cmp_good en preset por_ok pbias nbias 0 bor_good hyst_on preset_int vdd 0 lgw_deglitch
+xreset por_ok bor_good en cmp_good vdd vdd rst_n por_n cmp_out ov ovcmp_out vdd 0 lgw_reset
 Cwire_pbias pbias 0 60f
 Cwire_nbias nbias 0 40f
 Cwire_hyst_on hyst_on 0 6f
@@ -238,6 +238,8 @@ Cwire_bor_good bor_good 0 6f
 xrst_load rst_n vdd 0 output_load
 xpor_load por_n vdd 0 output_load
 xcmp_load cmp_out vdd 0 output_load
+xov_load ov vdd 0 output_load
+xovcmp_load ovcmp_out vdd 0 output_load
 
 .control
 save v(cmp_good) v(rst_n)
@@ -273,11 +275,19 @@ Rref vref_source vref 20k
 Vpreset preset_source 0 pwl(0 0 49.5u 0 49.505u 1.8 53u 1.8 53.005u 0)
 xpreset preset_source preset vdd 0 pin_driver
 {levels}
+{_pin("ovtrim4", 0)}
+{_pin("ovtrim3", 0)}
+{_pin("ovtrim2", 0)}
+{_pin("ovtrim1", 0)}
+{_pin("ovtrim0", 0)}
 
-xdut vdd 0 vref en hyst_sel trim4 trim3 trim2 trim1 trim0 preset cmp_out rst_n por_n lagrailwatch
+xdut vdd 0 vref en hyst_sel trim4 trim3 trim2 trim1 trim0 preset cmp_out rst_n por_n
++ ovtrim4 ovtrim3 ovtrim2 ovtrim1 ovtrim0 ovcmp_out ov lagrailwatch
 xcmp_load cmp_out vdd 0 output_load
 xrst_load rst_n vdd 0 output_load
 xpor_load por_n vdd 0 output_load
+xovcmp_load ovcmp_out vdd 0 output_load
+xov_load ov vdd 0 output_load
 
 .control
 save v(vdd) v(rst_n) v(cmp_out)
