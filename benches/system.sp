@@ -32,11 +32,19 @@ Cclock clock 0 22f
 Vstart start_source 0 pwl(0 0 55u 0 55.005u 1.8 57u 1.8 57.005u 0)
 Rstart start_source start 1k
 Cstart start 0 20f
+* target and the overvoltage decision are held low, so the brown-out code is searched
+Vtarget target 0 0
+Vovcmp ovcmp_sensed 0 0
 Vload_store load_store 0 0
 Vstore store 0 0
-Adigitise [clock por_sensed start cmp_sensed store load_store store store store store store] [clock_d por_d start_d cmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d] digitise
+Adigitise [clock por_sensed start target cmp_sensed ovcmp_sensed store load_store store store store store store
++ store store store store store]
++ [clock_d por_d start_d target_d cmp_d ovcmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d
++ ovstore4_d ovstore3_d ovstore2_d ovstore1_d ovstore0_d] digitise
 .model digitise adc_bridge(in_low=0.7 in_high=0.7)
-Atrim [clock_d por_d start_d cmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d] [trim4_d trim3_d trim2_d trim1_d trim0_d preset_d done_d] harness
+Atrim [clock_d por_d start_d target_d cmp_d ovcmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d
++ ovstore4_d ovstore3_d ovstore2_d ovstore1_d ovstore0_d]
++ [trim4_d trim3_d trim2_d trim1_d trim0_d ovtrim4_d ovtrim3_d ovtrim2_d ovtrim1_d ovtrim0_d preset_d done_d] harness
 .model harness d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_harness.vvp"]
 Adrive [trim4_d trim3_d trim2_d trim1_d trim0_d preset_d done_d] [trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic preset_logic done] drive
 .model drive dac_bridge(out_low=0 out_high=1.8 t_rise=1n t_fall=1n)

@@ -52,17 +52,24 @@ Cclock clock 0 22f
 Vstart start_source 0 pwl({start})
 Rstart start_source start 1k
 Cstart start 0 20f
+* target and the overvoltage decision are held low, so the brown-out code is searched
+Vtarget target 0 0
+Vovcmp ovcmp_sensed 0 0
 Vload_store load_store 0 0
 Vstore4 store4 0 0
 Vstore3 store3 0 0
 Vstore2 store2 0 0
 Vstore1 store1 0 0
 Vstore0 store0 0 0
-Adigitise [clock por_sensed start cmp_sensed tester_preset load_store store4 store3 store2 store1 store0]
-+ [clock_d por_d start_d cmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d] digitise
+Vovstore ovstore 0 0
+Adigitise [clock por_sensed start target cmp_sensed ovcmp_sensed tester_preset load_store store4 store3 store2 store1 store0
++ ovstore ovstore ovstore ovstore ovstore]
++ [clock_d por_d start_d target_d cmp_d ovcmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d
++ ovstore4_d ovstore3_d ovstore2_d ovstore1_d ovstore0_d] digitise
 .model digitise adc_bridge(in_low=0.7 in_high=0.7)
-Atrim [clock_d por_d start_d cmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d]
-+ [trim4_d trim3_d trim2_d trim1_d trim0_d preset_d done_d] harness
+Atrim [clock_d por_d start_d target_d cmp_d ovcmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d
++ ovstore4_d ovstore3_d ovstore2_d ovstore1_d ovstore0_d]
++ [trim4_d trim3_d trim2_d trim1_d trim0_d ovtrim4_d ovtrim3_d ovtrim2_d ovtrim1_d ovtrim0_d preset_d done_d] harness
 .model harness d_cosim simulation="ivlng" sim_args=["trim_harness.vvp"]
 Adrive [trim4_d trim3_d trim2_d trim1_d trim0_d preset_d done_d]
 + [trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic preset_logic done] drive

@@ -3,13 +3,16 @@
 module trimbench_reset;
 
   localparam real ClockPeriod = 500.0;
-  localparam int Outputs = 7;
+  localparam int Outputs = 12;
 
   logic       clk;
   logic       por_n;
   logic       start;
+  logic       target;
   logic       cmp_out;
+  logic       ovcmp_out;
   logic [4:0] trim;
+  logic [4:0] ovtrim;
   logic       preset;
   logic       done;
   logic [Outputs-1:0] unknown;
@@ -19,8 +22,11 @@ module trimbench_reset;
       .clk(clk),
       .por_n(por_n),
       .start(start),
+      .target(target),
       .cmp_out(cmp_out),
+      .ovcmp_out(ovcmp_out),
       .trim(trim),
+      .ovtrim(ovtrim),
       .preset(preset),
       .done(done)
   );
@@ -33,17 +39,18 @@ module trimbench_reset;
     #(ClockPeriod / 2) clk = 1'b1;
   end
 
-  // outputs in the order trim[4:0], preset, done
+  // outputs in the order trim[4:0], ovtrim[4:0], preset, done
   function automatic string output_name(input int index);
     string name;
-    if (index >= 2) name = $sformatf("trim[%0d]", index - 2);
+    if (index >= 7) name = $sformatf("trim[%0d]", index - 7);
+    else if (index >= 2) name = $sformatf("ovtrim[%0d]", index - 2);
     else if (index == 1) name = "preset";
     else name = "done";
     return name;
   endfunction
 
   task automatic check(input string step);
-    logic [Outputs-1:0] levels = {trim, preset, done};
+    logic [Outputs-1:0] levels = {trim, ovtrim, preset, done};
     for (int i = Outputs - 1; i >= 0; i--) begin
       if (levels[i] !== 1'b0 && levels[i] !== 1'b1) begin
         unknown[i] = 1'b1;
@@ -65,7 +72,9 @@ module trimbench_reset;
     clk = 1'bx;
     por_n = 1'bx;
     start = 1'bx;
+    target = 1'bx;
     cmp_out = 1'bx;
+    ovcmp_out = 1'bx;
 
     // por_n low with every input unknown and no clock
     #(100.0);
@@ -73,29 +82,44 @@ module trimbench_reset;
     #(1.0);
     check("por_n low, every input unknown, no clock");
 
-    // clock running, start and cmp_out still unknown
+    // clock running, every other input still unknown
     clock_on = 1'b1;
-    clocks(4, "por_n low, start and cmp_out unknown");
+    clocks(4, "por_n low, start, target and both comparators unknown");
 
     // every input driven, then reset released
     @(negedge clk);
     start = 1'b1;
+    target = 1'b1;
     cmp_out = 1'b0;
+    ovcmp_out = 1'b0;
     clocks(3, "por_n low, every input driven");
     @(negedge clk);
     start = 1'b0;
+    target = 1'b0;
     cmp_out = 1'b1;
+    ovcmp_out = 1'b1;
     por_n = 1'b1;
     clocks(8, "reset released, start low");
 
-    // a search, then por_n low in it as every input turns unknown
+    // a whole brown-out search
     @(negedge clk);
     start = 1'b1;
     cmp_out = 1'b0;
-    clocks(45, "search");
+    clocks(100, "brown-out search");
+
+    // an overvoltage search, then por_n low in it as every input turns unknown
+    @(negedge clk);
+    start = 1'b0;
+    target = 1'b1;
+    clocks(2, "start low before the overvoltage search");
+    @(negedge clk);
+    start = 1'b1;
+    clocks(45, "overvoltage search");
     #(ClockPeriod / 4);
     start = 1'bx;
+    target = 1'bx;
     cmp_out = 1'bx;
+    ovcmp_out = 1'bx;
     por_n = 1'b0;
     #(1.0);
     check("por_n low in a search, every input unknown");

@@ -18,6 +18,8 @@ module spread_bench #(
   logic [4:0] trim;
   logic       preset;
   logic       cmp_out;
+  logic       ovcmp_out;
+  logic       ov;
   logic       rst_n;
   logic       por_n;
   logic       clk;
@@ -25,6 +27,7 @@ module spread_bench #(
   logic       start;
   logic       done;
   logic [4:0] code;
+  logic [4:0] ovcode;
   int         seed;
   int         missing;
   real        nominal_offset;
@@ -32,12 +35,12 @@ module spread_bench #(
   real        trimmed;
 
   lgw_model #(.PARAMETERS(PARAMETERS)) part (
-      .vdd(vdd), .vref(vref), .en(en), .hyst_sel(hyst_sel), .trim(code), .preset(preset),
-      .cmp_out(cmp_out), .rst_n(rst_n), .por_n(por_n));
+      .vdd(vdd), .vref(vref), .en(en), .hyst_sel(hyst_sel), .trim(code), .ovtrim(ovcode), .preset(preset),
+      .cmp_out(cmp_out), .ovcmp_out(ovcmp_out), .ov(ov), .rst_n(rst_n), .por_n(por_n));
 
   lgw_trim search (
-      .clk(clk), .por_n(tester_por_n), .start(start), .cmp_out(cmp_out),
-      .trim(code), .preset(preset), .done(done));
+      .clk(clk), .por_n(tester_por_n), .start(start), .target(1'b0), .cmp_out(cmp_out), .ovcmp_out(ovcmp_out),
+      .trim(code), .ovtrim(ovcode), .preset(preset), .done(done));
 
   initial clk = 1'b0;
   always #(ClockPeriod / 2) clk = ~clk;

@@ -16,8 +16,11 @@ module trip_bench #(
   logic       en;
   logic       hyst_sel;
   logic [4:0] trim;
+  logic [4:0] ovtrim;
   logic       preset;
   logic       cmp_out;
+  logic       ovcmp_out;
+  logic       ov;
   logic       rst_n;
   logic       por_n;
   real        trip;
@@ -42,6 +45,7 @@ module trip_bench #(
     en       = 1'b1;
     hyst_sel = 1'b0;
     trim     = CODE[4:0];
+    ovtrim   = 5'b00000;
     preset   = 1'b0;
     trip     = 0.0;
     crossing = 0.0;

@@ -1,4 +1,6 @@
 import re
+import shutil
+import subprocess
 
 import pytest
 
@@ -69,3 +71,27 @@ def test_clean_logic_passes(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert trimbench.main(["--check"]) == 0
     assert re.fullmatch(r"failures = 0\nunknown_outputs = 0\ncpu_seconds = \d+\.\d\d\n", capsys.readouterr().out)
+
+
+def patched_copy(folder, patch):
+    """The bench's sources copied into folder with a planted fault applied."""
+    for source in {source for _, _, sources in trimbench.BENCHES for source in sources}:
+        (folder / source).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / source, folder / source)
+    subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / patch)], cwd=folder, check=True)
+    return folder
+
+
+@pytest.mark.parametrize("patch, searches", [
+    ("kept_bit_inverted.patch", "brown-out"),
+    ("ov_bit_polarity_copied.patch", "overvoltage"),
+])
+def test_planted_fault_fails_its_own_searches(tmp_path, monkeypatch, patch, searches):
+    monkeypatch.setattr(trimbench, "ROOT", patched_copy(tmp_path / "copy", patch))
+    name, top, sources = trimbench.BENCHES[0]
+    log = trimbench.run_bench(tmp_path, top, sources)
+    assert trimbench.read_count(log, name) > 0
+    failed = [line for line in log.splitlines() if line.startswith("FAIL ")]
+    assert any(f", {searches} search" in line for line in failed)
+    other = "overvoltage" if searches == "brown-out" else "brown-out"
+    assert not any(f", {other} search: the searched code" in line for line in failed)
