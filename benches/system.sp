@@ -7,7 +7,8 @@ lagrailwatch whole-circuit sequence
 Vrail rail_base 0 pwl(0 0 10u 1.62 50u 1.62 51u 1.50 106u 1.50 107u {vdd} 116u {vdd} 117u 1.62
 + 135u 1.62 135.001u 1.57 142u 1.57 142.001u 1.62
 + 145u 1.62 145.1u 1.40 147.1u 1.40 147.2u 1.62
-+ 157u 1.62 159u 0 165u 0 175u 1.62 216u 1.62 217u 1.53 247u 1.47)
++ 157u 1.62 159u 0 165u 0 175u 1.62 216u 1.62 217u 1.53 247u 1.47 249u 1.47 250u 2.10 304u 2.10 305u {vdd}
++ 310u {vdd} 310.1u 2.2 311.9u 2.2 312u {vdd})
 Vripple_slow rail_slow rail_base pulse(0 0.1 135u 1n 1n 499n 1u 5)
 Vripple_fast rail_source rail_slow pulse(0 0.1 140u 1n 1n 9n 20n 100)
 Rrail rail_source vdd 1
@@ -23,18 +24,21 @@ xen en_source en vdd 0 pin_driver
 Vhyst hyst_source 0 0
 xhyst hyst_source hyst_sel vdd 0 pin_driver
 
-* trim logic and its store, clocked at 2 MHz until the search is over
-Vclock clock_source 0 pulse(0 1.8 0 5n 5n 245n 500n 220)
+* trim logic and its store, clocked at 2 MHz until each search is over
+Vclock clock_first 0 pulse(0 1.8 0 5n 5n 245n 500n 220)
+Vclock_ov clock_source clock_first pulse(0 1.8 250u 5n 5n 245n 500n 106)
 Rclock clock_source clock 1k
 * The digitiser reads the clock behind its source resistor, loaded like the logic's clock pin
 * and its wire, because a buffer cell there switched on every edge and set most time steps.
 Cclock clock 0 22f
-Vstart start_source 0 pwl(0 0 55u 0 55.005u 1.8 57u 1.8 57.005u 0)
+Vstart start_source 0 pwl(0 0 55u 0 55.005u 1.8 57u 1.8 57.005u 0 252u 0 252.005u 1.8 254u 1.8 254.005u 0)
 Rstart start_source start 1k
 Cstart start 0 20f
-* target and the overvoltage decision are held low, so the brown-out code is searched
-Vtarget target 0 0
-Vovcmp ovcmp_sensed 0 0
+* target rises after the brown-out search and the checks that follow it, so the overvoltage
+* code is searched last with the rail forced to 2.10 V
+Vtarget target_source 0 pwl(0 0 249u 0 249.005u 1.8)
+Rtarget target_source target 1k
+Ctarget target 0 20f
 Vload_store load_store 0 0
 Vstore store 0 0
 Adigitise [clock por_sensed start target cmp_sensed ovcmp_sensed store load_store store store store store store
@@ -46,7 +50,9 @@ Atrim [clock_d por_d start_d target_d cmp_d ovcmp_d tester_preset_d load_d store
 + ovstore4_d ovstore3_d ovstore2_d ovstore1_d ovstore0_d]
 + [trim4_d trim3_d trim2_d trim1_d trim0_d ovtrim4_d ovtrim3_d ovtrim2_d ovtrim1_d ovtrim0_d preset_d done_d] harness
 .model harness d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_harness.vvp"]
-Adrive [trim4_d trim3_d trim2_d trim1_d trim0_d preset_d done_d] [trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic preset_logic done] drive
+Adrive [trim4_d trim3_d trim2_d trim1_d trim0_d ovtrim4_d ovtrim3_d ovtrim2_d ovtrim1_d ovtrim0_d preset_d done_d]
++ [trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic ovtrim4_logic ovtrim3_logic ovtrim2_logic ovtrim1_logic
++ ovtrim0_logic preset_logic done] drive
 .model drive dac_bridge(out_low=0 out_high=1.8 t_rise=1n t_fall=1n)
 Rdone done 0 1meg
 xtrim4 trim4_logic trim4 vdd 0 pin_driver
@@ -54,25 +60,24 @@ xtrim3 trim3_logic trim3 vdd 0 pin_driver
 xtrim2 trim2_logic trim2 vdd 0 pin_driver
 xtrim1 trim1_logic trim1 vdd 0 pin_driver
 xtrim0 trim0_logic trim0 vdd 0 pin_driver
+xovtrim4 ovtrim4_logic ovtrim4 vdd 0 pin_driver
+xovtrim3 ovtrim3_logic ovtrim3 vdd 0 pin_driver
+xovtrim2 ovtrim2_logic ovtrim2 vdd 0 pin_driver
+xovtrim1 ovtrim1_logic ovtrim1 vdd 0 pin_driver
+xovtrim0 ovtrim0_logic ovtrim0 vdd 0 pin_driver
 xpreset preset_logic preset vdd 0 pin_driver
 
 * macro and its loads
-Vovtrim ovtrim_source 0 0
-xovtrim4 ovtrim_source ovtrim4 vdd 0 pin_driver
-xovtrim3 ovtrim_source ovtrim3 vdd 0 pin_driver
-xovtrim2 ovtrim_source ovtrim2 vdd 0 pin_driver
-xovtrim1 ovtrim_source ovtrim1 vdd 0 pin_driver
-xovtrim0 ovtrim_source ovtrim0 vdd 0 pin_driver
 
 xdut vdd 0 vref en hyst_sel trim4 trim3 trim2 trim1 trim0 preset cmp_out rst_n por_n
 + ovtrim4 ovtrim3 ovtrim2 ovtrim1 ovtrim0 ovcmp_out ov lagrailwatch
 xcmp_load cmp_out cmp_sensed vdd 0 sensed_output_load
 xrst_load rst_n vdd 0 output_load
 xpor_load por_n por_sensed vdd 0 sensed_output_load
-xovcmp_load ovcmp_out vdd 0 output_load
+xovcmp_load ovcmp_out ovcmp_sensed vdd 0 sensed_output_load
 xov_load ov vdd 0 output_load
 
-.tran 100n 250u
+.tran 100n 330u
 
 .control
 run
@@ -168,6 +173,37 @@ meas tran trip_after_cycle find v(vdd) when v(rst_n)=0.75 fall=1 from=217u
 if trip_after_cycle < 1.48 or trip_after_cycle > 1.52
   let errors = errors + 1
   echo step trip_after_cycle failed
+end
+
+* overvoltage search at the forced 2.10 V, which leaves the brown-out code as it was
+meas tran done_j find v(done) at=302u
+meas tran preset_j max v(preset) from=253u to=302u
+meas tran ovcode4 find v(ovtrim4) at=302u
+meas tran ovcode3 find v(ovtrim3) at=302u
+meas tran ovcode2 find v(ovtrim2) at=302u
+meas tran ovcode1 find v(ovtrim1) at=302u
+meas tran ovcode0 find v(ovtrim0) at=302u
+meas tran kept4 find v(trim4) at=302u
+meas tran kept3 find v(trim3) at=302u
+meas tran kept2 find v(trim2) at=302u
+meas tran kept1 find v(trim1) at=302u
+meas tran kept0 find v(trim0) at=302u
+let kept = 16 * (kept4 gt 1.05) + 8 * (kept3 gt 1.05) + 4 * (kept2 gt 1.05) + 2 * (kept1 gt 1.05) + (kept0 gt 1.05)
+let ovcode = 16 * (ovcode4 gt 1.05) + 8 * (ovcode3 gt 1.05) + 4 * (ovcode2 gt 1.05) + 2 * (ovcode1 gt 1.05) + (ovcode0 gt 1.05)
+let ov_trim_code = ovcode - 32 * (ovcode gt 15)
+print ov_trim_code
+if done_j < 0.9 or preset_j < 1.0 or kept ne code
+  let errors = errors + 1
+  echo step ov_search failed
+end
+
+* a surge to 2.20 V raises ov within 1 us, and ov falls again after it
+meas tran ov_quiet max v(ov) from=306u to=310u
+meas tran ov_surge max v(ov) from=310u to=311u
+meas tran ov_after find v(ov) at=329u
+if ov_quiet > 0.3 or ov_surge < 1.3 or ov_after > 0.3
+  let errors = errors + 1
+  echo step surge failed
 end
 
 let sequence_errors = errors

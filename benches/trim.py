@@ -35,25 +35,20 @@ Vhyst hyst_source 0 pwl({hyst})
 xhyst hyst_source hyst_sel vdd 0 pin_driver
 Vtester_preset tester_preset 0 pwl({preset})
 {pins}
-Vovtrim ovtrim_source 0 0
-xovtrim4 ovtrim_source ovtrim4 vdd 0 pin_driver
-xovtrim3 ovtrim_source ovtrim3 vdd 0 pin_driver
-xovtrim2 ovtrim_source ovtrim2 vdd 0 pin_driver
-xovtrim1 ovtrim_source ovtrim1 vdd 0 pin_driver
-xovtrim0 ovtrim_source ovtrim0 vdd 0 pin_driver
 xdut vdd 0 vref en hyst_sel trim4 trim3 trim2 trim1 trim0 preset cmp_out rst_n por_n
 + ovtrim4 ovtrim3 ovtrim2 ovtrim1 ovtrim0 ovcmp_out ov lagrailwatch
 xcmp_load cmp_out cmp_sensed vdd 0 sensed_output_load
 xrst_load rst_n vdd 0 output_load
 xpor_load por_n por_sensed vdd 0 sensed_output_load
-xovcmp_load ovcmp_out vdd 0 output_load
+xovcmp_load ovcmp_out ovcmp_sensed vdd 0 sensed_output_load
 xov_load ov vdd 0 output_load
 """
 
 LOGIC = """
-* the clock runs at 2 MHz only while the logic resets and while it searches
+* the clock runs at 2 MHz only while the logic resets and while it searches either code
 Vclock_reset clock_reset 0 pulse(0 1.8 0 5n 5n 245n 500n {reset_cycles})
-Vclock_search clock_source clock_reset pulse(0 1.8 {search_clock} 5n 5n 245n 500n {search_cycles})
+Vclock_search clock_search clock_reset pulse(0 1.8 {search_clock} 5n 5n 245n 500n {search_cycles})
+Vclock_ov clock_source clock_search pulse(0 1.8 {ov_clock} 5n 5n 245n 500n {search_cycles})
 Rclock clock_source clock 1k
 * The digitiser reads the clock behind its source resistor, loaded like the logic's clock pin
 * and its wire, because a buffer cell there switched on every edge and set most time steps.
@@ -61,9 +56,8 @@ Cclock clock 0 22f
 Vstart start_source 0 pwl({start})
 Rstart start_source start 1k
 Cstart start 0 20f
-* target and the overvoltage decision are held low, so the brown-out code is searched
-Vtarget target 0 0
-Vovcmp ovcmp_sensed 0 0
+* target rises between the two searches, so the brown-out code is searched first
+Vtarget target 0 pwl({target})
 Vload_store load_store 0 0
 Vstore4 store4 0 0
 Vstore3 store3 0 0
@@ -80,8 +74,9 @@ Atrim [clock_d por_d start_d target_d cmp_d ovcmp_d tester_preset_d load_d store
 + ovstore4_d ovstore3_d ovstore2_d ovstore1_d ovstore0_d]
 + [trim4_d trim3_d trim2_d trim1_d trim0_d ovtrim4_d ovtrim3_d ovtrim2_d ovtrim1_d ovtrim0_d preset_d done_d] harness
 .model harness d_cosim simulation="ivlng" sim_args=["trim_harness.vvp"]
-Adrive [trim4_d trim3_d trim2_d trim1_d trim0_d preset_d done_d]
-+ [trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic preset_logic done] drive
+Adrive [trim4_d trim3_d trim2_d trim1_d trim0_d ovtrim4_d ovtrim3_d ovtrim2_d ovtrim1_d ovtrim0_d preset_d done_d]
++ [trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic ovtrim4_logic ovtrim3_logic ovtrim2_logic ovtrim1_logic
++ ovtrim0_logic preset_logic done] drive
 .model drive dac_bridge(out_low=0 out_high=1.8 t_rise=1n t_fall=1n)
 Rdone done 0 1meg
 xtrim4 trim4_logic trim4 vdd 0 pin_driver
@@ -89,6 +84,11 @@ xtrim3 trim3_logic trim3 vdd 0 pin_driver
 xtrim2 trim2_logic trim2 vdd 0 pin_driver
 xtrim1 trim1_logic trim1 vdd 0 pin_driver
 xtrim0 trim0_logic trim0 vdd 0 pin_driver
+xovtrim4 ovtrim4_logic ovtrim4 vdd 0 pin_driver
+xovtrim3 ovtrim3_logic ovtrim3 vdd 0 pin_driver
+xovtrim2 ovtrim2_logic ovtrim2 vdd 0 pin_driver
+xovtrim1 ovtrim1_logic ovtrim1 vdd 0 pin_driver
+xovtrim0 ovtrim0_logic ovtrim0 vdd 0 pin_driver
 xpreset preset_logic preset vdd 0 pin_driver
 """
 
@@ -104,10 +104,21 @@ xtrim3 store3 trim3 vdd 0 pin_driver
 xtrim2 store2 trim2 vdd 0 pin_driver
 xtrim1 store1 trim1 vdd 0 pin_driver
 xtrim0 store0 trim0 vdd 0 pin_driver
+Vovstore4 ovstore4 0 {ovstore4}
+Vovstore3 ovstore3 0 {ovstore3}
+Vovstore2 ovstore2 0 {ovstore2}
+Vovstore1 ovstore1 0 {ovstore1}
+Vovstore0 ovstore0 0 {ovstore0}
+xovtrim4 ovstore4 ovtrim4 vdd 0 pin_driver
+xovtrim3 ovstore3 ovtrim3 vdd 0 pin_driver
+xovtrim2 ovstore2 ovtrim2 vdd 0 pin_driver
+xovtrim1 ovstore1 ovtrim1 vdd 0 pin_driver
+xovtrim0 ovstore0 ovtrim0 vdd 0 pin_driver
 xpreset tester_preset preset vdd 0 pin_driver
 """
 
-SAVED = "save v(vdd) v(rst_n) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.xcore.tap)"
+SAVED = ("save v(vdd) v(rst_n) v(ov) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(ovtrim4) v(ovtrim3) v(ovtrim2) "
+         "v(ovtrim1) v(ovtrim0) v(xdut.xcore.tap) v(xdut.xovcore.tap)")
 
 # ngspice cuts trtol from 7 to 1 for the whole circuit when it holds XSPICE devices. The bridges
 # carry only clocked and static levels, so the search keeps the 7 of the bench's other decks.
@@ -116,26 +127,36 @@ TRIM_RUN = """
 set xtrtol=7
 {saved} v(done)
 option temp={temperature}
-tran 200n 245u
+tran 200n 466u
 meas tran untrimmed_trip_v find v(vdd) when v(rst_n)=0.75 fall=1 from=52u to=112u
 meas tran done_level find v(done) at=165u
 {bits}
 meas tran trip_fall_v find v(vdd) when v(rst_n)=0.75 fall=1 from=169u to=229u
 {hysteresis}
+meas tran ov_untrimmed_trip_v find v(vdd) when v(ov)=1 rise=1 from=248u to=338u
+meas tran ov_done_level find v(done) at=388u
+{ov_bits}
+meas tran ov_trip_v find v(vdd) when v(ov)=1 rise=1 from=394u to=454u
+{ov_hysteresis}
 .endc
 .end
 """
 
 HOLD_RUN = """
 option temp={temperature}
-tran 200n 129u
+tran 200n 204u
 {bits}
 meas tran trip_fall_v{suffix} find v(vdd) when v(rst_n)=0.75 fall=1 from=53u to=113u
 {hysteresis}
+{ov_bits}
+meas tran ov_trip_v{suffix} find v(vdd) when v(ov)=1 rise=1 from=132u to=192u
+{ov_hysteresis}
 """
 
 HYSTERESIS_NAMES = ["rail_off", "tap_off", "rail_on", "tap_on0", "tap_on1"]
 BIT_NAMES = ["bit4", "bit3", "bit2", "bit1", "bit0"]
+OV_HYSTERESIS_NAMES = ["ov_rail", "ov_tap_off", "ov_tap_on"]
+OV_BIT_NAMES = ["ovbit4", "ovbit3", "ovbit2", "ovbit1", "ovbit0"]
 
 
 def suffix(temperature):
@@ -144,11 +165,18 @@ def suffix(temperature):
 
 
 def hold_names(temperature):
-    return [name + suffix(temperature) for name in BIT_NAMES + ["trip_fall_v"] + HYSTERESIS_NAMES]
+    names = BIT_NAMES + ["trip_fall_v"] + HYSTERESIS_NAMES + OV_BIT_NAMES + ["ov_trip_v"] + OV_HYSTERESIS_NAMES
+    return [name + suffix(temperature) for name in names]
 
 
-def bit_measures(time, ending=""):
-    return "\n".join(f"meas tran bit{bit}{ending} find v(trim{bit}) at={time}" for bit in (4, 3, 2, 1, 0))
+def bit_measures(time, ending="", prefix=""):
+    return "\n".join(f"meas tran {prefix}bit{bit}{ending} find v({prefix}trim{bit}) at={time}" for bit in (4, 3, 2, 1, 0))
+
+
+def ov_hysteresis_measures(off_time, on_time, ending=""):
+    return "\n".join([f"meas tran ov_rail{ending} find v(vdd) at={off_time}",
+                      f"meas tran ov_tap_off{ending} find v(xdut.xovcore.tap) at={off_time}",
+                      f"meas tran ov_tap_on{ending} find v(xdut.xovcore.tap) at={on_time}"])
 
 
 def hysteresis_measures(off_time, on_times, ending=""):
@@ -156,6 +184,13 @@ def hysteresis_measures(off_time, on_times, ending=""):
              f"meas tran rail_on{ending} find v(vdd) at={on_times[0]}"]
     lines += [f"meas tran tap_on{preset}{ending} find v(xdut.xcore.tap) at={time}" for preset, time in enumerate(on_times)]
     return "\n".join(lines)
+
+
+def static_ov_hysteresis_mv(rail, tap_off, tap_on):
+    """Fall of the overvoltage exit trip from the tap with the source off and on at one rail."""
+    if not 0 < tap_off < rail or not 0 < tap_on < rail:
+        raise MeasurementError(f"overvoltage tap readings {tap_off}, {tap_on} do not fit the rail {rail}")
+    return (tap_on - tap_off) / tap_off * rail * 1000
 
 
 def static_hysteresis_mv(rail_off, tap_off, rail_on, tap_on):
@@ -192,7 +227,8 @@ def read_values(text, names):
 def held_readings(found, temperature):
     """The figures of one hold under their plain names."""
     ending = suffix(temperature)
-    return {name: found[name + ending] for name in BIT_NAMES + ["trip_fall_v"] + HYSTERESIS_NAMES}
+    names = BIT_NAMES + ["trip_fall_v"] + HYSTERESIS_NAMES + OV_BIT_NAMES + ["ov_trip_v"] + OV_HYSTERESIS_NAMES
+    return {name: found[name + ending] for name in names}
 
 
 def code_from_bits(levels, rail):
@@ -218,32 +254,47 @@ def pwl(points):
 
 
 def trim_deck(header, netlist, vdd):
+    # The overvoltage part follows the brown-out part from 245 us: the untrimmed trip on a rise at
+    # 2 mV/us, the search with the rail forced to 2.10 V, the trimmed trip on a rise at 1 mV/us from
+    # 2.07 V, and the source's static shift at 2.14 V.
     rail = pwl([(0, 0), (10, vdd), (50, vdd), (51, 1.56), (52, 1.56), (112, 1.44), (113, 1.50), (166, 1.50),
-                (167, 1.53), (169, 1.53), (229, 1.47)])
-    start = pwl([(0, 0), (116, 0), (116.005, 1.8), (118, 1.8), (118.005, 0)])
-    preset = pwl([(0, 0), (49.5, 0), (49.505, 1.8), (52, 1.8), (52.005, 0), (165.5, 0), (165.505, 1.8), (169, 1.8), (169.005, 0)])
+                (167, 1.53), (169, 1.53), (229, 1.47), (245, 1.47), (246, 2.02), (248, 2.02), (338, 2.20),
+                (339, 2.10), (389, 2.10), (390, 2.07), (394, 2.07), (454, 2.13), (455, 2.14)])
+    start = pwl([(0, 0), (116, 0), (116.005, 1.8), (118, 1.8), (118.005, 0), (341, 0), (341.005, 1.8), (343, 1.8),
+                 (343.005, 0)])
+    target = pwl([(0, 0), (338, 0), (338.005, 1.8)])
+    preset = pwl([(0, 0), (49.5, 0), (49.505, 1.8), (52, 1.8), (52.005, 0), (165.5, 0), (165.505, 1.8), (169, 1.8), (169.005, 0),
+                  (245.5, 0), (245.505, 1.8), (248, 1.8), (248.005, 0), (389.5, 0), (389.505, 1.8), (394, 1.8), (394.005, 0),
+                  (455, 0), (455.005, 1.8), (458, 1.8), (458.005, 0)])
     hyst = pwl([(0, 0), (237, 0), (237.005, 1.8)])
     # Two clocks while por_n is low reset the logic, since its reset is sampled on the clock as
-    # well. The search clock stops one clock after the store is written at 163 us.
-    logic = LOGIC.format(reset_cycles=RESET_CLOCKS, search_clock="114u", search_cycles=SEARCH_CLOCKS, start=start)
+    # well. Each search clock stops one clock after its code is stored, at 163 and 388 us.
+    logic = LOGIC.format(reset_cycles=RESET_CLOCKS, search_clock="114u", ov_clock="339u", search_cycles=SEARCH_CLOCKS,
+                         start=start, target=target)
     circuit = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, rail=rail, preset=preset, hyst=hyst, pins=logic)
     run = TRIM_RUN.format(saved=SAVED, temperature=TRIM_TEMPERATURE, bits=bit_measures("165u"),
-                          hysteresis=hysteresis_measures("168.9u", ["236.5u", "244.5u"]))
+                          hysteresis=hysteresis_measures("168.9u", ["236.5u", "244.5u"]),
+                          ov_bits=bit_measures("388u", prefix="ov"), ov_hysteresis=ov_hysteresis_measures("457.9u", "465.5u"))
     return f"* trim search at {TRIM_TEMPERATURE} C\n" + circuit + run
 
 
-def hold_deck(header, netlist, vdd, code, temperatures):
-    rail = pwl([(0, 0), (10, vdd), (50, vdd), (51, 1.53), (53, 1.53), (113, 1.47)])
-    preset = pwl([(0, 0), (49.5, 0), (49.505, 1.8), (53, 1.8), (53.005, 0)])
+def hold_deck(header, netlist, vdd, code, ov_code, temperatures):
+    rail = pwl([(0, 0), (10, vdd), (50, vdd), (51, 1.53), (53, 1.53), (113, 1.47), (129, 1.47), (130, 2.07), (132, 2.07),
+                (192, 2.13), (193, 2.14)])
+    preset = pwl([(0, 0), (49.5, 0), (49.505, 1.8), (53, 1.8), (53.005, 0), (129.5, 0), (129.505, 1.8), (132, 1.8),
+                  (132.005, 0), (193, 0), (193.005, 1.8), (196, 1.8), (196.005, 0)])
     levels = {f"store{4 - position}": 1.8 * bit for position, bit in enumerate(bits_from_code(code))}
+    levels.update({f"ovstore{4 - position}": 1.8 * bit for position, bit in enumerate(bits_from_code(ov_code))})
     hyst = pwl([(0, 0), (121, 0), (121.005, 1.8)])
     circuit = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, rail=rail, preset=preset, hyst=hyst,
                              pins=STORE.format(**levels))
-    runs = [HOLD_RUN.format(temperature=temperature, suffix=suffix(temperature), bits=bit_measures("52u", suffix(temperature)),
-                            hysteresis=hysteresis_measures("52.9u", ["120.5u", "128.5u"], suffix(temperature)))
+    runs = [HOLD_RUN.format(temperature=temperature, suffix=suffix(temperature),
+                            bits=bit_measures("52u", suffix(temperature)), ov_bits=bit_measures("52u", suffix(temperature), "ov"),
+                            hysteresis=hysteresis_measures("52.9u", ["120.5u", "128.5u"], suffix(temperature)),
+                            ov_hysteresis=ov_hysteresis_measures("195.9u", "203.5u", suffix(temperature)))
             for temperature in temperatures]
     held = ", ".join(f"{temperature} C" for temperature in temperatures)
-    return f"* trim code {code} held at {held}\n" + circuit + "\n.control\n" + SAVED + "\n" + "".join(runs) + ".endc\n.end\n"
+    return f"* trim codes {code} and {ov_code} held at {held}\n" + circuit + "\n.control\n" + SAVED + "\n" + "".join(runs) + ".endc\n.end\n"
 
 
 def simulate(folder, name, deck):
@@ -268,35 +319,45 @@ def main():
     logic.unlink(missing_ok=True)
     logic.symlink_to(ROOT / "build" / "rtl" / "trim_harness.vvp")
 
-    names = ["untrimmed_trip_v", "done_level"] + BIT_NAMES + ["trip_fall_v"] + HYSTERESIS_NAMES
+    names = (["untrimmed_trip_v", "done_level"] + BIT_NAMES + ["trip_fall_v"] + HYSTERESIS_NAMES
+             + ["ov_untrimmed_trip_v", "ov_done_level"] + OV_BIT_NAMES + ["ov_trip_v"] + OV_HYSTERESIS_NAMES)
     trimmed = read_values(simulate(folder, "trim_27", trim_deck(header, netlist, vdd)), names)
-    if trimmed["done_level"] < 0.75:
-        raise MeasurementError("the search never raised done")
+    if trimmed["done_level"] < 0.75 or trimmed["ov_done_level"] < 0.75:
+        raise MeasurementError("a search never raised done")
     code = code_from_bits([trimmed[f"bit{bit}"] for bit in (4, 3, 2, 1, 0)], 1.50)
+    ov_code = code_from_bits([trimmed[f"ovbit{bit}"] for bit in (4, 3, 2, 1, 0)], 2.10)
 
     # The Icarus logic allows one analysis in an ngspice process, and the holds need no logic, so
     # both holds run in a second process. Its transistors come in the same order with the same
     # seed, so it draws the same mismatch as the search.
     names = [name for temperature in HOLD_TEMPERATURES for name in hold_names(temperature)]
-    found = read_values(simulate(folder, "hold", hold_deck(header, netlist, vdd, code, HOLD_TEMPERATURES)), names)
-    trips = {TRIM_TEMPERATURE: trimmed["trip_fall_v"]}
+    found = read_values(simulate(folder, "hold", hold_deck(header, netlist, vdd, code, ov_code, HOLD_TEMPERATURES)), names)
     readings = {TRIM_TEMPERATURE: trimmed}
     for temperature in HOLD_TEMPERATURES:
         held = held_readings(found, temperature)
         if code_from_bits([held[name] for name in BIT_NAMES], 1.53) != code:
             raise MeasurementError(f"the held code changed at {temperature} C")
-        trips[temperature] = held["trip_fall_v"]
+        if code_from_bits([held[name] for name in OV_BIT_NAMES], 1.53) != ov_code:
+            raise MeasurementError(f"the held overvoltage code changed at {temperature} C")
         readings[temperature] = held
 
     print(f"trim_code = {code}")
     print(f"untrimmed_trip_v = {trimmed['untrimmed_trip_v']:.5f}")
     for temperature in (-20, 27, 85):
-        print(f"trip_fall_v = {trips[temperature]:.5f}")
+        print(f"trip_fall_v = {readings[temperature]['trip_fall_v']:.5f}")
     for temperature in (-20, 27, 85):
         reading = readings[temperature]
         for preset in (0, 1):
             hysteresis = static_hysteresis_mv(reading["rail_off"], reading["tap_off"], reading["rail_on"], reading[f"tap_on{preset}"])
             print(f"sampled_hysteresis_mv = {hysteresis:.2f}")
+    print(f"ov_trim_code = {ov_code}")
+    print(f"ov_untrimmed_trip_v = {trimmed['ov_untrimmed_trip_v']:.5f}")
+    for temperature in (-20, 27, 85):
+        print(f"ov_trip_v = {readings[temperature]['ov_trip_v']:.5f}")
+    for temperature in (-20, 27, 85):
+        reading = readings[temperature]
+        hysteresis = static_ov_hysteresis_mv(reading["ov_rail"], reading["ov_tap_off"], reading["ov_tap_on"])
+        print(f"ov_sampled_hysteresis_mv = {hysteresis:.2f}")
     print(figure_line(command_seconds()))
 
 

@@ -132,11 +132,37 @@ def test_hold_endings_keep_signs_apart():
 
 
 def test_hold_deck_measures_the_figures_it_is_read_for():
-    deck = trim_bench.hold_deck("header.spice", "cells.spice", 1.8, 5, (-20, 85))
+    deck = trim_bench.hold_deck("header.spice", "cells.spice", 1.8, 5, -4, (-20, 85))
     runs = deck.split("option temp=")[1:]
     assert [run.splitlines()[0] for run in runs] == ["-20", "85"]
     for temperature, run in zip((-20, 85), runs):
         assert re.findall(r"(?m)^meas tran (\w+)", run) == trim_bench.hold_names(temperature)
     levels = dict(re.findall(r"(?m)^Vstore(\d) store\d 0 (\S+)", deck))
     assert {bit: float(level) for bit, level in levels.items()} == {"4": 0, "3": 0, "2": 1.8, "1": 0, "0": 1.8}
+    levels = dict(re.findall(r"(?m)^Vovstore(\d) ovstore\d 0 (\S+)", deck))
+    assert {bit: float(level) for bit, level in levels.items()} == {"4": 1.8, "3": 1.8, "2": 1.8, "1": 0, "0": 0}
     assert "d_cosim" not in deck
+
+
+def test_overvoltage_hysteresis_from_the_tap_shift():
+    assert trim_bench.static_ov_hysteresis_mv(2.1, 0.6, 0.61) == pytest.approx(35.0)
+
+
+def test_overvoltage_hysteresis_keeps_the_sign_of_a_sinking_source():
+    assert trim_bench.static_ov_hysteresis_mv(2.1, 0.6, 0.59) == pytest.approx(-35.0)
+
+
+def test_overvoltage_hysteresis_refuses_a_tap_above_the_rail():
+    with pytest.raises(trim_bench.MeasurementError):
+        trim_bench.static_ov_hysteresis_mv(2.1, 0.6, 2.2)
+
+
+def test_reads_the_held_overvoltage_code_and_shift():
+    found = trim_bench.read_values(HOLDS, HOLD_NAMES)
+    cold = trim_bench.held_readings(found, -20)
+    hot = trim_bench.held_readings(found, 85)
+    assert trim_bench.code_from_bits([cold[name] for name in trim_bench.OV_BIT_NAMES], 1.53) == -4
+    assert cold["ov_trip_v"] == pytest.approx(2.10412) and hot["ov_trip_v"] == pytest.approx(2.10655)
+    cold_shift = trim_bench.static_ov_hysteresis_mv(cold["ov_rail"], cold["ov_tap_off"], cold["ov_tap_on"])
+    hot_shift = trim_bench.static_ov_hysteresis_mv(hot["ov_rail"], hot["ov_tap_off"], hot["ov_tap_on"])
+    assert cold_shift == pytest.approx(33.60, abs=0.01) and hot_shift == pytest.approx(32.55, abs=0.01)
