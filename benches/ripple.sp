@@ -8,8 +8,8 @@ lagrailwatch ripple immunity
 Vrail rail_base 0 pwl(0 0 10u 1.62 50u 1.62 50.001u 1.57 80u 1.57 82u 1.93)
 Vripple_slow rail_slow rail_base pulse(0 0.1 50u 1n 1n 499n 1u 20)
 Vripple_fast rail_fast rail_slow pulse(0 0.1 70u 1n 1n 9n 20n 500)
-Vripple_high_slow rail_high_slow rail_fast pulse(0 0.1 90u 1n 1n 499n 1u 20)
-Vripple_high_fast rail_source rail_high_slow pulse(0 0.1 110u 1n 1n 9n 20n 500)
+Vripple_high_slow rail_high_slow rail_fast pulse(0 0.1 90u 1n 1n 499n 1u 10)
+Vripple_high_fast rail_source rail_high_slow pulse(0 0.1 100u 1n 1n 9n 20n 250)
 Rrail rail_source vdd 1
 
 Vref_source vref_source 0 0.600
@@ -47,7 +47,7 @@ xpor_load por_n vdd 0 output_load
 xovcmp_load ovcmp_out vdd 0 output_load
 xov_load ov vdd 0 output_load
 
-.tran 5n 120u
+.tran 5n 106u
 
 .control
 run

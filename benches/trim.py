@@ -127,16 +127,16 @@ TRIM_RUN = """
 set xtrtol=7
 {saved} v(done)
 option temp={temperature}
-tran 200n 466u
+tran 200n 436u
 meas tran untrimmed_trip_v find v(vdd) when v(rst_n)=0.75 fall=1 from=52u to=112u
 meas tran done_level find v(done) at=165u
 {bits}
 meas tran trip_fall_v find v(vdd) when v(rst_n)=0.75 fall=1 from=169u to=229u
 {hysteresis}
-meas tran ov_untrimmed_trip_v find v(vdd) when v(ov)=1 rise=1 from=248u to=338u
-meas tran ov_done_level find v(done) at=388u
+meas tran ov_untrimmed_trip_v find v(vdd) when v(ov)=1 rise=1 from=248u to=308u
+meas tran ov_done_level find v(done) at=358u
 {ov_bits}
-meas tran ov_trip_v find v(vdd) when v(ov)=1 rise=1 from=394u to=454u
+meas tran ov_trip_v find v(vdd) when v(ov)=1 rise=1 from=364u to=424u
 {ov_hysteresis}
 .endc
 .end
@@ -255,26 +255,26 @@ def pwl(points):
 
 def trim_deck(header, netlist, vdd):
     # The overvoltage part follows the brown-out part from 245 us: the untrimmed trip on a rise at
-    # 2 mV/us, the search with the rail forced to 2.10 V, the trimmed trip on a rise at 1 mV/us from
+    # 3 mV/us, the search with the rail forced to 2.10 V, the trimmed trip on a rise at 1 mV/us from
     # 2.07 V, and the source's static shift at 2.14 V.
     rail = pwl([(0, 0), (10, vdd), (50, vdd), (51, 1.56), (52, 1.56), (112, 1.44), (113, 1.50), (166, 1.50),
-                (167, 1.53), (169, 1.53), (229, 1.47), (245, 1.47), (246, 2.02), (248, 2.02), (338, 2.20),
-                (339, 2.10), (389, 2.10), (390, 2.07), (394, 2.07), (454, 2.13), (455, 2.14)])
-    start = pwl([(0, 0), (116, 0), (116.005, 1.8), (118, 1.8), (118.005, 0), (341, 0), (341.005, 1.8), (343, 1.8),
-                 (343.005, 0)])
-    target = pwl([(0, 0), (338, 0), (338.005, 1.8)])
+                (167, 1.53), (169, 1.53), (229, 1.47), (245, 1.47), (246, 2.02), (248, 2.02), (308, 2.20),
+                (309, 2.10), (359, 2.10), (360, 2.07), (364, 2.07), (424, 2.13), (425, 2.14)])
+    start = pwl([(0, 0), (116, 0), (116.005, 1.8), (118, 1.8), (118.005, 0), (311, 0), (311.005, 1.8), (313, 1.8),
+                 (313.005, 0)])
+    target = pwl([(0, 0), (308, 0), (308.005, 1.8)])
     preset = pwl([(0, 0), (49.5, 0), (49.505, 1.8), (52, 1.8), (52.005, 0), (165.5, 0), (165.505, 1.8), (169, 1.8), (169.005, 0),
-                  (245.5, 0), (245.505, 1.8), (248, 1.8), (248.005, 0), (389.5, 0), (389.505, 1.8), (394, 1.8), (394.005, 0),
-                  (455, 0), (455.005, 1.8), (458, 1.8), (458.005, 0)])
+                  (245.5, 0), (245.505, 1.8), (248, 1.8), (248.005, 0), (359.5, 0), (359.505, 1.8), (364, 1.8), (364.005, 0),
+                  (425, 0), (425.005, 1.8), (428, 1.8), (428.005, 0)])
     hyst = pwl([(0, 0), (237, 0), (237.005, 1.8)])
     # Two clocks while por_n is low reset the logic, since its reset is sampled on the clock as
-    # well. Each search clock stops one clock after its code is stored, at 163 and 388 us.
-    logic = LOGIC.format(reset_cycles=RESET_CLOCKS, search_clock="114u", ov_clock="339u", search_cycles=SEARCH_CLOCKS,
+    # well. Each search clock stops one clock after its code is stored, at 163 and 358 us.
+    logic = LOGIC.format(reset_cycles=RESET_CLOCKS, search_clock="114u", ov_clock="309u", search_cycles=SEARCH_CLOCKS,
                          start=start, target=target)
     circuit = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, rail=rail, preset=preset, hyst=hyst, pins=logic)
     run = TRIM_RUN.format(saved=SAVED, temperature=TRIM_TEMPERATURE, bits=bit_measures("165u"),
                           hysteresis=hysteresis_measures("168.9u", ["236.5u", "244.5u"]),
-                          ov_bits=bit_measures("388u", prefix="ov"), ov_hysteresis=ov_hysteresis_measures("457.9u", "465.5u"))
+                          ov_bits=bit_measures("358u", prefix="ov"), ov_hysteresis=ov_hysteresis_measures("427.9u", "435.5u"))
     return f"* trim search at {TRIM_TEMPERATURE} C\n" + circuit + run
 
 
