@@ -16,9 +16,11 @@ lgw_ovcore hysteresis at one overvoltage code
 .param r_total = {28 * 34.53 + 3 * 1.918 + 31 * 0.959 + r_low}
 .param trip = {0.6 * r_total / (r_low + tap_index * 0.959)}
 
-* rail up to the corner's supply, parked between the code's two trips, then either side of both
+* rail up to the corner's supply, parked between the code's two trips, then 100 mV either side
+* The untrimmed rising trip spreads by about 31 mV at one sigma of mismatch, mostly the comparator's
+* offset, so the decisions stand 100 mV from the nominal trip.
 Vrail rail_source 0 pwl(0 0 10u {vdd} 20u {vdd} 21u {trip - 0.017} 80u {trip - 0.017}
-+ 81u {trip - 0.06} 90u {trip - 0.06} 91u {trip + 0.04})
++ 81u {trip - 0.1} 90u {trip - 0.1} 91u {trip + 0.1})
 Rrail rail_source vdd 1
 
 Vref_source vref_source 0 0.600
@@ -54,7 +56,7 @@ xgood_load ov_good vdd 0 output_load
 .meas tran divider_trip_v param='0.6 / tap_ratio'
 .meas tran hysteresis_mv param='(tap_on / tap_off - 1) * rail * 1000'
 
-* ov_good as a share of the rail, 60 mV below the trip with the source off and 40 mV above it
+* ov_good as a share of the rail, below and above the trip with the source off
 .meas tran good_below find v(ov_good) at=89.5u
 .meas tran rail_below find v(vdd) at=89.5u
 .meas tran good_above find v(ov_good) at=99.5u
