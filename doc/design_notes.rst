@@ -161,6 +161,108 @@ Miller coupling of first and second
    kick at each decision. Second now runs one track lower with mirror between it and the clamp,
    and the couplings are 1.34 fF to first and 0.12 fF to vref.
 
+Overvoltage core
+----------------
+
+The entries below come from the schematic of lgw_ovcore at commit e9c544b with lgw_bias, run with
+``signoff sim`` on a scratch configuration of kind models that holds the two blocks and the
+corners of the core's configuration. The ovcore bench is the one that ``signoff/lgw_ovcore.toml``
+names. The other decks are scratch copies of it or operating points of the same two blocks.
+
+Nominal overvoltage tap
+   With 28 upper and 11 lower big units and the 31 steps of two ladder units each, the units'
+   resistances at tt and 27 C (34.53 and 1.918 kOhm) put the nominal trip at 2.090 V, and each
+   ladder unit added to the foot of the upper string raises it by about 2.9 mV. On a scratch copy of the ovcore bench that ramps the rail through the trip at
+   0.2 mV/us with the source off, the rising trip at code 00000 read 2.1018 V at tt and ss_cold
+   and 2.1013 V at ff_hot with four added units, and 2.0989, 2.0989 and 2.0984 V with three.
+   Three units come closer to 2.10 V and were kept. The divider alone puts the trip at 2.0990 V
+   at tt (``divider_trip_v`` of the ovcore bench), so the comparator adds almost nothing to the
+   nominal part's trip.
+
+   An operating point at a 2.10 V rail over all 32 codes gives the steps below. Each step is the
+   change of vref over the tap ratio between neighbouring codes.
+
+   =======  ===============  ====================  ===============  ===================
+   Corner   10000 to 10001   Near 00000            01110 to 01111   Span of the codes
+   =======  ===============  ====================  ===============  ===================
+   tt       5.50 mV          5.11 mV               4.75 mV          2.0253 to 2.1839 V
+   ss_cold  5.54 mV          5.14 mV               4.79 mV          2.0246 to 2.1842 V
+   ff_hot   5.46 mV          5.07 mV               4.73 mV          2.0260 to 2.1836 V
+   =======  ===============  ====================  ===============  ===================
+
+Comparator headroom at the overvoltage rail
+   The overvoltage comparator decides with both inputs near 0.60 V on a rail of up to 2.20 V, and
+   it must work at 1.62 V too. An operating point of lgw_comparator, with lgw_bias and both inputs
+   at 0.60 V, gives the figures below. The tail is four bias units, and its drain is the tail
+   switch's source. Voltages are magnitudes.
+
+   =======  ======  ===========  =========================  =========================
+   Corner   Rail    Tail node    Tail unit Vsd and Vdsat    Input device Vsd and Vdsat
+   =======  ======  ===========  =========================  =========================
+   ss_cold  1.62 V  1.188 V      0.421 V, 0.100 V           0.505 V, 0.050 V
+   ss_cold  2.20 V  1.192 V      0.994 V, 0.102 V           0.505 V, 0.050 V
+   tt       1.62 V  1.023 V      0.580 V, 0.120 V           0.380 V, 0.065 V
+   tt       2.20 V  1.027 V      1.151 V, 0.122 V           0.380 V, 0.066 V
+   ff_hot   1.62 V  0.849 V      0.746 V, 0.146 V           0.246 V, 0.087 V
+   ff_hot   2.20 V  0.852 V      1.316 V, 0.148 V           0.246 V, 0.088 V
+   =======  ======  ===========  =========================  =========================
+
+   The least margin is 0.32 V on the tail units at ss_cold and 1.62 V. The input devices keep at
+   least 0.16 V above their Vdsat, at ff_hot, where their own gate voltage is lowest. The tail
+   node follows the inputs and not the rail, so a higher rail only adds to the tail units' drop.
+
+Hysteresis source
+   The source is a standard string of 15 pfet_01v8 units of 2/4 and an lvt string of 30
+   pfet_01v8_lvt units of 0.42/8, all on pbias, with 120 and 101 um² of gate. At a 2.08 V rail
+   and tt they carry 18.0 and 16.6 nA at 27 C. From -20 to 85 C the standard string goes from
+   15.4 to 20.9 nA and the lvt string from 19.3 to 14.4 nA, so their sum of 34.6 nA moves by 2 %.
+   While the source is off its current goes to vss through a second lvt switch, and at tt
+   ``source_out`` then sits at 0.58 V against 0.65 V with the source on. On a scratch copy of the
+   ovcore bench with a 10 ns step, turning the source on moved vdd less pbias by at most 8 uV and
+   nbias by at most 16 uV at the three corners.
+
+   The ovcore bench read the hysteresis below, with ``--at temp=-20,27,85 --at code=-16,0,15``.
+   Each cell gives the codes 10000, 00000 and 01111.
+
+   =======  ======================  ======================  ======================
+   Corner   -20 C                   27 C                    85 C
+   =======  ======================  ======================  ======================
+   tt       33.25, 33.11, 32.99 mV  33.85, 33.71, 33.59 mV  35.64, 35.50, 35.38 mV
+   ss_cold  28.98, 28.84, 28.72 mV  30.23, 30.10, 29.98 mV  32.51, 32.38, 32.26 mV
+   ff_hot   36.80, 36.65, 36.52 mV  36.80, 36.66, 36.54 mV  38.12, 37.98, 37.86 mV
+   =======  ======================  ======================  ======================
+
+   Twenty mismatch samples with the fixed seeds of ``--samples 20`` spread the hysteresis by
+   0.64 to 0.69 mV at one sigma at each corner and temperature, about 2 % of its value. The
+   lowest sample read 27.58 mV (ss_cold, -20 C) and the highest 39.28 mV (ff_hot, 85 C), and
+   twenty samples at the end codes read 27.46 mV at ss_cold, -20 C and code 01111 and 39.41 mV
+   at ff_hot, 85 C and code 10000. Three sigma below the lowest nominal figure is 26.7 mV, and
+   three sigma above the highest is 40.0 mV.
+
+Decisions inside the untrimmed spread
+   The ovcore bench first read the comparator's decision 60 mV below and 40 mV above the nominal
+   trip. In the twenty mismatch samples at tt, two read ``ov_good`` high 40 mV above the trip. A
+   scratch copy that ramps the rail at 2 mV/us over the same samples put the untrimmed rising trip
+   at 2.0586 to 2.1779 V, with a mean of 2.1011 V and 30.5 mV at one sigma, most of it the
+   comparator's offset of about 8.7 mV at its inputs divided by k. The decisions now stand 100 mV
+   either side of the nominal trip, and all 180 samples of the three corners at -20, 27 and 85 C
+   read ``ov_good`` high below the trip and low above it.
+
+   The codes span 2.0253 to 2.1839 V on the nominal part, so the search reaches a trimmed trip
+   within 2.08 to 2.12 V only for an untrimmed shift between -104 and +95 mV, about three sigma
+   of that spread. The brown-out ladder covers about four sigma of the same comparator's offset.
+
+Idle current
+   A scratch transient of lgw_ovcore with lgw_bias, the rail below the trip and the source off,
+   read 2.42 uA in the core's supply at tt and 1.80 V, 1.93 uA at ss_cold and 1.62 V and 3.29 uA
+   at ff_hot and 1.98 V. The string takes 1.30 uA at tt and the source 35 nA into its dump. In the
+   idle state the comparator's first stage holds its second stage off, so the comparator and the
+   control logic take about 1.08 uA, against the 2.1 uA that the quiescent budget allows for the
+   comparator. With ``en`` low at a 2.20 V rail the core draws 4.8 nA at tt, 1.6 nA at ss_cold and
+   0.34 uA at ff_hot. The off-state current at ff_hot is that of the 0.15 um output devices, 127
+   nA in the core's output inverter and 54 nA in the comparator's, and 33 nA in the comparator's
+   tail switch. ``ov_good`` reads 0 while ``en`` is low, because the comparator's output does.
+
 Bias and power-on reset
 -----------------------
 
