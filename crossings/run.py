@@ -20,6 +20,7 @@ BENCHES = [
     ("lgw_core", "hyst"),
     ("lgw_core", "ripple"),
     ("lgw_deglitch", "dip"),
+    ("lgw_ovcore", "surge"),
     ("lgw_por", "por"),
     ("lgw_reset", "dip"),
     ("lgw_sram6t", "qcrit"),

@@ -716,6 +716,26 @@ Window shorter than the settling
    Csettle is now 16 by 16 um instead of 8.5 by 8.5 um, which holds the window for 4.6, 2.9 and 7.2
    us.
 
+Clear level tied at the instance
+   A subcircuit parameter of ngspice can't choose which rail a device pulls to, so lgw_deglitch
+   clears its capacitor through a transmission gate to a clear_level pin that the instance ties.
+   The brown-out instance ties it to vss (cleared to bad) and the overvoltage instance to vdd
+   (cleared to not over). The capacitor's side is a parameter, 5.3 um for the brown-out instance
+   and 4.2 um for the overvoltage one.
+
+Surge from the highest rail at ss and -20 C
+   The surge bench starts from each corner's own rail. Run once outside CI at ss, -20 C and
+   1.98 V with resistors and MIM high (``signoff sim crossings/crossings.toml surge --corner
+   ss_cold_high_vdd``, schematic with the extracted lgw_core), ``ov`` rose 0.449 us after the
+   start of the surge, 0.146 us of comparator and 0.302 us of deglitch. make crossings now
+   includes the surge bench, and doc/crossings.rst has not been run again since.
+
+Clear fault moved to the top level
+   The planted fault that cleared the brown-out deglitch to good replaced the clear device inside
+   lgw_deglitch. With the clear level tied at the instance the same slip is the brown-out
+   instance tied to vdd, as the overvoltage instance is, and the patch now makes that change in
+   the top level.
+
 Benches and trim logic
 ----------------------
 

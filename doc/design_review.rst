@@ -10,7 +10,7 @@ plan for the model bench, before the bench was written. DR20 to DR29 and DR34 co
 reading of the landed macro against the specification (every cell, the layout script and its
 picture, the benches of the release margin and the power-on detector, the Qcrit and model code
 and their tests), with hand arithmetic and one DC probe of a diode stack. DR30 to DR33 of that
-reading concern the overvoltage path, which is not built yet, and enter this table with it.
+reading concern the overvoltage path and entered this table with it.
 DR35 to DR38 come from runs of the landed macro at the skewed process corners outside CI, with
 straight sweeps of the power-on detector's deck at five corners and three temperatures. Where a
 finding is covered by a bench, that bench is part of ``signoff run``.
@@ -262,6 +262,45 @@ finding is covered by a bench, that bench is part of ``signoff run``.
      - The model stops with the parameter's name when any tap ratio, the offset, either hysteresis
        or the deglitch delay is missing from the file.
      - pytest that deletes one parameter at a time
+   * - DR30
+     - The second lgw_deglitch was the same cell as the first, so ``por_ok`` low would hold its
+       capacitor at bad and ``ov_ok`` at 0. When ``por_ok`` rose near 1.39 V on a 10 us ramp,
+       ``ov`` would be 1 for one delay, about 230 ns, and again after every brown-out to 0.6 V.
+     - serious
+     - lgw_deglitch clears its capacitor to a level tied at the instance and takes its capacitor
+       as a parameter. The overvoltage instance clears to not over, so ``ov`` needs a full delay
+       of over after release.
+     - powerup bench at five corners (ov_quiet_powerup, pulses of ``ov`` above half the rail on
+       the 10 us and 1 ms ramps, the brown-out and the late references)
+   * - DR31
+     - A 6 mV overvoltage step at k = 0.2857 needs a unit of 1.14 kOhm. The shortest res_high_po
+       unit of 0.35 um is about 1.44 kOhm with 0.72 kOhm of head, so the steps would be 7.6 to
+       10 mV and the head's opposite temperature slope would add up to 4 mV of drift.
+     - serious
+     - Each overvoltage step is two of lgw_core's ladder units in parallel (0.96 kOhm, about
+       5 mV), with the same head share as lgw_core's units.
+     - model bench (ov_step_min, ov_step_max at 32 codes); trim bench (ov_trip_trimmed over 10
+       samples and three temperatures)
+   * - DR32
+     - At ss_cold a surge reaches the 2.12 V trip with 23 mV of tap overdrive, and with the
+       brown-out deglitch's capacitor the delay at 2.20 V grows to about 0.55 us, for about
+       1.08 us in all against 1 us.
+     - serious
+     - The overvoltage deglitch has a capacitor of 4.2 by 4.2 um, about 36 fF.
+     - surge bench at three corners with ovtrim 11100 (ov_surge_response), which prints the
+       comparator's crossing and the deglitch delay apart; the surge at ss and -20 C from 1.98 V,
+       run once in the crossings configuration outside CI (0.449 us)
+   * - DR33
+     - A hysteresis source at the ladder's lower end gives I_h·R_bot·(1/k - 1), which moves by
+       about 6 % over the codes, and a plain PMOS mirror follows PTAT and the resistor corner,
+       which leaves about 19.6 mV at ss_cold with 3-sigma mismatch.
+     - serious
+     - The source feeds the node between the upper string and the ladder (I_h·R_top at every
+       code), as a standard and an lvt PMOS string on pbias whose slopes cancel, centred near
+       34 mV.
+     - ovhyst bench at codes 10000, 00000 and 01111 and at -20, 27 and 85 C (ov_hysteresis);
+       trim bench (ov_sampled_hysteresis over 10 samples); lgw_ovcore configuration
+       (ovcore_hysteresis)
    * - DR34
      - A two-diode POR releases near two drops plus the Schmitt threshold, and a hand estimate
        spans 0.80 V at ff_hot to 1.38 V at ss_cold, outside 0.9 to 1.35 V. A DC probe of two
