@@ -5,16 +5,21 @@ lagrailwatch is a trimmed brown-out and power-on-reset macro for the SKY130 proc
 the 1.8 V rail of a frame-buffer SRAM and is powered from that rail. The reset output ``rst_n`` is
 held low from a 0.6 V rail until the rail passes the rising trip, and is asserted again within
 1 us when the rail falls below the falling trip of 1.50 V. The falling trip is set once at 27 C by
-a 5-bit code, which the trim logic finds while a tester forces the rail to 1.50 V. Below 1.50 V
-the bit cells of the SRAM lose soft-error margin, and the critical charge of the protected cell is
-given below against the supply.
+a 5-bit code, which the trim logic finds while a tester forces the rail to 1.50 V. An overvoltage
+trip, trimmed in the same way by a second code to 2.10 V rising, raises ``ov`` while the rail is
+above it. Below 1.50 V the bit cells of the SRAM lose soft-error margin, and the critical charge
+of the protected cell is given below against the supply, fresh and with a gate-oxide breakdown,
+over the window between the two trips.
 
 The macro contains a beta-multiplier bias with start-up, a res_high_po divider with a 5-bit trim
 ladder and tap tree, a two-stage comparator with a pfet_01v8_lvt input pair and switched-current
 hysteresis, a current-starved deglitch delay with an enable settle window, and a power-on
 detector, a stack of two lvt NMOS diodes into a bias-free pull-down with a Schmitt trigger, that
 also waits for the bias and the reference. The divider, tap tree, comparator and
-hysteresis sink form the drawn core ``lgw_core``. The trim search ``lgw_trim`` is synthesised
+hysteresis sink form the drawn core ``lgw_core``. The overvoltage path has a core of its own,
+``lgw_ovcore``, with its own divider, ladder and tap tree, the same comparator with its inputs
+exchanged and a switched hysteresis source, and a second deglitch instance with a smaller
+capacitor that is cleared to not over. The trim search ``lgw_trim`` is synthesised
 logic on sky130_fd_sc_hd and belongs to the test set-up, not to the macro.
 
 Sources of the figures
@@ -69,8 +74,8 @@ Ports
        0.50 V
    * - en
      - input
-     - 1 enables the brown-out path. With 0 only the power-on reset acts and the divider,
-       comparator and hysteresis draw no current
+     - 1 enables the brown-out and overvoltage paths. With 0 only the power-on reset acts and
+       both dividers, comparators and hystereses draw no current
    * - hyst_sel
      - input
      - Hysteresis preset, 0 for the lower and 1 for the higher value
@@ -78,14 +83,26 @@ Ports
      - input
      - Two's-complement trim code. 00000 selects the nominal tap, and each step up lowers the
        trip by about 6 mV
+   * - ovtrim[4:0]
+     - input
+     - Two's-complement overvoltage trim code. 00000 selects the nominal tap, and each step up
+       lowers the overvoltage trip by about 5 mV
    * - preset
      - input
-     - 1 forces the comparator's output to rail-good with the hysteresis off. Driven by the trim
-       logic during a search, 0 in use
+     - 1 forces both comparators to their healthy states (rail good, not over) with both
+       hystereses off. Driven by the trim logic during a search, 0 in use
    * - cmp_out
      - output
      - Comparator decision, 1 when the rail is above the trip. Held at 0 while ``por_n`` is low,
        because the comparator decides nothing before its bias runs
+   * - ovcmp_out
+     - output
+     - Overvoltage decision, 1 when the rail is below the overvoltage trip. Held at 0 while
+       ``por_n`` is low. The trim logic's input with ``target`` at 1
+   * - ov
+     - output
+     - 1 while the rail is above the overvoltage trip, after one deglitch delay. 0 while
+       ``por_n`` or ``en`` is low
    * - rst_n
      - output
      - Reset, low when asserted
@@ -285,6 +302,15 @@ synchroniser after 16 clocks. A bad decision means that the trip of the trial co
 1.50 V, which leaves the trimmed trip up to one step above 1.50 V. The steps are 5.3 to 6.9 mV
 (records, model with tap ratios from the extracted core). Because the preset outlasts the
 longest deglitch delay, no decision waits on the deglitch.
+
+The overvoltage code is searched in the same way, after the brown-out code and with that code
+kept. The tester forces the rail to 2.10 V and holds ``target`` at 1 from before ``start`` until
+``done``. The logic then sets each trial bit of ``ovtrim[4:0]``, presets both comparators and
+samples ``ovcmp_out``. It keeps the bit while ``ovcmp_out`` reads 1, which means that the trip of
+the trial code is above 2.10 V, so the result is the highest code whose overvoltage trip is still
+above 2.10 V, up to one step of about 5 mV above it. ``target`` is taken when a search starts, and
+a change while the search runs has no effect until ``done``. The store keeps the overvoltage code
+beside the brown-out code and drives ``ovtrim[4:0]`` from then on.
 
 The code must survive every power-on event, because ``por_n`` returns the trim logic to 00000.
 With the code restored from the store after a power cycle, the falling trip read 1.499 to

@@ -5,8 +5,11 @@ lagrailwatch is a trimmed brown-out and power-on-reset macro for the SKY130 proc
 output `rst_n` is held low from a 0.6 V rail until the rail passes the rising trip, and falls again
 within 1 us when the rail drops below 1.50 V. The falling trip is set once at 27 C by a 5-bit
 two's-complement code, which a successive-approximation search finds while a tester forces the rail
-to 1.50 V. The threshold is proven against the cell that it protects: the critical charge of a 6T
-cell drawn under logic rules is found by bisection across supply. The datasheet,
+to 1.50 V. An overvoltage trip, trimmed the same way to 2.10 V rising by a second code, raises `ov`
+when the rail goes above it, so the macro closes the rail's window from both sides. The threshold
+is proven against the cell that it protects: the critical charge of a 6T cell drawn under logic
+rules is found by bisection across supply, fresh and with a gate-oxide breakdown, over the window
+between the two trips. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives the trim procedure, the characteristics and the
 curves.
 
@@ -20,15 +23,21 @@ curves.
   |        | bias_ok                                         v                  v
   |        v                          vref --> lgw_core --> cmp_good --> lgw_deglitch --> bor_good
   +-- lgw_por (detector, Schmitt,      trim[4:0] --> |  divider, 5-bit ladder,    | starved delay,
-  |   AND bias_ok, AND vref_ok)        hyst_sel ---> |  tap tree, lvt comparator, | enable settle window
-  |        |                           en ---------> |  hysteresis sink           |
+  |   AND bias_ok, AND vref_ok)        hyst_sel ---> |  tap tree, lvt comparator, | enable settle window,
+  |        |                           en ---------> |  hysteresis sink           | cleared to bad
   |        | por_ok                    <-- hyst_on, preset_int -------------------+
+  |        |
+  |        |                          vref --> lgw_ovcore --> ov_good --> lgw_deglitch --> ov_ok
+  |        |                        ovtrim[4:0] --> |  own divider and ladder,   | second instance,
+  |        |                                        |  exchanged comparator,     | 36 fF, cleared
+  |        |                                        |  hysteresis source         | to not over
+  |        |                           <-- ov_hyst_on ---------------------------+
   |        v
-  +-- lgw_reset: rst_n = por_ok AND (bor_good OR NOT en), por_n = por_ok, cmp_out = cmp_good AND por_ok
+  +-- lgw_reset: rst_n = por_ok AND (bor_good OR NOT en), por_n = por_ok, cmp_out = cmp_good AND por_ok,
+                 ov = por_ok AND en AND NOT ov_ok, ovcmp_out = ov_good AND por_ok
 
- lgw_trim (SystemVerilog): clk, start, cmp_out, por_n --> trim[4:0], preset, done
+ lgw_trim (SystemVerilog): clk, start, target, cmp_out, ovcmp_out, por_n --> trim[4:0], ovtrim[4:0], preset, done
 ```
-
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit 14db997, made on
@@ -200,16 +209,19 @@ they differ by more than 10 %. The picture is drawn from the GDS by `layout/rend
 | vdd | supply | Guarded rail, 1.62 to 1.98 V in operation, correct behaviour from 0.6 V |
 | vss | ground | |
 | vref | input | 0.60 V reference through its own source impedance. Reset is held while it is below 0.5 V |
-| en | input | 1 enables the brown-out path, 0 leaves the power-on reset alone |
+| en | input | 1 enables the brown-out and overvoltage paths, 0 leaves the power-on reset alone |
 | hyst_sel | input | Hysteresis preset, 0 for 30.5 mV and 1 for 37.5 mV at tt |
 | trim[4:0] | input | Two's-complement trim code, 00000 for the nominal 1.50 V tap. Each step up lowers the trip by about 6 mV |
-| preset | input | 1 forces the comparator to rail-good with the hysteresis off |
+| ovtrim[4:0] | input | Two's-complement overvoltage trim code, 00000 for the nominal 2.10 V tap. Each step up lowers the overvoltage trip by about 5 mV |
+| preset | input | 1 forces both comparators to their healthy states (rail good, not over) with both hystereses off |
 | cmp_out | output | Comparator decision, 1 when the rail is above the trip. Held at 0 while por_n is low |
+| ovcmp_out | output | Overvoltage decision, 1 when the rail is below the overvoltage trip. Held at 0 while por_n is low. lgw_trim's input with `target` at 1 |
+| ov | output | 1 while the rail is above the overvoltage trip, after one deglitch delay. 0 while por_n or en is low |
 | rst_n | output | Reset, low when asserted |
 | por_n | output | Power-on part of the reset alone. It resets lgw_trim |
 
 Digital pins swing between vss and vdd. In normal use a non-volatile store outside the macro drives
-`trim[4:0]` with the code that lgw_trim latched when `done` rose, since `por_n` returns lgw_trim to
+`trim[4:0]` and `ovtrim[4:0]` with the codes that lgw_trim latched when `done` rose, since `por_n` returns lgw_trim to
 00000 after every power-on event.
 
 ## Tools
@@ -220,8 +232,8 @@ slang front end, GNU Make, Python 3.11, the SKY130 kit under `$PDK_ROOT` and Ope
 under `$FLOW_HOME`. The make targets build a virtual environment in `build/venv` from the pinned
 packages of `requirements.txt`, which holds pytest, the klayout Python module that draws the core
 and matplotlib for the plots, so a new clone needs no other set-up. The project's sign-off is
-`signoff run signoff/lagrailwatch.toml` for the macro and `signoff run signoff/lgw_core.toml` for
-the drawn core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+`signoff run signoff/lagrailwatch.toml` for the macro, and `signoff run signoff/lgw_core.toml` and
+`signoff run signoff/lgw_ovcore.toml` for the two drawn cores. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`, which CI prints.
 
 ## Use
@@ -248,15 +260,15 @@ SIGNOFF_HEADER and SIGNOFF_NETLIST name a model header and the cell netlist.
 
 | Folder | Content |
 |---|---|
-| cells/ | One SPICE subcircuit a file, with the top `lagrailwatch`. `lgw_divider.sp` is typed out by `lgw_divider.py` |
+| cells/ | One SPICE subcircuit a file, with the top `lagrailwatch`. `lgw_divider.sp` and `lgw_ovdivider.sp` are typed out by `lgw_divider.py` and `lgw_ovdivider.py` |
 | layout/ | `lgw_core.py`, the klayout.db script that draws the core and writes its LEF, and `render.py`, which draws its picture |
 | benches/ | ngspice decks, the trim bench command, the bench fixture, the bench model of the trim store, and the Icarus benches of the trim logic with their command |
 | rtl/ | lgw_trim in SystemVerilog |
-| model/ | The real-number model `lgw_model.sv` and its Icarus benches for the falling trip and the trip spread |
+| model/ | The real-number model `lgw_model.sv` and its Icarus benches for the falling trip, the overvoltage trip and the trip spread |
 | flow/ | The OpenROAD flow configuration, SDC and script of lgw_trim |
 | plots/ | The scripts and configuration behind the Qcrit curve and the demo picture |
 | lagrailwatch/ | The Qcrit bisection, the model bench with its parameter extraction, the model's records, and the reader of each run's CPU time |
 | crossings/ | The crossing corners and the script behind `make crossings` |
-| signoff/ | Both configurations, the copies of the locked limits, and the list of open items |
+| signoff/ | The three configurations, the copies of the locked limits, and the list of open items |
 | tests/ | pytest tests, tests/cases/ for inputs written here, tests/faults/ for planted faults |
 | doc/ | The datasheet, design review table, design notes, the crossings record and the pictures |
