@@ -21,10 +21,10 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-layout: build/gds/lgw_core.gds
+layout: build/gds/lgw_core.gds build/gds/lgw_ovcore.gds
 
-# the script writes the LEF beside the GDS from the same shapes
-build/gds/lgw_core.gds: layout/lgw_core.py | venv
+# one run of the script draws both cores and writes each one's LEF beside its GDS from the same shapes
+build/gds/lgw_core.gds build/gds/lgw_ovcore.gds &: layout/lgw_core.py | venv
 	$(PYTHON) layout/lgw_core.py
 
 # The core's configuration simulates lgw_bias from this copy, in which every kit device is a
@@ -35,8 +35,9 @@ build/netlists/lgw_bias.spice: cells/lgw_bias.sp
 	mkdir -p build/netlists
 	sed -E 's/^([MRC][^ ]* .*sky130_fd_pr__)/X\1/' $< > $@
 
-render: build/gds/lgw_core.gds
-	$(PYTHON) layout/render.py
+render: build/gds/lgw_core.gds build/gds/lgw_ovcore.gds
+	$(PYTHON) layout/render.py lgw_core
+	$(PYTHON) layout/render.py lgw_ovcore
 
 # a record outside CI, written to doc/crossings.rst
 crossings: rtl layout

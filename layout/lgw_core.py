@@ -28,6 +28,7 @@ class Sheet:
         self.boxes, self.labels, self.pins = [], [], []
         self.terminals = {}
         self.origin = (0.0, 0.0)
+        self.rename = {}
 
     def box(self, layer, x1, y1, x2, y2):
         ox, oy = self.origin
@@ -40,10 +41,12 @@ class Sheet:
 
     def terminal(self, device, net, x, y):
         ox, oy = self.origin
+        net = self.rename.get(net, net)
         self.terminals.setdefault(device, []).append((net, snap(x + ox), snap(y + oy)))
 
     def pin(self, device, net):
         ox, oy = self.origin
+        net = self.rename.get(net, net)
         found = [(x - ox, y - oy) for n, x, y in self.terminals.get(device, []) if n == net]
         assert found, f"{self.name}: {device} has no terminal on {net}"
         return found
@@ -248,6 +251,7 @@ def wire(sheet, net, layer, track, *ends):
 
 
 def port(sheet, net, layer, x1, y1, x2, y2):
+    net = sheet.rename.get(net, net)
     sheet.box(layer, x1, y1, x2, y2)
     sheet.box(f"{layer}_pin", x1, y1, x2, y2)
     ox, oy = sheet.origin
@@ -425,6 +429,25 @@ def string(sheet):
         side = TOP_HEAD if tap_index % 2 == 0 else LADDER_BOTTOM_HEAD
         wire(sheet, f"tap{tap_index}", "li", side, f"Rstep{tap_index}", f"Rstep{tap_index + 1}")
 
+    points = tree(sheet, 0.0, TAP_X)
+
+    # level one reaches each ladder node straight up
+    for k in range(32):
+        net = f"tap{k}" if k < 31 else "ladder_top"
+        (x, _), = sheet.pin(f"Msel1_{k}", net)
+        node(sheet, f"node{k}", net, x, TOP_HEAD if k % 2 == 0 else LADDER_BOTTOM_HEAD)
+        link(sheet, net, f"node{k}", f"Msel1_{k}")
+    return STRING_HEIGHT, {
+        "top": [(slot(2), JUMP_TRACK)], "ladder_top": [(slot(52), UPPER_TRACK)],
+        "tap": points["tap"], "vdd": points["vdd"],
+        "vss": [(slot(0) + 0.6, JUMP_LOW_TRACK), (slot(69) - 0.2, JUMP_LOW_TRACK)] + points["vss"],
+    }
+
+
+def tree(sheet, left, tap_x):
+    # The tap tree and its select inverters under the ladder. The select lines run out to the
+    # cell's left edge, at x = left in the sheet's frame, and the tree's output runs to tap_x.
+
     # tree rows, each over its two gate lines and the track that joins it to the next level
     inputs = [f"tap{k}" for k in range(31)] + ["ladder_top"]
     gates = {}
@@ -442,13 +465,6 @@ def string(sheet):
             for j, net in enumerate(inputs):
                 link(sheet, net, f"Msel{level - 1}_{2 * j}", f"Msel{level}_{j}")
         inputs = outputs
-
-    # level one reaches each ladder node straight up
-    for k in range(32):
-        net = f"tap{k}" if k < 31 else "ladder_top"
-        (x, _), = sheet.pin(f"Msel1_{k}", net)
-        node(sheet, f"node{k}", net, x, TOP_HEAD if k % 2 == 0 else LADDER_BOTTOM_HEAD)
-        link(sheet, net, f"node{k}", f"Msel1_{k}")
 
     # select inverters, each n and p diffusion in one column with the gates joined
     for bit, x, input_x, output_x in INVERTERS:
@@ -472,22 +488,221 @@ def string(sheet):
     for bit, _, input_x, output_x in INVERTERS:
         for net, x, y in ((f"trim{bit}", input_x, INPUT_TRACK), (f"trim{bit}_b", output_x, OUTPUT_TRACK)):
             line, devices = gates[net]
-            ends = [EDGE] if net == f"trim{bit}" else []
+            ends = [left + EDGE] if net == f"trim{bit}" else []
             wire(sheet, net, "met2", line, x, *ends, *devices)
             wire(sheet, net, "met3", x, y, line)
         line = gates[f"trim{bit}"][0]
-        port(sheet, f"trim{bit}", "met2", 0.0, line - 0.15, 0.5, line + 0.15)
+        port(sheet, f"trim{bit}", "met2", left, line - 0.15, left + 0.5, line + 0.15)
 
     # supplies and the tap's way down
     wire(sheet, "vdd", "met2", INVERTER_P + 2.4, "inverter_tap", 58.5)
     wire(sheet, "vss", "met2", INVERTER_N - 1.5, "tree_tap", TREE_RIGHT - 1.4)
-    wire(sheet, "tap", "met2", TREE[-1][1] - 2.4, "Msel5_0", TAP_X)
-    return STRING_HEIGHT, {
-        "top": [(slot(2), JUMP_TRACK)], "ladder_top": [(slot(52), UPPER_TRACK)],
-        "tap": [(TAP_X, TREE[-1][1] - 2.4)],
-        "vdd": [(58.5, INVERTER_P + 2.4)],
-        "vss": [(slot(0) + 0.6, JUMP_LOW_TRACK), (slot(69) - 0.2, JUMP_LOW_TRACK),
-                (TREE_RIGHT - 1.4, INVERTER_N - 1.5)],
+    wire(sheet, "tap", "met2", TREE[-1][1] - 2.4, "Msel5_0", tap_x)
+    return {"tap": [(tap_x, TREE[-1][1] - 2.4)], "vdd": [(58.5, INVERTER_P + 2.4)],
+            "vss": [(TREE_RIGHT - 1.4, INVERTER_N - 1.5)]}
+
+
+# The overvoltage string row has the same slots as lgw_core's, 78 of them, and each ladder step is
+# two units in parallel stacked in one slot. A slot holds either one big unit as (device, bottom
+# net, top net), or two ladder-sized units as (upper unit, lower unit), one of which may be None.
+# Odd taps lie between the two units of a slot and even taps at both outer ends. Each group's
+# centroid lies within half a slot of the row's centre, with the fine units counted in the upper
+# group by their length.
+OV_STRING_ROW = [
+    ("Rdummy_string0", "vss", "vss"), ("Rdummy_string1", "vss", "vss"), ("Rtop0", "upper1", "top"),
+    ("Rtop1", "upper1", "upper2"), ("Rtop2", "upper3", "upper2"), ("Rtop3", "upper3", "upper4"),
+    ("Rlow5", "lower5", "lower6"), ("Rtop4", "upper5", "upper4"), ("Rtop5", "upper5", "upper6"),
+    ("Rlow4", "lower5", "lower4"), ("Rtop6", "upper7", "upper6"), ("Rtop7", "upper7", "upper8"),
+    ("Rlow3", "lower3", "lower4"), ("Rtop8", "upper9", "upper8"), ("Rtop9", "upper9", "upper10"),
+    ("Rlow2", "lower3", "lower2"), ("Rtop10", "upper11", "upper10"), ("Rtop11", "upper11", "upper12"),
+    ("Rlow1", "lower1", "lower2"), ("Rtop12", "upper13", "upper12"), ("Rtop13", "upper13", "upper14"),
+    ("Rlow0", "lower1", "tap0"),
+    (("Rdummy_unit2", "tap0", "tap0"), ("Rdummy_unit3", "tap0", "tap0")),
+    (("Rstep1a", "tap1", "tap0"), ("Rstep1b", "tap0", "tap1")),
+    (("Rstep2a", "tap1", "tap2"), ("Rstep2b", "tap2", "tap1")),
+    (("Rstep3a", "tap3", "tap2"), ("Rstep3b", "tap2", "tap3")),
+    (("Rstep4a", "tap3", "tap4"), ("Rstep4b", "tap4", "tap3")),
+    (("Rstep5a", "tap5", "tap4"), ("Rstep5b", "tap4", "tap5")),
+    (("Rstep6a", "tap5", "tap6"), ("Rstep6b", "tap6", "tap5")),
+    (("Rstep7a", "tap7", "tap6"), ("Rstep7b", "tap6", "tap7")),
+    (("Rstep8a", "tap7", "tap8"), ("Rstep8b", "tap8", "tap7")),
+    (("Rstep9a", "tap9", "tap8"), ("Rstep9b", "tap8", "tap9")),
+    (("Rstep10a", "tap9", "tap10"), ("Rstep10b", "tap10", "tap9")),
+    (("Rstep11a", "tap11", "tap10"), ("Rstep11b", "tap10", "tap11")),
+    (("Rstep12a", "tap11", "tap12"), ("Rstep12b", "tap12", "tap11")),
+    (("Rstep13a", "tap13", "tap12"), ("Rstep13b", "tap12", "tap13")),
+    (("Rstep14a", "tap13", "tap14"), ("Rstep14b", "tap14", "tap13")),
+    (("Rstep15a", "tap15", "tap14"), ("Rstep15b", "tap14", "tap15")),
+    (("Rstep16a", "tap15", "tap16"), ("Rstep16b", "tap16", "tap15")),
+    (("Rstep17a", "tap17", "tap16"), ("Rstep17b", "tap16", "tap17")),
+    (("Rstep18a", "tap17", "tap18"), ("Rstep18b", "tap18", "tap17")),
+    (("Rstep19a", "tap19", "tap18"), ("Rstep19b", "tap18", "tap19")),
+    (("Rstep20a", "tap19", "tap20"), ("Rstep20b", "tap20", "tap19")),
+    (("Rstep21a", "tap21", "tap20"), ("Rstep21b", "tap20", "tap21")),
+    (("Rstep22a", "tap21", "tap22"), ("Rstep22b", "tap22", "tap21")),
+    (("Rstep23a", "tap23", "tap22"), ("Rstep23b", "tap22", "tap23")),
+    (("Rstep24a", "tap23", "tap24"), ("Rstep24b", "tap24", "tap23")),
+    (("Rstep25a", "tap25", "tap24"), ("Rstep25b", "tap24", "tap25")),
+    (("Rstep26a", "tap25", "tap26"), ("Rstep26b", "tap26", "tap25")),
+    (("Rstep27a", "tap27", "tap26"), ("Rstep27b", "tap26", "tap27")),
+    (("Rstep28a", "tap27", "tap28"), ("Rstep28b", "tap28", "tap27")),
+    (("Rstep29a", "tap29", "tap28"), ("Rstep29b", "tap28", "tap29")),
+    (("Rstep30a", "tap29", "tap30"), ("Rstep30b", "tap30", "tap29")),
+    (("Rstep31a", "ladder_top", "tap30"), ("Rstep31b", "tap30", "ladder_top")),
+    (("Rfine2", "ladder_top", "fine2"), ("Rdummy_unit0", "upper28", "upper28")),
+    (("Rfine1", "fine1", "fine2"), ("Rfine0", "upper28", "fine1")),
+    (("Rdummy_unit1", "upper28", "upper28"), None),
+    ("Rtop27", "upper27", "upper28"), ("Rtop26", "upper27", "upper26"), ("Rtop25", "upper25", "upper26"),
+    ("Rlow6", "lower7", "lower6"), ("Rtop24", "upper25", "upper24"), ("Rtop23", "upper23", "upper24"),
+    ("Rtop22", "upper23", "upper22"), ("Rlow7", "lower7", "lower8"), ("Rtop21", "upper21", "upper22"),
+    ("Rtop20", "upper21", "upper20"), ("Rtop19", "upper19", "upper20"), ("Rlow8", "lower9", "lower8"),
+    ("Rtop18", "upper19", "upper18"), ("Rtop17", "upper17", "upper18"), ("Rlow9", "lower9", "lower10"),
+    ("Rtop16", "upper17", "upper16"), ("Rtop15", "upper15", "upper16"), ("Rtop14", "upper15", "upper14"),
+    ("Rlow10", "vss", "lower10"), ("Rdummy_string2", "vss", "vss"), ("Rdummy_string3", "vss", "vss"),
+]
+OV_STRING_GROUPS = {"upper": ("Rtop", "Rfine"), "lower": "Rlow", "ladder": "Rstep"}
+
+# The lower units of a slot sit under the upper ones, their poly 0.5 um apart (poly.9 asks 0.48 um
+# from resistor poly to any poly). The upper units stand where lgw_core's ladder does.
+OV_LOWER = LADDER - UNIT_L - 2 * 2.08 - 0.5
+LOWER_TOP_HEAD = OV_LOWER + UNIT_L + 1.915
+LOWER_BOTTOM_HEAD = OV_LOWER - 1.915
+
+# a fourth track above the row for the lower string's way across
+CROSS_TRACK = 43.1
+OV_STRING_HEIGHT = 43.5
+
+OV_STRING_WIRES = [
+    # above the row
+    ("upper2", "li", TOP_HEAD, "Rtop1", "Rtop2"),
+    ("upper4", "met2", UPPER_TRACK, "Rtop3", "Rtop4"),
+    ("upper6", "met2", UPPER_TRACK, "Rtop5", "Rtop6"),
+    ("upper8", "met2", UPPER_TRACK, "Rtop7", "Rtop8"),
+    ("upper10", "met2", UPPER_TRACK, "Rtop9", "Rtop10"),
+    ("upper12", "met2", UPPER_TRACK, "Rtop11", "Rtop12"),
+    ("upper14", "met2", JUMP_TRACK, "Rtop13", "Rtop14"),
+    ("upper16", "li", TOP_HEAD, "Rtop15", "Rtop16"),
+    ("upper18", "li", TOP_HEAD, "Rtop17", "Rtop18"),
+    ("upper20", "li", TOP_HEAD, "Rtop19", "Rtop20"),
+    ("upper22", "met2", UPPER_TRACK, "Rtop21", "Rtop22"),
+    ("upper24", "li", TOP_HEAD, "Rtop23", "Rtop24"),
+    ("upper26", "li", TOP_HEAD, "Rtop25", "Rtop26"),
+    ("upper28", "li", TOP_HEAD, "Rdummy_unit1", "Rtop27", slot(56) + 0.6),
+    ("lower2", "met2", LOWER_TRACK, "Rlow1", "Rlow2"),
+    ("lower4", "met2", LOWER_TRACK, "Rlow3", "Rlow4"),
+    ("lower6", "met2", CROSS_TRACK, "Rlow5", "Rlow6"),
+    ("lower8", "met2", LOWER_TRACK, "Rlow7", "Rlow8"),
+    ("lower10", "met2", LOWER_TRACK, "Rlow9", "Rlow10"),
+    ("top", "met2", JUMP_TRACK, "Rtop0", slot(2)),
+    ("tap0", "li", TOP_HEAD, "Rlow0", "Rdummy_unit2", "Rstep1a", slot(22) - 0.6),
+    ("vss", "li", TOP_HEAD, "Rdummy_string0", "Rdummy_string1", slot(0) - 0.6),
+    ("vss", "li", TOP_HEAD, "Rdummy_string2", "Rdummy_string3", slot(77) + 0.6),
+
+    # below the row
+    ("upper1", "li", BOTTOM_HEAD, "Rtop0", "Rtop1"),
+    ("upper3", "li", BOTTOM_HEAD, "Rtop2", "Rtop3"),
+    ("upper5", "li", BOTTOM_HEAD, "Rtop4", "Rtop5"),
+    ("upper7", "li", BOTTOM_HEAD, "Rtop6", "Rtop7"),
+    ("upper9", "li", BOTTOM_HEAD, "Rtop8", "Rtop9"),
+    ("upper11", "li", BOTTOM_HEAD, "Rtop10", "Rtop11"),
+    ("upper13", "li", BOTTOM_HEAD, "Rtop12", "Rtop13"),
+    ("upper15", "li", BOTTOM_HEAD, "Rtop14", "Rtop15"),
+    ("upper17", "met2", UPPER_LOW_TRACK, "Rtop16", "Rtop17"),
+    ("upper19", "met2", UPPER_LOW_TRACK, "Rtop18", "Rtop19"),
+    ("upper21", "li", BOTTOM_HEAD, "Rtop20", "Rtop21"),
+    ("upper23", "li", BOTTOM_HEAD, "Rtop22", "Rtop23"),
+    ("upper25", "met2", UPPER_LOW_TRACK, "Rtop24", "Rtop25"),
+    ("upper27", "li", BOTTOM_HEAD, "Rtop26", "Rtop27"),
+    ("lower1", "met2", LOWER_LOW_TRACK, "Rlow0", "Rlow1"),
+    ("lower3", "met2", LOWER_LOW_TRACK, "Rlow2", "Rlow3"),
+    ("lower5", "met2", LOWER_LOW_TRACK, "Rlow4", "Rlow5"),
+    ("lower7", "met2", LOWER_LOW_TRACK, "Rlow6", "Rlow7"),
+    ("lower9", "met2", LOWER_LOW_TRACK, "Rlow8", "Rlow9"),
+    ("vss", "li", BOTTOM_HEAD, "Rdummy_string0", "Rdummy_string1", slot(0) - 0.6),
+    ("vss", "li", BOTTOM_HEAD, "Rlow10", "Rdummy_string2", "Rdummy_string3", slot(77) + 0.6),
+    ("vss", "met2", JUMP_LOW_TRACK, "Rdummy_string0.bottom", slot(0) + 1.0),
+    ("vss", "met2", JUMP_LOW_TRACK, "Rdummy_string3.bottom", slot(77) - 0.2),
+
+    # the stacked slots' ends, from the top down, where they differ from the ladder's pattern
+    ("fine2", "li", TOP_HEAD, "Rfine2", "Rfine1"),
+    ("tap0", "li", LADDER_BOTTOM_HEAD, "Rdummy_unit2", slot(22) - 0.6),
+    ("ladder_top", "li", LADDER_BOTTOM_HEAD, "Rstep31a", "Rfine2"),
+    ("upper28", "li", LADDER_BOTTOM_HEAD, "Rdummy_unit1", slot(56) + 0.6),
+    ("upper28", "li", LOWER_TOP_HEAD, "Rdummy_unit0", slot(54) - 0.6),
+    ("tap0", "li", LOWER_BOTTOM_HEAD, "Rdummy_unit3", "Rstep1b", slot(22) - 0.6),
+    ("upper28", "li", LOWER_BOTTOM_HEAD, "Rdummy_unit0", "Rfine0", slot(54) - 0.6, slot(56) + 0.6),
+]
+
+# li straps that join the ends of the dummies and of the fine units' outer slot
+OV_STRING_STRAPS = [
+    ("vss", slot(0) - 0.6, BOTTOM_HEAD, TOP_HEAD),
+    ("vss", slot(77) + 0.6, BOTTOM_HEAD, TOP_HEAD),
+    ("tap0", slot(22) - 0.6, LOWER_BOTTOM_HEAD, TOP_HEAD),
+    ("upper28", slot(54) - 0.6, LOWER_BOTTOM_HEAD, LOWER_TOP_HEAD),
+    ("upper28", slot(56) + 0.6, LOWER_BOTTOM_HEAD, TOP_HEAD),
+]
+
+# The tree is lgw_core's, three slots to the right and as far down as the lower units, with its
+# select lines on ovtrim. Its output lands straight over the comparator's input that takes the tap.
+OV_TREE_SHIFT = (3 * PITCH, OV_LOWER - LADDER)
+OV_SELECT = {f"trim{bit}{suffix}": f"ovtrim{bit}{suffix}" for bit in range(5) for suffix in ("", "_b")}
+OV_TAP_X = 46.32
+OV_LADDER_TOP_X = slot(53) + 0.87
+
+
+def ovstring(sheet):
+    for index, entry in enumerate(OV_STRING_ROW):
+        x = slot(index)
+        if isinstance(entry[0], str):
+            resistor(sheet, x, BODY, BIG_L, *entry)
+            continue
+        upper, lower = entry
+        resistor(sheet, x, LADDER, UNIT_L, *upper, contacts=False)
+        if lower:
+            resistor(sheet, x, OV_LOWER, UNIT_L, *lower, contacts=False)
+
+            # the two units of a slot meet in li where they share a node
+            if upper[1] == lower[2]:
+                sheet.box("li", x - 0.175, OV_LOWER + UNIT_L + 2.0, x + 0.175, LADDER - 2.0)
+    for net, layer, track, *ends in OV_STRING_WIRES:
+        wire(sheet, net, layer, track, *ends)
+    for net, x, y1, y2 in OV_STRING_STRAPS:
+        sheet.box("li", x - 0.085, y1 - 0.17, x + 0.085, y2 + 0.17)
+
+    # ladder nodes, odd taps between the units of a slot and even taps at both ends
+    for tap_index in range(1, 31):
+        first, second = f"Rstep{tap_index}", f"Rstep{tap_index + 1}"
+        if tap_index % 2:
+            wire(sheet, f"tap{tap_index}", "li", LADDER_BOTTOM_HEAD, first + "a", second + "a")
+        else:
+            wire(sheet, f"tap{tap_index}", "li", TOP_HEAD, first + "a", second + "a")
+            wire(sheet, f"tap{tap_index}", "li", LOWER_BOTTOM_HEAD, first + "b", second + "b")
+
+    # lgw_core's tree in a frame of its own
+    dx, dy = OV_TREE_SHIFT
+    origin = sheet.origin
+    sheet.origin, sheet.rename = (origin[0] + dx, origin[1] + dy), OV_SELECT
+    points = {net: [(x + dx, y + dy) for x, y in xy] for net, xy in tree(sheet, -dx, OV_TAP_X - dx).items()}
+    sheet.origin, sheet.rename = origin, {}
+
+    # Level one reaches each ladder node straight up. An even tap's line passes both of its ends,
+    # so it also joins the two units of its slots in parallel.
+    for k in range(32):
+        net = f"tap{k}" if k < 31 else "ladder_top"
+        (x, _), = sheet.pin(f"Msel1_{k}", net)
+        if k % 2:
+            node(sheet, f"node{k}", net, x, LADDER_BOTTOM_HEAD)
+        else:
+            node(sheet, f"node{k}", net, x, TOP_HEAD)
+            node(sheet, f"node{k}_lower", net, x, LOWER_BOTTOM_HEAD)
+        link(sheet, net, f"node{k}", f"Msel1_{k}")
+
+    # the hysteresis source's riser lands over the ladder's top node
+    wire(sheet, "ladder_top", "met2", UPPER_TRACK, "node31")
+    return OV_STRING_HEIGHT, {
+        "top": [(slot(2), JUMP_TRACK)], "ladder_top": [(OV_LADDER_TOP_X, UPPER_TRACK)],
+        "tap": points["tap"], "vdd": points["vdd"],
+        "vss": [(slot(0) + 1.0, JUMP_LOW_TRACK), (slot(77) - 0.2, JUMP_LOW_TRACK)] + points["vss"],
     }
 
 
@@ -860,24 +1075,190 @@ def hysteresis(sheet):
     return HYSTERESIS_HEIGHT, {net: list(points) for net, points in HYSTERESIS_LANDINGS.items()}
 
 
-def centroids(row=STRING_ROW):
-    # each group's centroid from the row's centre, in slots
+OV_HYSTERESIS_HEIGHT = 15.27
+
+# Source rows from the bottom, in the form of lgw_core's sink rows with an n-tap above each row.
+# The standard string fills the bottom row. The lvt string runs back and forth through the five
+# rows above it, beside the control logic, with a dummy of its own size at both ends of each row.
+SOURCE_ROWS = [
+    (0.55, 2.85, 75.4, [
+        (0.25, PFET, 2, 4, "Mdummy_standard_", 0, 0, "vdd", "vdd", "vdd"),
+        (5.185, PFET, 2, 4, "Msource_standard_", 0, 14, "pbias", "vdd", "source_out"),
+        (70.32, PFET, 2, 4, "Mdummy_standard_", 1, 1, "vdd", "vdd", "vdd"),
+    ]),
+    (3.915, 5.215, 69.0, [
+        (0.25, PFET_LVT, 0.42, 8, "Mdummy_lvt_", 0, 0, "vdd", "vdd", "vdd"),
+        (9.185, PFET_LVT, 0.42, 8, "Msource_lvt_", 0, 5, "pbias", "vdd", "source_lvt_6"),
+        (59.62, PFET_LVT, 0.42, 8, "Mdummy_lvt_", 1, 1, "vdd", "vdd", "vdd"),
+    ]),
+    (6.28, 7.58, 69.0, [
+        (0.25, PFET_LVT, 0.42, 8, "Mdummy_lvt_", 2, 2, "vdd", "vdd", "vdd"),
+        (9.185, PFET_LVT, 0.42, 8, "Msource_lvt_", 11, 6, "pbias", "source_lvt_12", "source_lvt_6"),
+        (59.62, PFET_LVT, 0.42, 8, "Mdummy_lvt_", 3, 3, "vdd", "vdd", "vdd"),
+    ]),
+    (8.645, 9.945, 69.0, [
+        (0.25, PFET_LVT, 0.42, 8, "Mdummy_lvt_", 4, 4, "vdd", "vdd", "vdd"),
+        (9.185, PFET_LVT, 0.42, 8, "Msource_lvt_", 12, 17, "pbias", "source_lvt_12", "source_lvt_18"),
+        (59.62, PFET_LVT, 0.42, 8, "Mdummy_lvt_", 5, 5, "vdd", "vdd", "vdd"),
+    ]),
+    (11.01, 12.31, 69.0, [
+        (0.25, PFET_LVT, 0.42, 8, "Mdummy_lvt_", 6, 6, "vdd", "vdd", "vdd"),
+        (9.185, PFET_LVT, 0.42, 8, "Msource_lvt_", 23, 18, "pbias", "source_lvt_24", "source_lvt_18"),
+        (59.62, PFET_LVT, 0.42, 8, "Mdummy_lvt_", 7, 7, "vdd", "vdd", "vdd"),
+    ]),
+    (13.375, 14.675, 91.0, [
+        (0.25, PFET_LVT, 0.42, 8, "Mdummy_lvt_", 8, 8, "vdd", "vdd", "vdd"),
+        (9.185, PFET_LVT, 0.42, 8, "Msource_lvt_", 24, 29, "pbias", "source_lvt_24", "source_out"),
+        (59.62, PFET_LVT, 0.42, 8, "Mdummy_lvt_", 9, 9, "vdd", "vdd", "vdd"),
+    ]),
+]
+
+# Control logic beside the lvt rows, in lgw_core's form, under the top row's n-tap. The source
+# switch and its dump share one lvt diffusion at the left of the p-channel row.
+OV_LOGIC = [
+    (73.0, 5.305, NFET, 0.42, 0.15, ["Msource_off_n", "Mdump_off_n1", "Mdump_off_n0"],
+     ["source_off", "source_on", "vss", "source_off", "dump_off_n0", "en", "dump_off"]),
+    (76.1, 5.305, NFET, 0.42, 0.15, ["Msource_on_n0", "Msource_on_n1", "Msource_on_n2"],
+     ["source_on", "hyst_on_b", "vss", "preset_int", "source_on", "en_b", "vss"]),
+    (79.2, 5.305, NFET, 0.42, 0.15, ["Mor_n0", "Mor_n1"], ["vss", "preset_int", "good_b", "good", "vss"]),
+    (81.5, 5.305, NFET, 0.42, 0.15, ["Menable_n", "Mhyst_inv_n"],
+     ["en_b", "en", "vss", "ov_hyst_on", "hyst_on_b"]),
+    (83.8, 5.305, NFET, 0.84, 0.15, ["Mout_n"], ["ov_good", "good_b", "vss"]),
+    (70.6, 12.405, PFET_LVT, 0.42, 0.5, ["Msource_switch", "Msource_dump"],
+     ["ladder_top", "source_off", "source_out", "dump_off", "vss"]),
+    (73.0, 12.405, PFET, 0.84, 0.15, ["Msource_off_p", "Mdump_off_p1", "Mdump_off_p0"],
+     ["source_off", "source_on", "vdd", "source_off", "dump_off", "en", "vdd"]),
+    (76.1, 12.405, PFET, 0.84, 0.15, ["Msource_on_p0", "Msource_on_p1", "Msource_on_p2"],
+     ["vdd", "hyst_on_b", "source_on_p0", "preset_int", "source_on_p1", "en_b", "source_on"]),
+    (79.2, 12.405, PFET, 0.84, 0.15, ["Mor_p0", "Mor_p1"], ["vdd", "preset_int", "or_mid", "good", "good_b"]),
+    (81.5, 12.405, PFET, 0.84, 0.15, ["Menable_p", "Mhyst_inv_p"],
+     ["en_b", "en", "vdd", "ov_hyst_on", "hyst_on_b"]),
+    (83.8, 12.405, PFET, 1.68, 0.15, ["Mout_p"], ["ov_good", "good_b", "vdd"]),
+    (85.3, 12.405, "pfet_01v8_hvt", 2, 0.15, DIVIDER_SWITCH,
+     ["top", "en_b", "vdd", "en_b", "top", "en_b", "vdd", "en_b", "top", "en_b", "vdd", "en_b", "top"]),
+]
+OV_LOGIC_TAP = (72.0, 91.0, 4.58)
+
+# the n-well under the source rows, their taps and the p-channel logic, clear of the n-channel row
+OV_WELLS = [(0.07, 0.37, 75.58, 3.44), (0.07, 3.44, 69.18, 15.265), (69.18, 12.225, 91.18, 15.265)]
+
+# met2 tracks, then met1 risers between two tracks of one net
+OV_HYSTERESIS_WIRES = [
+    # string joins at the row ends, and both strings' output to the source switch
+    ("source_lvt_6", "met2", 4.975, "Msource_lvt_5", "Msource_lvt_6"),
+    ("source_lvt_12", "met2", 7.34, "Msource_lvt_11", "Msource_lvt_12"),
+    ("source_lvt_18", "met2", 9.705, "Msource_lvt_17", "Msource_lvt_18"),
+    ("source_lvt_24", "met2", 12.07, "Msource_lvt_23", "Msource_lvt_24"),
+    ("source_out", "met2", 14.37, "Msource_lvt_29", "Msource_standard_14", "Msource_switch"),
+
+    # pbias riser through every row, over the first gate of each lvt row
+    ("pbias", "met1", 13.475, 0.215, 3.58),
+    ("pbias", "met1", 13.475, 3.58, 5.945),
+    ("pbias", "met1", 13.475, 5.945, 8.31),
+    ("pbias", "met1", 13.475, 8.31, 10.675),
+    ("pbias", "met1", 13.475, 10.675, 13.04),
+
+    # rails, the n-taps joined at the left end of every row
+    ("vdd", "met1", 0.4, 3.055, 14.88),
+    ("vdd", "met2", 14.88, 0.4, "Mdump_off_p1", "Msource_on_p0", "Mor_p0", "Menable_p", "Mout_p",
+     "Mdivider_switch_1", "Mdivider_switch_3", "Mdivider_switch_5", 92.0),
+    ("vss", "met2", 4.84, "Msource_dump", "Msource_off_n", "Msource_on_n0", "Msource_on_n2", "Mor_n0", "Mor_n1",
+     "Menable_n", "Mout_n", 94.6),
+
+    # logic channel
+    ("source_off", "met2", 6.955, "Msource_switch", "Msource_off_n", "Msource_off_p", "Mdump_off_n1",
+     "Mdump_off_p1"),
+    ("hyst_on_b", "met2", 6.955, "Msource_on_n0", "Msource_on_p0", "Mhyst_inv_n", "Mhyst_inv_p"),
+    ("top", "met2", 6.955, *DIVIDER_SWITCH, 90.9),
+    ("dump_off", "met2", 7.455, "Msource_dump", "Mdump_off_n0", "Mdump_off_p0"),
+    ("preset_int", "met2", 7.455, "Msource_on_n1", "Msource_on_p1", "Mor_n0", "Mor_p0"),
+    ("good", "met2", 7.455, "Mor_n1", "Mor_p1"),
+    ("ov_hyst_on", "met2", 7.455, "Mhyst_inv_n", "Mhyst_inv_p"),
+    ("source_on", "met2", 7.955, "Msource_off_n", "Msource_off_p", "Msource_on_n0", "Msource_on_n1",
+     "Msource_on_p2"),
+    ("good_b", "met2", 7.955, "Mor_n1", "Mor_p1", "Mout_n", "Mout_p"),
+    ("en", "met2", 8.455, "Mdump_off_n0", "Mdump_off_p0", "Menable_n", "Menable_p"),
+    ("ov_good", "met2", 8.455, "Mout_n", "Mout_p"),
+    ("ladder_top", "met2", 8.955, OV_LADDER_TOP_X, "Msource_switch"),
+    ("en_b", "met2", 8.955, "Msource_on_n2", "Msource_on_p2", "Menable_n", "Menable_p", *DIVIDER_SWITCH),
+]
+
+OV_HYSTERESIS_LANDINGS = {
+    "pbias": [(17.6, 0.215)],
+    "vdd": [(1.6, 14.88), (92.0, 14.88)],
+    "vss": [(94.6, 4.84)],
+    "top": [(90.9, 6.955)],
+    "preset_int": [(78.6, 7.455)],
+    "good": [(80.55, 7.455)],
+    "ov_hyst_on": [(82.85, 7.455)],
+    "en": [(76.0, 8.455)],
+    "ov_good": [(83.95, 8.455)],
+    "ladder_top": [(OV_LADDER_TOP_X, 8.955)],
+}
+
+
+def ovhysteresis(sheet):
+    # source strings and their dummies, each vdd terminal tied to the n-tap above its row
+    for y, tap_y, tap_end, strips in SOURCE_ROWS:
+        gates = []
+        for x, model, w, l, name, first, last, gate, left, right in strips:
+            step = 1 if last >= first else -1
+            devices = [f"{name}{i}" for i in range(first, last + step, step)]
+            nets = [left] + [gate, None] * len(devices)
+            nets[-1] = right
+            mos(sheet, x, y, model, w, l, devices, nets)
+            if gate == "pbias":
+                gates += devices
+        wire(sheet, "pbias", "met2", y - 0.335, *gates)
+        tap(sheet, 0.25, tap_end, tap_y, "n", "vdd", [0.4])
+        for x, model, w, l, name, first, last, gate, left, right in strips:
+            for net, i in ((left, first), (right, last)):
+                if net == "vdd":
+                    strap(sheet, f"{name}{i}", "vdd", tap_y + 0.205)
+
+    # control logic with its p-tap and well
+    for x, y, model, w, l, devices, nets in OV_LOGIC:
+        pmos = model.startswith("pfet")
+        mos(sheet, x, y, model, w, l, devices, nets, top_gates=() if pmos else devices,
+            gap=0.065 if l >= 0.5 else 0.24)
+        rail, rail_y = ("vdd", SOURCE_ROWS[-1][1] + 0.205) if pmos else ("vss", OV_LOGIC_TAP[2] + 0.205)
+        for i, device in enumerate(devices):
+            if rail in (nets[2 * i], nets[2 * i + 2]):
+                strap(sheet, device, rail, rail_y)
+    tap(sheet, *OV_LOGIC_TAP, "p", "vss", [])
+    for well in OV_WELLS:
+        sheet.box("nwell", *well)
+
+    for net, layer, track, *ends in OV_HYSTERESIS_WIRES:
+        wire(sheet, net, layer, track, *ends)
+    return OV_HYSTERESIS_HEIGHT, {net: list(points) for net, points in OV_HYSTERESIS_LANDINGS.items()}
+
+
+def centroids(row=STRING_ROW, groups=STRING_GROUPS):
+    # each group's centroid from the row's centre in slots, each unit weighted by its length
     centre = (len(row) - 1) / 2
+    units = []
+    for index, entry in enumerate(row):
+        if isinstance(entry[0], str):
+            short = entry[0].startswith("Rstep") or entry[0] in ("Rdummy_top", "Rdummy_bottom")
+            units.append((index, entry[0], UNIT_L if short else BIG_L))
+        else:
+            units += [(index, unit[0], UNIT_L) for unit in entry if unit]
     offsets = {}
-    for group, prefix in STRING_GROUPS.items():
-        places = [index for index, (device, _, _) in enumerate(row) if device.startswith(prefix)]
-        offsets[group] = sum(places) / len(places) - centre
+    for group, prefix in groups.items():
+        members = [(index, length) for index, device, length in units if device.startswith(prefix)]
+        offsets[group] = sum(index * length for index, length in members) / sum(length for _, length in members) - centre
     return offsets
 
 
-def write_lef(path, name, regions, pins, width, height):
+def write_lef(path, name, regions, pins, width, height, outputs):
     names = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3"}
     lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', f"MACRO {name}",
              "  CLASS BLOCK ;", f"  FOREIGN {name} 0 0 ;", "  ORIGIN 0 0 ;", f"  SIZE {width:.3f} BY {height:.3f} ;"]
     rect = lambda box: f"        RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;"
     for net in sorted(pins):
         use = {"vdd": "POWER", "vss": "GROUND"}.get(net, "SIGNAL")
-        direction = "OUTPUT" if net == "cmp_good" else "INOUT" if use != "SIGNAL" else "INPUT"
+        direction = "OUTPUT" if net in outputs else "INOUT" if use != "SIGNAL" else "INPUT"
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
         for layer, box in pins[net]:
             lines += [f"      LAYER {names[layer]} ;", rect(box)]
@@ -959,52 +1340,124 @@ PORTS = ["vref", "trim4", "trim3", "trim2", "trim1", "trim0", "hyst_sel", "hyst_
          "pbias", "nbias", "cmp_good", "vdd", "vss"]
 
 
-def main(folder=ROOT / "build"):
-    sheet = Sheet("lgw_core")
+def draw(name, blocks, wires, ports, outputs, width, height, folder):
+    sheet = Sheet(name)
     landings = {}
-    for block, y in ((hysteresis, H), (comparator, C), (string, S)):
-        sheet.origin = (0.0, y)
+    for block, (x, y), rename in blocks:
+        sheet.origin, sheet.rename = (x, y), rename
         _, points = block(sheet)
         for net, xy in points.items():
-            landings.setdefault(net, set()).update((snap(x), snap(y + py)) for x, py in xy)
-    sheet.origin = (0.0, 0.0)
+            landings.setdefault(rename.get(net, net), set()).update((snap(x + px), snap(y + py)) for px, py in xy)
+    sheet.origin, sheet.rename = (0.0, 0.0), {}
+    vss_rail, vdd_rail = RAIL / 2, height - RAIL / 2
 
     # every met3 end meets a landing of its net or a met2 wire of this list
-    tracks = {(net, snap(track)) for net, layer, track, *_ in CELL_WIRES if layer == "met2"}
-    for net, layer, track, *ends in CELL_WIRES:
+    tracks = {(net, snap(track)) for net, layer, track, *_ in wires if layer == "met2"}
+    for net, layer, track, *ends in wires:
         if layer == "met3":
             for y in ends:
                 assert (snap(track), snap(y)) in landings.get(net, ()) or (net, snap(y)) in tracks \
-                    or y in (VSS_RAIL, VDD_RAIL), f"{net} met3 at x {track} ends on nothing at y {y}"
+                    or y in (vss_rail, vdd_rail), f"{net} met3 at x {track} ends on nothing at y {y}"
         wire(sheet, net, layer, track, *ends)
 
     # rails and edge pins
-    for net, y1 in (("vss", 0.0), ("vdd", HEIGHT - RAIL)):
+    for net, y1 in (("vss", 0.0), ("vdd", height - RAIL)):
         for layer in ("met2", "met3"):
-            port(sheet, net, layer, 0.0, y1, WIDTH, y1 + RAIL)
-        for i in range(42):
+            port(sheet, net, layer, 0.0, y1, width, y1 + RAIL)
+        for i in range(int((width - 2.0) / 2.0) + 1):
             sheet.square("via2", 1.0 + 2.0 * i, y1 + RAIL / 2, 0.1)
-    for net, layer, track, start, end in CELL_WIRES:
-        if layer == "met2" and (EDGE in (start, end) or WIDTH - EDGE in (start, end)):
-            x = 0.0 if start == EDGE else WIDTH - 0.5
+    for net, layer, track, start, end in wires:
+        if layer == "met2" and (EDGE in (start, end) or width - EDGE in (start, end)):
+            x = 0.0 if start == EDGE else width - 0.5
             port(sheet, net, "met2", x, track - 0.15, x + 0.5, track + 0.15)
-    sheet.box("boundary", 0.0, 0.0, WIDTH, HEIGHT)
+    sheet.box("boundary", 0.0, 0.0, width, height)
 
     layout, cell, regions = build(sheet)
     named = {net for net, *_ in sheet.pins}
-    assert named == set(PORTS), f"ports without a pin: {set(PORTS) - named}"
+    assert named == set(ports), f"ports without a pin: {set(ports) - named}"
     box = cell.dbbox()
-    assert [round(v, 3) for v in (box.left, box.bottom, box.right, box.top)] == [0.0, 0.0, WIDTH, HEIGHT], box
+    assert [round(v, 3) for v in (box.left, box.bottom, box.right, box.top)] == [0.0, 0.0, width, height], box
     (folder / "gds").mkdir(parents=True, exist_ok=True)
-    layout.write(str(folder / "gds" / "lgw_core.gds"))
+    layout.write(str(folder / "gds" / f"{name}.gds"))
     pins = {}
     for net, layer, box in sheet.pins:
         pins.setdefault(net, []).append((layer, box))
-    write_lef(folder / "lef" / "lgw_core.lef", "lgw_core", regions, pins, WIDTH, HEIGHT)
+    write_lef(folder / "lef" / f"{name}.lef", name, regions, pins, width, height, outputs)
+    print(f"{name} {width:.2f} x {height:.2f} um, {width * height:.0f} um²")
 
-    print(f"lgw_core {WIDTH:.2f} x {HEIGHT:.2f} um, {WIDTH * HEIGHT:.0f} um²")
+
+def core(folder):
+    blocks = [(hysteresis, (0.0, H), {}), (comparator, (0.0, C), {}), (string, (0.0, S), {})]
+    draw("lgw_core", blocks, CELL_WIRES, PORTS, {"cmp_good"}, WIDTH, HEIGHT, folder)
     for group, offset in centroids().items():
         print(f"{group} centroid {offset:+.2f} slots from the string row's centre")
+
+
+# The overvoltage cell, as lgw_core's, with the comparator centred on the cell so that the tap and
+# vref lines are mirror images about its pair's axis. The comparator's inputs are exchanged: its
+# tap input takes vref and its vref input the overvoltage tap.
+OV_WIDTH = 95.2
+OV_COMPARATOR_X = (OV_WIDTH - WIDTH) / 2
+OV_H, OV_C, OV_S = 1.8, 21.0, 33.0
+OV_HEIGHT = round(OV_S + OV_STRING_HEIGHT + 1.6, 3)
+OV_VDD_RAIL = OV_HEIGHT - RAIL / 2
+
+OV_CELL_WIRES = [
+    # over the hysteresis block
+    ("vdd", "met2", 17.7, 1.6, 7.8), ("good", "met2", 17.7, 11.95, 80.55), ("vdd", "met2", 17.7, 87.8, 92.0),
+    ("vss", "met2", 18.4, 0.6, 6.8), ("vss", "met2", 18.4, 88.8, 94.6),
+    ("nbias", "met2", 19.1, EDGE, 20.9), ("preset_int", "met2", 19.1, 78.6, OV_WIDTH - EDGE),
+    ("pbias", "met2", 19.8, EDGE, 22.2), ("ov_hyst_on", "met2", 19.8, 82.85, OV_WIDTH - EDGE),
+    ("en", "met2", 20.5, EDGE, 76.0), ("ov_good", "met2", 20.5, 83.95, OV_WIDTH - EDGE),
+
+    # over the comparator, tap's half ending open at the left edge
+    ("tap", "met2", 31.4, EDGE + 0.5, OV_TAP_X), ("vref", "met2", 31.4, 48.88, OV_WIDTH - EDGE),
+    ("top", "met2", 32.1, 3.8, 90.9),
+    ("vss", "met2", 32.8, 65.0, 93.6),
+
+    # supplies
+    ("vss", "met3", 0.6, VSS_RAIL, 18.4), ("vss", "met3", 6.8, 18.4, OV_C + 0.34),
+    ("vss", "met3", 94.6, VSS_RAIL, OV_H + 4.84), ("vss", "met3", 94.6, OV_H + 4.84, 18.4),
+    ("vss", "met3", 88.8, 18.4, OV_C + 0.34),
+    ("vss", "met3", 2.4, 18.4, OV_S + 0.5), ("vss", "met3", 93.6, 18.4, 32.8), ("vss", "met3", 93.6, 32.8, OV_S + 0.5),
+    ("vss", "met3", 65.0, 32.8, OV_S + 2.64),
+    ("vdd", "met3", 1.6, OV_H + 14.88, 17.7), ("vdd", "met3", 92.0, OV_H + 14.88, 17.7),
+    ("vdd", "met3", 7.8, 17.7, OV_C + 8.625), ("vdd", "met3", 7.8, OV_C + 8.625, OV_VDD_RAIL),
+    ("vdd", "met3", 87.8, 17.7, OV_C + 8.625), ("vdd", "met3", 87.8, OV_C + 8.625, OV_VDD_RAIL),
+    ("vdd", "met3", 62.1, OV_S + 9.58, OV_VDD_RAIL),
+
+    # bias, enable and the comparator's output
+    ("nbias", "met3", 20.9, 19.1, OV_C + 3.535),
+    ("pbias", "met3", 17.6, OV_H + 0.215, 19.8), ("pbias", "met3", 22.2, 19.8, OV_C + 5.665),
+    ("en", "met3", 76.0, OV_H + 8.455, 20.5), ("en", "met3", 10.55, 20.5, OV_C + 3.035),
+    ("good", "met3", 80.55, OV_H + 7.455, 17.7), ("good", "met3", 11.95, 17.7, OV_C + 4.535),
+
+    # hysteresis controls and output
+    ("preset_int", "met3", 78.6, OV_H + 7.455, 19.1), ("ov_hyst_on", "met3", 82.85, OV_H + 7.455, 19.8),
+    ("ov_good", "met3", 83.95, OV_H + 8.455, 20.5),
+
+    # string ends, and the comparator's inputs
+    ("ladder_top", "met3", OV_LADDER_TOP_X, OV_H + 8.955, OV_S + UPPER_TRACK),
+    ("top", "met3", 90.9, OV_H + 6.955, 32.1), ("top", "met3", 3.8, 32.1, OV_S + JUMP_TRACK),
+    ("tap", "met3", OV_TAP_X, OV_C + 3.535, 31.4), ("tap", "met3", OV_TAP_X, 31.4, OV_S + 12.18),
+    ("vref", "met3", 48.88, OV_C + 8.125, 31.4),
+]
+OV_PORTS = ["vref", "ovtrim4", "ovtrim3", "ovtrim2", "ovtrim1", "ovtrim0", "ov_hyst_on", "preset_int", "en",
+            "pbias", "nbias", "ov_good", "vdd", "vss"]
+
+
+def ovcore(folder):
+    blocks = [(ovhysteresis, (0.0, OV_H), {}),
+              (comparator, (OV_COMPARATOR_X, OV_C), {"tap": "vref", "vref": "tap"}),
+              (ovstring, (0.0, OV_S), {})]
+    draw("lgw_ovcore", blocks, OV_CELL_WIRES, OV_PORTS, {"ov_good"}, OV_WIDTH, OV_HEIGHT, folder)
+    for group, offset in centroids(OV_STRING_ROW, OV_STRING_GROUPS).items():
+        print(f"{group} centroid {offset:+.2f} slots from the string row's centre")
+
+
+def main(folder=ROOT / "build"):
+    core(folder)
+    ovcore(folder)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
+import math
 import os
+import sys
 from pathlib import Path
 
 import klayout.lay as lay
@@ -7,8 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 PROPERTIES = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 SHOWN = {"64/20", "65/20", "65/44", "66/20", "66/13", "67/20", "68/20", "69/20", "70/20"}
 
+cell = sys.argv[1] if len(sys.argv) > 1 else "lgw_core"
 view = lay.LayoutView()
-view.load_layout(str(ROOT / "build/gds/lgw_core.gds"), True)
+view.load_layout(str(ROOT / f"build/gds/{cell}.gds"), True)
 view.load_layer_props(str(PROPERTIES))
 view.max_hier()
 
@@ -19,6 +22,7 @@ for layer in view.each_layer():
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-output = ROOT / "doc/lgw_core.png"
-view.save_image(str(output), 900, 925)
+box = view.active_cellview().cell.dbbox()
+output = ROOT / f"doc/{cell}.png"
+view.save_image(str(output), 900, math.ceil(900 * box.height() / box.width()))
 print(f"{output.relative_to(ROOT)} {output.stat().st_size // 1024} kB")
