@@ -97,6 +97,14 @@ Mdummy_standard_0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.5
 Mdummy_standard_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Mdummy_lvt_0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Mdummy_lvt_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Mdummy_lvt_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Mdummy_lvt_3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Mdummy_lvt_4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Mdummy_lvt_5 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Mdummy_lvt_6 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Mdummy_lvt_7 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Mdummy_lvt_8 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Mdummy_lvt_9 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output, sized for a buf_2 input and 20 fF
 Mor_n0 good_b preset_int vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -105,11 +113,5 @@ Mor_p0 or_mid preset_int vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 a
 Mor_p1 good_b good or_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Mout_n ov_good good_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Mout_p ov_good good_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-
-* estimated wire loads
-Cwire_tap tap vss 3f
-Cwire_ladder_top ladder_top vss 3f
-Cwire_source_out source_out vss 2f
-Cwire_ov_good ov_good vss 2f
 
 .ends lgw_ovcore

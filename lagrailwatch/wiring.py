@@ -62,10 +62,10 @@ def mismatch(first, second):
     return abs(first - second) / min(first, second)
 
 
-def main():
+def main(cell=CELL):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        total = wiring_farads((folder / "cells.spice").read_text())
+        total = wiring_farads((folder / "cells.spice").read_text(), cell=cell)
     except (OSError, WiringError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
@@ -80,4 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(*sys.argv[1:2]))

@@ -1340,7 +1340,7 @@ PORTS = ["vref", "trim4", "trim3", "trim2", "trim1", "trim0", "hyst_sel", "hyst_
          "pbias", "nbias", "cmp_good", "vdd", "vss"]
 
 
-def draw(name, blocks, wires, ports, outputs, width, height, folder):
+def draw(name, blocks, wires, ports, outputs, width, height, folder, stubs=()):
     sheet = Sheet(name)
     landings = {}
     for block, (x, y), rename in blocks:
@@ -1359,6 +1359,10 @@ def draw(name, blocks, wires, ports, outputs, width, height, folder):
                 assert (snap(track), snap(y)) in landings.get(net, ()) or (net, snap(y)) in tracks \
                     or y in (vss_rail, vdd_rail), f"{net} met3 at x {track} ends on nothing at y {y}"
         wire(sheet, net, layer, track, *ends)
+
+    # met3 lines that end open, drawn without a via at either end
+    for net, layer, track, y1, y2 in stubs:
+        sheet.box(layer, track - 0.2, y1 - 0.2, track + 0.2, y2 + 0.2)
 
     # rails and edge pins
     for net, y1 in (("vss", 0.0), ("vdd", height - RAIL)):
@@ -1442,15 +1446,28 @@ OV_CELL_WIRES = [
     ("tap", "met3", OV_TAP_X, OV_C + 3.535, 31.4), ("tap", "met3", OV_TAP_X, 31.4, OV_S + 12.18),
     ("vref", "met3", 48.88, OV_C + 8.125, 31.4),
 ]
+# vref's line runs on past its channel as long as the tap's line from its landing to the tree
+OV_CELL_STUBS = [("vref", "met3", 48.88, 31.4, OV_S + 12.18 + 8.125 - 3.535)]
 OV_PORTS = ["vref", "ovtrim4", "ovtrim3", "ovtrim2", "ovtrim1", "ovtrim0", "ov_hyst_on", "preset_int", "en",
             "pbias", "nbias", "ov_good", "vdd", "vss"]
+
+
+# The comparator's poly plate takes vref here, while tap takes the clamp and the longer line to the
+# tree, so this core lengthens the plate to the right by a piece in the comparator's frame.
+OV_PLATE = (46.8, 7.96, 54.8, 8.9)
+
+
+def ovplate(sheet):
+    sheet.box("poly", *OV_PLATE)
+    return 0.0, {}
 
 
 def ovcore(folder):
     blocks = [(ovhysteresis, (0.0, OV_H), {}),
               (comparator, (OV_COMPARATOR_X, OV_C), {"tap": "vref", "vref": "tap"}),
+              (ovplate, (OV_COMPARATOR_X, OV_C), {}),
               (ovstring, (0.0, OV_S), {})]
-    draw("lgw_ovcore", blocks, OV_CELL_WIRES, OV_PORTS, {"ov_good"}, OV_WIDTH, OV_HEIGHT, folder)
+    draw("lgw_ovcore", blocks, OV_CELL_WIRES, OV_PORTS, {"ov_good"}, OV_WIDTH, OV_HEIGHT, folder, OV_CELL_STUBS)
     for group, offset in centroids(OV_STRING_ROW, OV_STRING_GROUPS).items():
         print(f"{group} centroid {offset:+.2f} slots from the string row's centre")
 

@@ -61,10 +61,39 @@ def test_centroid_follows_the_table():
     assert layout.centroids(moved)["upper"] == pytest.approx(layout.centroids()["upper"] + 1 / 20)
 
 
-def test_every_pin_of_the_drawn_core_lies_on_its_edge(tmp_path):
-    layout.main(tmp_path)
-    text = (tmp_path / "lef" / "lgw_core.lef").read_text()
+def test_overvoltage_string_groups_centred_within_one_pitch():
+    offsets = layout.centroids(layout.OV_STRING_ROW, layout.OV_STRING_GROUPS)
+    assert set(offsets) == {"upper", "lower", "ladder"}
+    assert all(abs(offset) < 1 for offset in offsets.values()), offsets
+
+
+def test_overvoltage_centroid_weighs_units_by_length():
+    row = layout.OV_STRING_ROW[:]
+    row[54], row[55] = row[55], row[54]
+    upper = lambda table: layout.centroids(table, layout.OV_STRING_GROUPS)["upper"]
+    shift = -layout.UNIT_L / (28 * layout.BIG_L + 3 * layout.UNIT_L)
+    assert upper(row) - upper(layout.OV_STRING_ROW) == pytest.approx(shift)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("layout")
+    layout.main(folder)
+    return folder
+
+
+def test_every_pin_of_the_drawn_core_lies_on_its_edge(built):
+    text = (built / "lef" / "lgw_core.lef").read_text()
     pins = re.findall(r"^\s*PIN (\S+)", text, re.MULTILINE)
     assert set(pins) == {"vref", "trim4", "trim3", "trim2", "trim1", "trim0", "hyst_sel", "hyst_on",
                          "preset_int", "en", "pbias", "nbias", "cmp_good", "vdd", "vss"}
     assert pins_off_the_edge(text) == []
+
+
+def test_every_pin_of_the_overvoltage_core_lies_on_its_edge(built):
+    text = (built / "lef" / "lgw_ovcore.lef").read_text()
+    pins = re.findall(r"^\s*PIN (\S+)", text, re.MULTILINE)
+    assert set(pins) == {"vref", "ovtrim4", "ovtrim3", "ovtrim2", "ovtrim1", "ovtrim0", "ov_hyst_on",
+                         "preset_int", "en", "pbias", "nbias", "ov_good", "vdd", "vss"}
+    assert pins_off_the_edge(text) == []
+    assert "PIN ov_good\n    DIRECTION OUTPUT ;" in text

@@ -4,6 +4,7 @@ from scripts import ROOT
 from lagrailwatch import wiring
 
 NETLIST = (ROOT / "tests" / "cases" / "wiring_core.spice").read_text()
+OVCORE = (ROOT / "tests" / "cases" / "wiring_ovcore.spice").read_text()
 
 
 def test_sums_each_net_in_its_cell_only():
@@ -51,3 +52,17 @@ def test_main_fails_beyond_the_limit(tmp_path, monkeypatch, capsys):
     assert "tap_vref_mismatch_pct = 29.4" in capsys.readouterr().out
     (tmp_path / "cells.spice").write_text(NETLIST.replace("1.2e-15", "1.6e-15"))
     assert wiring.main() == 0
+
+
+def test_sums_the_named_cell():
+    total = wiring.wiring_farads(OVCORE, cell="lgw_ovcore")
+    assert total["tap"] == pytest.approx(1.9e-15)
+    assert total["vref"] == pytest.approx(1.85e-15)
+
+
+def test_main_judges_the_cell_it_is_given(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "cells.spice").write_text(OVCORE)
+    assert wiring.main("lgw_ovcore") == 0
+    assert "tap_wiring_ff = 1.900" in capsys.readouterr().out
+    assert wiring.main() == 1
