@@ -77,6 +77,7 @@ test: rtl venv
 
 signoff: rtl layout bias
 	signoff run signoff/lgw_core.toml
+	signoff run signoff/lgw_ovcore.toml
 	signoff run $(CONFIG)
 
 check: test signoff

@@ -523,7 +523,22 @@ dummies at each end, and the tap tree sits under the ladder. The comparator's lv
 ABBA quad with dummies in a well and n-tap ring of its own, over its mirror load in ABBA fingers
 with dummies, and a p-tap ring guards the whole comparator. The hysteresis sink strings are
 interleaved in nine rows with a dummy at each end of each row. In CI the cell is clean in DRC,
-matches its schematic in LVS and passes the LEF check. The other blocks are not drawn.
+matches its schematic in LVS and passes the LEF check.
+
+.. figure:: lgw_ovcore.png
+
+   lgw_ovcore as drawn by ``layout/lgw_core.py``.
+
+lgw_ovcore is 95.20 by 78.10 um, 7435 um², drawn by the same script from tables of its own, with
+lgw_core's comparator block and tap tree. Its resistor row holds the big units singly and the
+ladder-sized units two to a slot, one over the other, so that each ladder step is the two units of
+one slot in parallel. The upper and lower string units interleave on both sides of the ladder, with
+two dummies at each end of the row. The comparator's inputs are exchanged, and tap and vref reach
+it as mirror images about the pair's axis. The hysteresis source's standard and lvt strings lie in
+rows with a dummy at each end of each row, beside the control logic. In the sign-off run of
+``signoff/lgw_ovcore.toml`` at commit 68472d5 the cell is clean in DRC, matches its schematic in
+LVS and passes the LEF check, and the extracted wiring of its inputs is 17.86 fF on tap and
+17.97 fF on vref. The other blocks are not drawn.
 
 .. list-table:: lgw_core pins
    :header-rows: 1
@@ -537,6 +552,25 @@ matches its schematic in LVS and passes the LEF check. The other blocks are not 
    * - Right
      - met2
      - hyst_sel, preset_int, hyst_on, cmp_good
+   * - Top
+     - met2 and met3 rail
+     - vdd
+   * - Bottom
+     - met2 and met3 rail
+     - vss
+
+.. list-table:: lgw_ovcore pins
+   :header-rows: 1
+
+   * - Edge
+     - Layer
+     - Pins
+   * - Left
+     - met2
+     - ovtrim0 to ovtrim4, nbias, pbias, en
+   * - Right
+     - met2
+     - vref, preset_int, ov_hyst_on, ov_good
    * - Top
      - met2 and met3 rail
      - vdd

@@ -161,6 +161,24 @@ Miller coupling of first and second
    kick at each decision. Second now runs one track lower with mirror between it and the clamp,
    and the couplings are 1.34 fF to first and 0.12 fF to vref.
 
+Source rows outside their well
+   Drawn alone, the source and control block of lgw_ovcore failed Magic's nwell.4, diff/tap.10
+   (109 marks), LU.3 (44 marks), nwell.1 and hvi.5. The tap routine draws no well, and each
+   p-channel diffusion had only a well of its own, so the n-taps above the source rows stood in
+   the substrate and every row's well was an island without a tap. The block now draws one
+   n-well under the source rows, their taps and the p-channel logic, at least 1.8 um from the
+   n-channel row.
+
+Inputs unequal in the overvoltage core
+   lgw_ovcore takes the comparator's inputs exchanged, so its tap carries the clamp's field poly
+   and the long line from the comparator up to the tree, and vref carries the 8 um plate and a
+   short line up to its channel. ``signoff extract`` of the first whole placement gave 17.82 fF on
+   tap against 13.27 fF on vref (34.3 %, summed as the ovcore bench's post script sums them).
+   vref's line now runs on past its channel, open, for as long as tap's line from its landing to
+   the tree, which gave 17.86 against 15.82 fF (12.9 %). The overvoltage core then adds 8 um of
+   poly to the plate, which gives vref the 16 um plate that balanced the clamp in the comparator
+   drawn alone. tap carries 17.86 fF and vref 17.97 fF (0.6 %).
+
 Overvoltage core
 ----------------
 

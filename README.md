@@ -163,17 +163,20 @@ crossings on the first stack, outside CI, and read the same switch points as at 
 notes, Detector thresholds with the stack). The rail detector and the reference detector have
 since been rebuilt for the skewed process corners, and neither has been run at the crossings.
 
-## Drawn core
+## Drawn cores
+
+`layout/lgw_core.py` draws both cores, lgw_core and lgw_ovcore, with the klayout.db module in one
+run. For each it writes `build/gds/CELL.gds` and, from the same shapes, `build/lef/CELL.lef`, which
+the core's configuration names in its lef key. The script is the placement. Each block is a typed
+table of strips with their rows and columns, followed by a typed wire list of net, layer, track
+and ends, and the script reads no netlist. In both cores, from the top, are the resistor row with
+the tap tree under its ladder, the comparator, and the hysteresis and control block. The vdd rail
+runs along the top edge and the vss rail along the bottom, each in met2 and met3. The pictures are
+drawn from the GDS by `layout/render.py` (`make render`).
+
+### lgw_core
 
 ![lgw_core as drawn](doc/lgw_core.png)
-
-`layout/lgw_core.py` draws lgw_core with the klayout.db module and writes
-`build/gds/lgw_core.gds` and, from the same shapes, `build/lef/lgw_core.lef`, which
-`signoff/lgw_core.toml` names in its lef key. The script is the placement. Each block is a typed
-table of strips with their rows and columns, followed by a typed wire list of net, layer, track
-and ends, and the script reads no netlist. From the top are the resistor row with the tap tree
-under its ladder, the comparator, and the hysteresis and control block. The vdd rail runs along
-the top edge and the vss rail along the bottom, each in met2 and met3.
 
 | Structure | Arrangement |
 |---|---|
@@ -190,8 +193,30 @@ The cell is 85.60 by 87.90 um, and lgw_core.area_um2 is 7524 um² against a targ
 check, and its planted fault (tests/faults/open_tap_gate.patch, which leaves one device of the
 input pair off the tap line) fails LVS as it must. The core bench prints the extracted wiring
 capacitance of the comparator's two inputs, 14.15 fF on tap and 14.08 fF on vref, and fails if
-they differ by more than 10 %. The picture is drawn from the GDS by `layout/render.py`
-(`make render`).
+they differ by more than 10 %.
+
+### lgw_ovcore
+
+![lgw_ovcore as drawn](doc/lgw_ovcore.png)
+
+lgw_ovcore has blocks and tables of its own. Its comparator is lgw_core's comparator block with
+the tap and vref nets exchanged, as the schematic exchanges the instance's inputs, and its tap
+tree is lgw_core's tree with its select lines on ovtrim.
+
+| Structure | Arrangement |
+|---|---|
+| Resistor row | 78 slots on lgw_core's 1.2 um pitch. 43 slots hold one big res_high_po unit each and 35 hold two ladder-sized units, one over the other with their poly 0.5 um apart. Each ladder step is the two units of one slot in parallel, with the odd taps between them and the even taps at both ends. Two shorted big units stand at each end of the row, two shorted ladder units at the ladder's foot and two beside the three fine units at its top. The upper and lower string units interleave on both sides. The script prints each group's centroid offset from the row's centre, each unit weighted by its length and the fine units counted in the upper group (upper and lower -0.41 slot, ladder -0.50 slot), and `tests/test_layout.py` holds each under one slot |
+| Tap tree | lgw_core's tree, three slots to the right and 5.62 um lower, under the stacked ladder |
+| Input pair and mirror | lgw_core's comparator, centred on the cell. tap and vref reach it as mirror images about the pair's axis, and vref's line runs on, open, for as long as tap's line from its landing up to the tree. The poly plate, which carries vref here, is 16 um long against 8 um in lgw_core |
+| Hysteresis source | The standard string in one row of 15 units and the lvt string in five rows of six beside the control logic, each row with a shorted dummy of its own size at both ends, in one n-well under the rows' n-taps |
+| Guard | lgw_core's p-tap ring around the comparator and n-tap rings around its PMOS wells |
+| Pins | ovtrim0 to ovtrim4, nbias, pbias and en on met2 at the left edge, vref, preset_int, ov_hyst_on and ov_good at the right edge |
+
+The cell is 95.20 by 78.10 um, and lgw_ovcore.area_um2 is 7435 um² against a target of
+10,000 um². In `signoff run signoff/lgw_ovcore.toml` at commit 68472d5 it is clean in DRC,
+matches its schematic in LVS, passes the LEF check and meets ovcore_hysteresis on its extraction
+with 28.84 mV at ss_cold, 33.71 mV at tt and 37.98 mV at ff_hot. The ovcore bench's post script
+prints 17.86 fF of extracted wiring on tap and 17.97 fF on vref, 0.6 % apart.
 
 ## Ports
 
@@ -218,24 +243,24 @@ The project needs these tools on the path: `signoff` (the sign-off command), ngs
 XSPICE code models and the Icarus shim `ivlng`, Icarus Verilog 13, OpenROAD and Yosys with its
 slang front end, GNU Make, Python 3.11, the SKY130 kit under `$PDK_ROOT` and OpenROAD-flow-scripts
 under `$FLOW_HOME`. The make targets build a virtual environment in `build/venv` from the pinned
-packages of `requirements.txt`, which holds pytest, the klayout Python module that draws the core
+packages of `requirements.txt`, which holds pytest, the klayout Python module that draws the cores
 and matplotlib for the plots, so a new clone needs no other set-up. The project's sign-off is
-`signoff run signoff/lagrailwatch.toml` for the macro and `signoff run signoff/lgw_core.toml` for
-the drawn core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+`signoff run signoff/lagrailwatch.toml` for the macro, and `signoff run signoff/lgw_core.toml` and
+`signoff run signoff/lgw_ovcore.toml` for the drawn cores. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the trim logic for d_cosim (`build/rtl/trim_harness.vvp`), draws the core (`build/gds/lgw_core.gds` with its LEF `build/lef/lgw_core.lef`) and writes the netlist copy of lgw_bias that the core's configuration simulates |
+| `make` | Builds the trim logic for d_cosim (`build/rtl/trim_harness.vvp`), draws both cores (`build/gds/lgw_core.gds` and `build/gds/lgw_ovcore.gds` with their LEFs in `build/lef/`) and writes the netlist copy of lgw_bias that the core's configuration simulates |
 | `make test` | Runs the pytest tests (the README's test command) |
 | `make demo` | Runs the whole-circuit bench at tt into `build/demo` and draws its waveforms to `build/demo.png` |
 | `make trimbench` | Runs the Icarus benches of the trim logic into `build/trimbench` and fails unless both counts are 0 |
 | `make flow` | Runs the OpenROAD flow of lgw_trim in `build/flow` and prints its slack and route violations |
 | `make records` | Writes the model's records of the trim transfer and the trip spread, and draws `doc/trim_records.png`, outside CI |
-| `make check` | Runs the tests and both sign-offs |
-| `make render` | Draws `doc/lgw_core.png` from the GDS |
+| `make check` | Runs the tests and the three sign-offs |
+| `make render` | Draws `doc/lgw_core.png` and `doc/lgw_ovcore.png` from the GDS |
 | `make crossings` | Runs each block's shortest bench at the crossings and writes `doc/crossings.rst`, outside CI |
 | `make qcrit-curve` | Sweeps the 6T cell's Qcrit from 1.20 to 1.98 V at tt, ss_cold and ff_hot, draws `doc/qcrit_curve.png`, writes its figures to `build/plots/qcrit_curve.csv` and prints the ratio at each corner, outside CI |
 | `make oxide` | Runs the oxide-degradation record of the 6T cell at four corners into `build/plots/oxide`, draws `doc/qcrit_oxide.png`, writes its figures to `build/plots/qcrit_oxide.csv` and prints K_margin and V_opt at each corner, outside CI |
@@ -249,7 +274,7 @@ SIGNOFF_HEADER and SIGNOFF_NETLIST name a model header and the cell netlist.
 | Folder | Content |
 |---|---|
 | cells/ | One SPICE subcircuit a file, with the top `lagrailwatch`. `lgw_divider.sp` is typed out by `lgw_divider.py` |
-| layout/ | `lgw_core.py`, the klayout.db script that draws the core and writes its LEF, and `render.py`, which draws its picture |
+| layout/ | `lgw_core.py`, the klayout.db script that draws both cores and writes their LEFs, and `render.py`, which draws either core's picture |
 | benches/ | ngspice decks, the trim bench command, the bench fixture, the bench model of the trim store, and the Icarus benches of the trim logic with their command |
 | rtl/ | lgw_trim in SystemVerilog |
 | model/ | The real-number model `lgw_model.sv` and its Icarus benches for the falling trip and the trip spread |
@@ -257,6 +282,6 @@ SIGNOFF_HEADER and SIGNOFF_NETLIST name a model header and the cell netlist.
 | plots/ | The scripts and configuration behind the Qcrit curve and the demo picture |
 | lagrailwatch/ | The Qcrit bisection, the model bench with its parameter extraction, the model's records, and the reader of each run's CPU time |
 | crossings/ | The crossing corners and the script behind `make crossings` |
-| signoff/ | Both configurations, the copies of the locked limits, and the list of open items |
+| signoff/ | The configurations of the macro and of both drawn cores, the copies of the locked limits, and the list of open items |
 | tests/ | pytest tests, tests/cases/ for inputs written here, tests/faults/ for planted faults |
 | doc/ | The datasheet, design review table, design notes, the crossings record and the pictures |
