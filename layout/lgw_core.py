@@ -1398,7 +1398,7 @@ def core(folder):
 
 
 # The overvoltage cell, as lgw_core's, with the comparator centred on the cell so that the tap and
-# vref lines are mirror images about its pair's axis. The comparator's inputs are exchanged: its
+# vref lines are mirror images about its pair's axis. The comparator's inputs are exchanged, so its
 # tap input takes vref and its vref input the overvoltage tap.
 OV_WIDTH = 95.2
 OV_COMPARATOR_X = (OV_WIDTH - WIDTH) / 2
