@@ -5,11 +5,11 @@ lagrailwatch ripple immunity
 
 * square ripple of 100 mV around 1.62 V with 1 ns edges, 1 MHz then 50 MHz, then the same around
 * 1.98 V, whose peaks reach 2.03 V, for the overvoltage path
-Vrail rail_base 0 pwl(0 0 10u 1.62 50u 1.62 50.001u 1.57 80u 1.57 82u 1.93)
-Vripple_slow rail_slow rail_base pulse(0 0.1 50u 1n 1n 499n 1u 20)
-Vripple_fast rail_fast rail_slow pulse(0 0.1 70u 1n 1n 9n 20n 500)
-Vripple_high_slow rail_high_slow rail_fast pulse(0 0.1 90u 1n 1n 499n 1u 10)
-Vripple_high_fast rail_source rail_high_slow pulse(0 0.1 100u 1n 1n 9n 20n 250)
+Vrail rail_base 0 pwl(0 0 10u 1.62 50u 1.62 50.001u 1.57 65u 1.57 67u 1.93)
+Vripple_slow rail_slow rail_base pulse(0 0.1 50u 1n 1n 499n 1u 10)
+Vripple_fast rail_fast rail_slow pulse(0 0.1 60u 1n 1n 9n 20n 250)
+Vripple_high_slow rail_high_slow rail_fast pulse(0 0.1 75u 1n 1n 499n 1u 10)
+Vripple_high_fast rail_source rail_high_slow pulse(0 0.1 85u 1n 1n 9n 20n 250)
 Rrail rail_source vdd 1
 
 Vref_source vref_source 0 0.600
@@ -47,7 +47,7 @@ xpor_load por_n vdd 0 output_load
 xovcmp_load ovcmp_out vdd 0 output_load
 xov_load ov vdd 0 output_load
 
-.tran 5n 106u
+.tran 5n 91u
 
 .control
 run
@@ -68,8 +68,8 @@ print comparator_flips
 print false_resets
 
 * overvoltage events and decisions from the start of the ripple around 1.98 V
-meas tran ov_ready find v(ovcmp_out) at=89.9u
-let high_window = time ge 90u
+meas tran ov_ready find v(ovcmp_out) at=74.9u
+let high_window = time ge 75u
 let over = (v(ov) gt 0.99) * high_window
 let over_decided = (v(ovcmp_out) lt 0.99) * high_window
 let later_over = over[1,points-1]

@@ -444,14 +444,14 @@ def string(sheet):
     }
 
 
-def tree(sheet, left, tap_x):
+def tree(sheet, left, tap_x, rows=TREE):
     # The tap tree and its select inverters under the ladder. The select lines run out to the
     # cell's left edge, at x = left in the sheet's frame, and the tree's output runs to tap_x.
 
     # tree rows, each over its two gate lines and the track that joins it to the next level
     inputs = [f"tap{k}" for k in range(31)] + ["ladder_top"]
     gates = {}
-    for level, y, centres, offset, left_gate, right_gate in TREE:
+    for level, y, centres, offset, left_gate, right_gate in rows:
         outputs = [f"branch{level}_{j}" for j in range(len(centres))] if level < 5 else ["tap"]
         for j, centre in enumerate(centres):
             mos(sheet, slot(centre) - offset - 0.15, y, "nfet_01v8_lvt", 0.42, 0.5,
@@ -482,7 +482,7 @@ def tree(sheet, left, tap_x):
 
     # li spines tie every tree row's p-tap to the one under the inverters
     for x in (TREE_LEFT + 0.125, TREE_RIGHT - 0.125):
-        sheet.box("li", x - 0.085, INVERTER_N - 0.66, x + 0.085, TREE[0][1] + 1.08)
+        sheet.box("li", x - 0.085, INVERTER_N - 0.66, x + 0.085, rows[0][1] + 1.08)
 
     # select lines along their tree rows, up from the inverters and out to the cell's edge
     for bit, _, input_x, output_x in INVERTERS:
@@ -497,8 +497,8 @@ def tree(sheet, left, tap_x):
     # supplies and the tap's way down
     wire(sheet, "vdd", "met2", INVERTER_P + 2.4, "inverter_tap", 58.5)
     wire(sheet, "vss", "met2", INVERTER_N - 1.5, "tree_tap", TREE_RIGHT - 1.4)
-    wire(sheet, "tap", "met2", TREE[-1][1] - 2.4, "Msel5_0", tap_x)
-    return {"tap": [(tap_x, TREE[-1][1] - 2.4)], "vdd": [(58.5, INVERTER_P + 2.4)],
+    wire(sheet, "tap", "met2", rows[-1][1] - 2.4, "Msel5_0", tap_x)
+    return {"tap": [(tap_x, rows[-1][1] - 2.4)], "vdd": [(58.5, INVERTER_P + 2.4)],
             "vss": [(TREE_RIGHT - 1.4, INVERTER_N - 1.5)]}
 
 
@@ -646,6 +646,16 @@ OV_STRING_STRAPS = [
 # select lines on ovtrim. Its output lands straight over the comparator's input that takes the tap.
 OV_TREE_SHIFT = (3 * PITCH, OV_LOWER - LADDER)
 OV_SELECT = {f"trim{bit}{suffix}": f"ovtrim{bit}{suffix}" for bit in range(5) for suffix in ("", "_b")}
+
+# The overvoltage tree is lgw_core's tree with a table of its own, so that a change to one core's
+# tree leaves the other's alone. Its select lines are renamed to ovtrim when it is drawn.
+OV_TREE = [
+    (1, 33.0, [20, 22, 24, 26, 28, 30, 32, 34, 36, 38, 40, 42, 44, 46, 48, 50], 0.87, "trim0_b", "trim0"),
+    (2, 29.8, [21, 25, 29, 33, 37, 41, 45, 49], 1.2, "trim1_b", "trim1"),
+    (3, 26.6, [23, 31, 39, 47], 2.4, "trim2_b", "trim2"),
+    (4, 23.4, [27, 43], 4.8, "trim3_b", "trim3"),
+    (5, 20.2, [35], 9.6, "trim4", "trim4_b"),
+]
 OV_TAP_X = 46.32
 OV_LADDER_TOP_X = slot(53) + 0.87
 
@@ -682,7 +692,8 @@ def ovstring(sheet):
     dx, dy = OV_TREE_SHIFT
     origin = sheet.origin
     sheet.origin, sheet.rename = (origin[0] + dx, origin[1] + dy), OV_SELECT
-    points = {net: [(x + dx, y + dy) for x, y in xy] for net, xy in tree(sheet, -dx, OV_TAP_X - dx).items()}
+    drawn = tree(sheet, -dx, OV_TAP_X - dx, OV_TREE)
+    points = {net: [(x + dx, y + dy) for x, y in xy] for net, xy in drawn.items()}
     sheet.origin, sheet.rename = origin, {}
 
     # Level one reaches each ladder node straight up. An even tap's line passes both of its ends,

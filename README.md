@@ -100,6 +100,18 @@ figures spans three temperatures.
 | logic_setup_slack, slow and fast, 5 % derate | at least 0 ns | 1 | 396.1 ns (slow) | | routed trim logic | met |
 | logic_hold_slack, slow and fast, 5 % derate | at least 0 ns | 1 | 0.132 ns (fast) | | routed trim logic | met |
 | logic_route_violations | 0 | 1 | 0 | | routed trim logic | met |
+| ov_trip_trimmed, rising overvoltage trip after one trim at 27 C, at -20, 27 and 85 C, 10 mismatch samples (project row) | 2.08 to 2.12 V | 3 | 2.102 to 2.109 V | 2.102 to 2.109 V | extracted cores | met |
+| ov_trip_untrimmed, overvoltage trip at code 00000, 27 C, mean less and plus 3 sigma of 10 samples (project row) | reported | 3 | 2.049 to 2.146 V | 2.049 to 2.146 V | extracted cores | reported |
+| ov_hysteresis, static, codes 10000, 00000 and 01111 at -20, 27 and 85 C (project row) | 20 to 50 mV | 3 | 33.3 to 35.8 mV | 29.1 to 38.2 mV | extracted cores | met |
+| ov_sampled_hysteresis, at -20, 27 and 85 C on the trim samples (project row) | 20 to 50 mV | 3 | 32.5 to 36.9 mV | 28.2 to 39.4 mV | extracted cores | met |
+| ovcore_hysteresis, lgw_ovcore configuration (project row) | 20 to 50 mV | 3 | 33.7 mV | 28.8 to 38.0 mV | extracted overvoltage core alone | met |
+| ov_ripple_immunity, ov events at 1.98 V with 1 and 50 MHz ripple, code near a 2.08 V trip (project row) | 0 | 3 | 0 | 0 | extracted cores | met |
+| ov_ripple_flips, overvoltage comparator flips in the same run (project row) | 0 | 3 | 0 | 0 | extracted cores | met |
+| ov_surge_response, ov after the start of a 2 us surge to 2.20 V, code near a 2.12 V trip (project row) | at most 1 us | 3 | 0.39 us | 0.53 us (ss_cold) | extracted cores | met |
+| ov_quiet_powerup, ov pulses on the power-up ramps, brown-out and recovery (project row) | 0 | 5 | 0 | 0 | extracted cores | met |
+| ov_model_agreement, model's rising overvoltage trip less the transistors' at codes 00000 and 11000 (project row) | -5 to 5 mV | 3 | -0.58 mV | -0.80 to -0.39 mV | model and extracted cores | met |
+| ov_step_min and ov_step_max, fall of the overvoltage trip from each code to the next (project rows) | 3 to 9 mV | 3 | 4.75 to 5.50 mV | 4.73 to 5.54 mV | extracted cores | met |
+| quiescent_current_corners, both paths enabled (project row, reported) | reported | 2 | | 5.95 uA (ss_cold), 11.52 uA (ff_hot) | extracted cores | reported |
 
 The power-up bench crosses the rising trip at 0.2 mV/us on every ramp, and its first case ends with
 a dip to 1.45 V and one more slow segment, where the comparator's rising crossing is the static
