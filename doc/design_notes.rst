@@ -741,6 +741,15 @@ Clear level tied at the instance
    (cleared to not over). The capacitor's side is a parameter, 5.3 um for the brown-out instance
    and 4.2 um for the overvoltage one.
 
+Swapped select fault reached the overvoltage tree
+   lgw_ovcore's tree was drawn from lgw_core's tree table with its select lines renamed. The
+   planted fault that swaps the first two levels' select lines in that table and in lgw_core's
+   schematic therefore swapped them in the drawn overvoltage tree as well, where the schematic
+   kept them, so LVS of the overvoltage core failed under the fault and the model bench stopped
+   in its overvoltage ratio deck (clean-clone run of 8146861). The overvoltage tree now has a
+   table of its own with the same rows, the drawn cells are unchanged, and under the fault the
+   model bench reads trim steps of -6.76 and 13.58 mV at tt with the overvoltage rows met.
+
 Surge from the highest rail at ss and -20 C
    The surge bench starts from each corner's own rail. Run once outside CI at ss, -20 C and
    1.98 V with resistors and MIM high (``signoff sim crossings/crossings.toml surge --corner
