@@ -34,10 +34,11 @@ Every figure below names the run that made it and the netlist that was simulated
    * - Name
      - Run
    * - CI
-     - ``signoff run signoff/lagrailwatch.toml`` and ``signoff run signoff/lgw_core.toml`` in
-       ``.ci/run`` on a clean clone of commit 14db997 with an empty HOME. The macro's benches
-       simulate lgw_core from the Magic extraction of its layout and the other blocks from their
-       schematics with estimated wire loads (written "extracted core" below).
+     - ``signoff run`` of signoff/lagrailwatch.toml, signoff/lgw_core.toml and
+       signoff/lgw_ovcore.toml in ``.ci/run`` on a clean clone of commit 99c05f2 with an empty
+       HOME. The macro's benches simulate lgw_core and lgw_ovcore from the Magic extractions of
+       their layouts and the other blocks from their schematics with estimated wire loads (written
+       "extracted cores" below).
    * - records
      - ``make records`` at commit 985d478, outside CI. It runs the model bench at tt,
        ss_cold and ff_hot for the model's parameters, then the real-number model alone.
@@ -157,78 +158,78 @@ Characteristics
    * - Falling trip after trim
      - trimmed at 27 C, read at -20, 27 and 85 C, 10 mismatch samples at each corner
      - 1.48 to 1.52 V
-     - 1.497 to 1.505 V
-     - CI, extracted core
+     - 1.498 to 1.507 V
+     - CI, extracted cores
    * - Falling trip at code 00000
      - 27 C, mean less and plus 3 sigma of 10 samples
      - reported
-     - 1.454 to 1.561 V
-     - CI, extracted core
+     - 1.445 to 1.547 V
+     - CI, extracted cores
    * - Hysteresis, hyst_sel 0 and 1
      - static, all corners
      - 20 to 50 mV
      - 30.5 and 37.5 mV at tt, 28.4 to 41.2 mV overall
-     - CI, extracted core
+     - CI, extracted cores
    * - Hysteresis on the trim samples
      - both presets at -20, 27 and 85 C
      - 20 to 50 mV
-     - 26.6 to 42.9 mV
-     - CI, extracted core
+     - 27.8 to 43.3 mV
+     - CI, extracted cores
    * - False resets under ripple
      - 1.62 V, 100 mV peak to peak, 1 and 50 MHz, 1 ns edges
      - 0
      - 0, with no comparator flip
-     - CI, extracted core
+     - CI, extracted cores
    * - Dip response
      - 2 us dip to 1.40 V, from the start of the dip
      - at most 1 us
-     - 0.43 us at tt, 0.57 us at ss_cold, 0.41 us at sf_hot, 0.36 us at fs_cold
-     - CI, extracted core
+     - 0.43 us at tt, 0.58 us at ss_cold, 0.42 us at sf_hot, 0.37 us at fs_cold
+     - CI, extracted cores
    * - Rail at reset release
      - 10 us and 1 ms ramps
      - at least 1.50 V
      - 1.529 V lowest (fs_cold)
-     - CI, extracted core
+     - CI, extracted cores
    * - Release less the static rising trip
      - both ramps and their recoveries, trip read at 0.2 mV/us in the same run
      - at least 0 mV
-     - 0.036 mV lowest (ff_hot)
-     - CI, extracted core
+     - 0.030 mV lowest (ff_hot)
+     - CI, extracted cores
    * - Reset held during power-up
      - highest ``rst_n`` over the rail from 0.6 to 1.50 V
      - at most 0.3
-     - 4.6e-4 (fs_cold)
-     - CI, extracted core
+     - 4.7e-4 (fs_cold)
+     - CI, extracted cores
    * - Bias settled before release
      - 10 us and 1 ms ramps
      - at least 0 us
-     - 16.7 us shortest (fs_cold)
-     - CI, extracted core
+     - 16.2 us shortest (fs_cold)
+     - CI, extracted cores
    * - Power-on detector release
      - slow rail sweep, detector output, -20, 27 and 85 C
      - 0.9 to 1.35 V
      - 0.987 to 1.246 V
-     - CI, extracted core
+     - CI, extracted cores
    * - Power-on detector fall
      - same sweep, down to 0.55 V
      - 0.65 to 1.30 V
-     - 0.883 to 1.171 V
-     - CI, extracted core
+     - 0.884 to 1.171 V
+     - CI, extracted cores
    * - Power-on detector hysteresis
      - same sweep
      - at least 50 mV
-     - 73 mV lowest (ss_cold)
-     - CI, extracted core
+     - 74 mV lowest (ss_cold)
+     - CI, extracted cores
    * - Reference detector
      - slow vref sweep with the rail good
      - 0.50 to 0.58 V
      - 0.528 to 0.549 V
-     - CI, extracted core
+     - CI, extracted cores
    * - Quiescent current
      - tt, 1.8 V, 27 C, enabled, rail good
      - at most 12 uA
-     - 4.85 uA
-     - CI, extracted core
+     - 7.79 uA, both paths enabled
+     - CI, extracted cores
    * - Qcrit at 1.48 V over Qcrit at 1.80 V
      - same corner, five corners
      - at least 0.65
@@ -242,13 +243,60 @@ Characteristics
    * - Model's falling trip less the transistors'
      - code 00000, 1 mV/us
      - -5 to 5 mV
-     - -0.30 mV at tt, -0.50 to -0.30 mV overall
-     - CI, model and extracted core
+     - -0.28 mV at tt, -0.46 to -0.28 mV overall
+     - CI, model and extracted cores
    * - Trim step
      - each code to the next, 32 tap ratios
      - 3 to 9 mV
      - 5.36 to 6.82 mV at tt, 5.34 to 6.87 mV overall
-     - CI, extracted core
+     - CI, extracted cores
+   * - Overvoltage trip after trim
+     - rising, trimmed at 27 C with the rail at 2.10 V, read at -20, 27 and 85 C, 10 mismatch
+       samples at each corner
+     - 2.08 to 2.12 V
+     - 2.102 to 2.109 V
+     - CI, extracted cores
+   * - Overvoltage trip at code 00000
+     - 27 C, mean less and plus 3 sigma of 10 samples
+     - reported
+     - 2.049 to 2.146 V
+     - CI, extracted cores
+   * - Overvoltage hysteresis
+     - static, codes 10000, 00000 and 01111 at -20, 27 and 85 C, all corners
+     - 20 to 50 mV
+     - 33.3 to 35.8 mV at tt, 29.1 to 38.2 mV overall
+     - CI, extracted cores
+   * - Overvoltage hysteresis on the trim samples
+     - -20, 27 and 85 C
+     - 20 to 50 mV
+     - 28.2 to 39.4 mV
+     - CI, extracted cores
+   * - Surge response
+     - 2 us surge to 2.20 V with 100 ns edges, code near a 2.12 V trip, from the start of the
+       surge to ``ov``
+     - at most 1 us
+     - 0.39 us at tt, 0.53 us at ss_cold, 0.29 us at ff_hot
+     - CI, extracted cores
+   * - ``ov`` events under ripple
+     - 1.98 V, 100 mV peak to peak, 1 and 50 MHz, code near a 2.08 V trip
+     - 0
+     - 0, with no overvoltage comparator flip
+     - CI, extracted cores
+   * - ``ov`` pulses at power-up
+     - 10 us and 1 ms ramps, brown-out to 0.6 V and recovery, five corners
+     - 0
+     - 0
+     - CI, extracted cores
+   * - Model's rising overvoltage trip less the transistors'
+     - codes 00000 and 11000, 1 mV/us
+     - -5 to 5 mV
+     - -0.58 mV at tt, -0.80 to -0.39 mV overall
+     - CI, model and extracted cores
+   * - Overvoltage trim step
+     - each code to the next, 32 tap ratios
+     - 3 to 9 mV
+     - 4.75 to 5.50 mV at tt, 4.73 to 5.54 mV overall
+     - CI, extracted cores
 
 Trim procedure
 --------------
@@ -322,7 +370,7 @@ Trip spread before and after trim
 
 The specification binds the trimmed trip and asks for the untrimmed spread to be reported. On
 the transistors the trim bench trims 10 mismatch samples at each corner and reads each falling
-trip at -20, 27 and 85 C (CI, extracted core). Before trim the trip at code 00000 spread from
+trip at -20, 27 and 85 C (CI, extracted cores). Before trim the trip at code 00000 spread from
 1.454 to 1.561 V (mean less and plus 3 sigma), and after trim every sample lay between 1.497 and
 1.505 V at every temperature.
 
@@ -377,7 +425,39 @@ with 1 ns edges, first at 1 MHz and then at 50 MHz, gave no reset and no compara
 corner, with the higher hysteresis preset. A 2 us dip to 1.40 V with 100 ns edges asserts
 ``rst_n`` 0.43 us after the start of the dip at tt and 0.57 us at ss_cold, against 1 us. In that
 dip the PMOS bias line moves by at most 2.8 % of the edge's height, so the comparator keeps its
-bias while it decides. All these figures are from CI on the extracted core.
+bias while it decides. All these figures are from CI on the extracted cores.
+
+Overvoltage trip
+----------------
+
+``lgw_ovcore`` has its own res_high_po string of about 1.4 MOhm, 28 upper and 11 lower units of
+lgw_core's size with three ladder units at the foot of the upper string, and a 5-bit ladder whose
+steps are two of lgw_core's ladder units in parallel. The nominal tap sits at k = 0.2857, a rising
+trip of 2.10 V, and one step moves the trip by 4.7 to 5.5 mV over the codes, which span about 2.03
+to 2.18 V. Its comparator is an instance of lgw_comparator with the inputs exchanged, so
+``ovcmp_out`` is 1 while the rail is below the trip. ``ov`` follows the second deglitch, which has a
+capacitor of about 36 fF and is cleared to not over while ``por_ok`` is low, so ``ov`` never pulses
+at power-up or after a brown-out.
+
+Hysteresis lowers the falling exit trip only. While ``ov`` is high a PMOS source of about 35 nA
+feeds the node between the upper string and the ladder, a standard and an lvt string on pbias
+whose temperature slopes cancel. The shift is the same at every code and was 29.1 to 38.2 mV at
+codes 10000, 00000 and 01111 and at -20, 27 and 85 C over the three corners, and 28.2 to 39.4 mV on
+the trim bench's mismatch samples (CI, extracted cores).
+
+Trimmed once at 27 C with the rail forced to 2.10 V, the rising trip lay at 2.102 to 2.109 V on
+every sample and at -20, 27 and 85 C, against 2.08 to 2.12 V. Before trim it spread from 2.049 to
+2.146 V (mean less and plus 3 sigma of 10 samples at 27 C). Almost all of that spread is the
+comparator's offset, about 8.7 mV at one sigma at its inputs, which the divider multiplies by
+3.5, and the codes reach 2.08 to 2.12 V only for an untrimmed shift of -104 to +95 mV, about three
+sigma (open item ``ov_trim_range``).
+
+A 2 us surge to 2.20 V with 100 ns edges, with the code whose trip is near 2.12 V, raised ``ov``
+0.39 us after the start of the surge at tt, 0.53 us at ss_cold and 0.29 us at ff_hot, against
+1 us (CI, extracted cores). At 1.98 V with 100 mV of ripple at 1 and 50 MHz, whose peaks reach
+2.03 V, and the code whose trip is near 2.08 V, there was no ``ov`` event and no flip of the
+overvoltage comparator. Over the power-up ramps, the brown-out to 0.6 V and its recovery at five
+corners ``ov`` never rose above half the rail.
 
 Power-up behaviour
 ------------------
@@ -387,14 +467,14 @@ deglitch delay has run. ``por_n`` waits for the rail detector, for the bias and 
 reference, so a rail that rises before vref is present keeps the part in reset. With vref held
 at 0.45 V through a 1 ms ramp, release came at 1.62 V or above (row late_reference). On 10 us
 and 1 ms ramps from 0 V, and on recovery from a brown-out to 0.6 V, the highest ``rst_n`` below
-1.50 V was 4.6e-4 of the rail, and release came at 1.529 V or above, at least 16.7 us after the
-bias current had settled within 10 % (CI, extracted core, five process corners).
+1.50 V was 4.7e-4 of the rail, and release came at 1.529 V or above, at least 16.2 us after the
+bias current had settled within 10 % (CI, extracted cores, five process corners).
 
 The power-up bench crosses 1.51 to 1.56 V at 0.2 mV/us on each ramp, and reads the static rising
 trip in the same run, at the comparator's output on one more slow segment after a dip to 1.45 V.
 Both are read on the forced rail ahead of its 1 Ohm source, with a breakpoint every 12.5 ns
-(0.0025 mV of rail) on the slow segments. Every release came 0.036 to 0.083 mV above that trip
-(CI, extracted core), one deglitch delay at that rate, so the hysteresis is in force from the
+(0.0025 mV of rail) on the slow segments. Every release came 0.030 to 0.087 mV above that trip
+(CI, extracted cores), one deglitch delay at that rate, so the hysteresis is in force from the
 first release on.
 
 The rail detector is a stack of two lvt NMOS diodes, each with its body at its source, into a
@@ -403,17 +483,20 @@ an lvt NMOS loaded by a PMOS mirror of the stack's own current, with more mirror
 in while the rail reads bad. Every term of the release is an NMOS one, so the skewed process
 corners move them together. On slow sweeps at -20, 27 and 85 C at each of the five process
 corners its output rose at 0.987 to 1.246 V and fell at 0.883 to 1.171 V, with at least 73 mV of
-hysteresis, and it did not fall with the rail held at 1.57 V (CI, extracted core). The reference
+hysteresis, and it did not fall with the rail held at 1.57 V (CI, extracted cores). The reference
 detector compares vref with a threshold made of a fraction of a pnp's base-emitter voltage and a
 PTAT drop on bias resistor units, through a matched lvt PMOS pair. Its switch points lay within
-0.528 to 0.549 V at the five corners (CI, extracted core). lgw_por draws about 0.95 uA at tt, an
+0.528 to 0.549 V at the five corners (CI, extracted cores). lgw_por draws about 0.95 uA at tt, an
 estimate from the iq bench, which reads 0.48 uA more than with the former detectors.
 
 Quiescent current
 -----------------
 
-The macro draws 4.85 uA from the rail at tt, 1.8 V and 27 C with ``en`` at 1 and the rail good,
-read from a transient after every start-up has settled (CI, extracted core). The limit is 12 uA.
+The macro draws 7.79 uA from the rail at tt, 1.8 V and 27 C with ``en`` at 1, both paths enabled
+and the rail good, read from a transient after every start-up has settled (CI, extracted cores).
+The limit is 12 uA. The overvoltage path adds about 2.9 uA to the brown-out path's 4.85 uA. The
+same bench read 5.95 uA at ss_cold and 11.52 uA at ff_hot, where the specification binds no
+figure.
 
 Critical charge of the protected cell
 -------------------------------------
@@ -470,7 +553,9 @@ storage nodes differ by less than half the rail before the strike, or that leave
 without a strike, has a Qcrit of 0.
 
 The guarded window runs from the lowest trimmed falling trip (1.48 V) to the highest trimmed
-overvoltage trip (2.12 V). The project row qcrit_oxide_ratio sets K to 1e-6 A/V^5 and requires
+overvoltage trip (2.12 V). On the trim bench's samples the trimmed trips lay at 1.498 to 1.507 V
+and 2.102 to 2.109 V over the three corners and -20 to 85 C (CI, extracted cores), inside that
+window. The project row qcrit_oxide_ratio sets K to 1e-6 A/V^5 and requires
 the lowest degraded Qcrit at 1.48, 1.64, 1.80, 1.96 and 2.12 V to be at least 0.65 of the fresh
 Qcrit at 1.80 V, at tt, ss_cold and ff_hot.
 
@@ -561,10 +646,9 @@ ladder-sized units two to a slot, one over the other, so that each ladder step i
 one slot in parallel. The upper and lower string units interleave on both sides of the ladder, with
 two dummies at each end of the row. The comparator's inputs are exchanged, and tap and vref reach
 it as mirror images about the pair's axis. The hysteresis source's standard and lvt strings lie in
-rows with a dummy at each end of each row, beside the control logic. In the sign-off run of
-``signoff/lgw_ovcore.toml`` at commit 68472d5 the cell is clean in DRC, matches its schematic in
-LVS and passes the LEF check, and the extracted wiring of its inputs is 17.86 fF on tap and
-17.97 fF on vref. The other blocks are not drawn.
+rows with a dummy at each end of each row, beside the control logic. In CI the cell is clean in
+DRC, matches its schematic in LVS and passes the LEF check, and the extracted wiring of its inputs is 17.86 fF on tap and 17.97 fF on
+vref. The other blocks are not drawn.
 
 .. list-table:: lgw_core pins
    :header-rows: 1
@@ -642,10 +726,10 @@ utilisation (CI).
      - CI
    * - Worst setup slack, slow and fast
      - at least 0 ns
-     - 396.1 ns, at the slow corner
+     - 396.0 ns, at the slow corner
    * - Worst hold slack, slow and fast
      - at least 0 ns
-     - 0.132 ns, at the fast corner
+     - 0.125 ns, at the fast corner
    * - Detailed-route violations
      - 0
      - 0
@@ -687,12 +771,20 @@ row named.
        so the first diode is bypassed and the detector releases one drop early.
      - por_release_v (0.603 to 0.795 V over the five corners and three temperatures)
    * - deglitch_cleared_good
-     - The deglitch capacitor is pulled to its good level while ``por_ok`` is low, so ``rst_n``
-       follows ``por_ok`` at power-up instead of waiting for the comparator.
+     - The brown-out deglitch has its clear level tied to vdd, as the overvoltage one has, so its
+       capacitor is held good while ``por_ok`` is low and ``rst_n`` follows ``por_ok`` at
+       power-up instead of waiting for the comparator.
      - release_margin (-527 to -15 mV over the five corners)
    * - kept_bit_inverted
      - The search keeps the trial bit on a good decision and drops it on a bad one.
-     - logic_bench (6039 failed checks)
+     - logic_bench (12826 failed checks)
+   * - ov_bit_polarity_copied
+     - The overvoltage search keeps its trial bit on the brown-out search's polarity.
+     - logic_bench (6358 failed checks)
+   * - ov_hysteresis_control_copied
+     - The overvoltage core takes the brown-out hysteresis control, copied from the line above it,
+       so its source is never on while the rail is over the overvoltage trip.
+     - ov_hysteresis (0.00 mV at every code, temperature and corner)
    * - open_tap_gate
      - The tap line over the input pair leaves out Mtap1, so both fingers of its gate are open in
        the drawn core.

@@ -921,6 +921,22 @@ CPU table stopped by a fault's own log
    The command benches log to ``command.log``, which the script did not read at all. It now reads
    ``run.log`` and ``command.log`` below a ``spec`` folder only, and a test holds both cases.
 
+CI time with the overvoltage path
+   The clean-clone run of 99c05f2 took 65.1 minutes on 8 cores against the target of 30 (19.0
+   minutes at 14db997, before the overvoltage path), with 323 CPU minutes against 97.5. The
+   macro's rows took 34.8 minutes and its faults 29.8. Every macro bench now simulates both
+   extracted cores, about 5000 wiring capacitors between them, and a unit of bench time costs
+   about twice what it did. The trim sample trims and reads both paths and took 136 of the CPU
+   minutes in its 30 runs (a nominal sample at tt outside CI took 149 CPU seconds against 55).
+   Two cuts were made before the run. The overvoltage untrimmed ramp rises at 3 mV/us over 60 us
+   instead of 2 mV/us over 90 us, which left the trim sample's time within 2 %, and the ripple
+   bench's bursts were halved to 10 periods at 1 MHz and 250 at 50 MHz for each path, which took
+   the ripple bench at tt from 443 to 352 CPU seconds outside CI. A maximum step of 500 ns in the
+   trim bench's holds instead of 200 ns saved 8 % and moved the trips by up to 0.36 mV, and was
+   not taken. The target is listed as open (``ci_time``). The largest parts left are the search
+   clock's breakpoints in the trim sample and the fault phase, which reruns the power-up bench at
+   five corners.
+
 Trim sample cost
    The trim bench was the longest of CI, 116 of the 186 shared wall-minutes in the clean-clone run
    of b298891. One nominal sample of commit e710e6d at tt (extracted core) took 107 CPU seconds in

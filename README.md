@@ -40,22 +40,23 @@ curves.
 ```
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 14db997, made on
-2026-12-26 with an empty HOME. Both `signoff run signoff/lgw_core.toml` and
-`signoff run signoff/lagrailwatch.toml` ended SIGNOFF PASS, with nothing failing. The items that
-CI printed from `signoff/pending` are the overvoltage path, which is not built yet, and the
-reference detector's spread over mismatch, which no row reads yet. Later commits change only
-documents. Each run writes its table to
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 99c05f2, made on
+2026-12-26 with an empty HOME. `signoff run` ended SIGNOFF PASS for signoff/lagrailwatch.toml,
+signoff/lgw_core.toml and signoff/lgw_ovcore.toml, with nothing failing. The items that CI printed
+from `signoff/pending` are the overvoltage trim range against the untrimmed spread, the reference
+detector's spread over mismatch, which no row reads yet, and CI's time, which is over its target.
+Later commits change only documents. Each run writes its table to
 `build/signoff/NAME/spec/table.md`.
 
-The Netlist column says what was simulated. In every bench of the macro, lgw_core is the Magic
-extraction of its drawn layout and the other blocks are their schematics with estimated wire loads
-(written "extracted core"). signoff's own table words these rows "met on the schematic", because
-not every block is drawn. The Qcrit rows simulate the 6T cell's schematic alone. core_hysteresis
-simulates the extracted core alone, with lgw_bias's schematic for its bias. model_agreement
-compares the real-number model, with parameters from block simulations of the extracted core,
-with the whole macro on transistors. The logic rows come from Icarus runs of the RTL around the
-model and from the routed trim logic.
+The Netlist column says what was simulated. In every bench of the macro, lgw_core and lgw_ovcore
+are the Magic extractions of their drawn layouts and the other blocks are their schematics with
+estimated wire loads (written "extracted cores"). signoff's own table words these rows "met on
+the schematic", because not every block is drawn. The Qcrit rows simulate the 6T cell's
+schematic alone. core_hysteresis and ovcore_hysteresis simulate each extracted core alone, with
+lgw_bias's schematic for its bias. model_agreement and ov_model_agreement compare the
+real-number model, with parameters from block simulations of the extracted cores, with the
+transistors. The logic rows come from Icarus runs of the RTL around the model and from the routed
+trim logic.
 
 Rows marked with five corners in the Corners column run at sf_hot and fs_cold as well as at tt,
 ss_cold and ff_hot, because the power-on path and the 6T cell weigh PMOS against NMOS devices.
@@ -65,40 +66,40 @@ figures spans three temperatures.
 
 | Row | Limit | Corners | tt | Other corners | Netlist | Status |
 |---|---|---|---|---|---|---|
-| trip_fall_trimmed, falling trip after one trim at 27 C, at -20, 27 and 85 C, 10 mismatch samples | 1.48 to 1.52 V | 3 | 1.500 to 1.505 V | 1.497 to 1.505 V | extracted core | met |
-| trip_fall_untrimmed, falling trip at code 00000, 27 C, mean less and plus 3 sigma of 10 samples | reported | 3 | 1.455 to 1.560 V | 1.454 to 1.561 V | extracted core | reported |
-| hysteresis, both presets, static | 20 to 50 mV | 3 | 30.5 and 37.5 mV | 28.4 to 41.2 mV | extracted core | met |
-| sampled_hysteresis, both presets at -20, 27 and 85 C on the trim samples (project row) | 20 to 50 mV | 3 | 27.5 to 41.9 mV | 26.6 to 42.9 mV | extracted core | met |
+| trip_fall_trimmed, falling trip after one trim at 27 C, at -20, 27 and 85 C, 10 mismatch samples | 1.48 to 1.52 V | 3 | 1.498 to 1.505 V | 1.498 to 1.507 V | extracted cores | met |
+| trip_fall_untrimmed, falling trip at code 00000, 27 C, mean less and plus 3 sigma of 10 samples | reported | 3 | 1.445 to 1.546 V | 1.445 to 1.547 V | extracted cores | reported |
+| hysteresis, both presets, static | 20 to 50 mV | 3 | 30.5 and 37.5 mV | 28.4 to 41.2 mV | extracted cores | met |
+| sampled_hysteresis, both presets at -20, 27 and 85 C on the trim samples (project row) | 20 to 50 mV | 3 | 28.7 to 42.3 mV | 27.8 to 43.3 mV | extracted cores | met |
 | core_hysteresis, both presets, lgw_core configuration | 20 to 50 mV | 3 | 30.7 and 37.4 mV | 28.6 to 41.1 mV | extracted core alone | met |
-| ripple_immunity, resets at 1.62 V with 1 and 50 MHz ripple | 0 | 3 | 0 | 0 | extracted core | met |
-| ripple_flips, comparator flips in the same run (project row) | 0 | 3 | 0 | 0 | extracted core | met |
-| dip_response, reset after the start of a 2 us dip to 1.40 V | at most 1 us | 5 | 0.43 us | 0.57 us (ss_cold) | extracted core | met |
-| bias_step_ratio, largest step of vdd less pbias over the dip edge's height (project row) | at most 0.05 | 3 | 0.027 | 0.028 (ff_hot) | extracted core | met |
-| reset_hold, highest rst_n/vdd from 0.6 to 1.50 V | at most 0.3 | 5 | 1.1e-4 | 4.6e-4 (fs_cold) | extracted core | met |
-| reset_release, rail at release | at least 1.50 V | 5 | 1.532 V | 1.529 V (fs_cold) | extracted core | met |
-| release_margin, release less the static rising trip read in the same run, each crossing resolved to 0.0025 mV | at least 0 mV | 5 | 0.055 mV | 0.036 mV (ff_hot) | extracted core | met |
-| bias_startup, release after the bias settles within 10 % | at least 0 us | 5 | 18.5 us | 16.7 us (fs_cold) | extracted core | met |
-| late_reference, release with vref held at 0.45 V on a 1 ms ramp (project row) | at least 1.50 V | 3 | 1.80 V | 1.62 V (ss_cold) | extracted core | met |
-| vref_ok_rise, vref at which por_n rises on a slow sweep (project row) | 0.50 to 0.58 V | 5 | 0.545 V | 0.537 to 0.549 V | extracted core | met |
-| vref_ok_fall, vref at which por_n falls on the same sweep (project row) | 0.50 to 0.58 V | 5 | 0.536 V | 0.528 to 0.542 V | extracted core | met |
-| vref_ok_low_start, por_n over the rail with vref at 0.40 V (project row) | at most 0.1 | 5 | 2.9e-9 | 4.8e-9 (ff_hot) | extracted core | met |
-| por_release_v, rail at which the detector's Schmitt output rises on a slow sweep (project row) | 0.9 to 1.35 V | 5 | 1.023 to 1.223 V | 0.987 to 1.246 V | extracted core | met |
-| por_fall_v, rail at which it falls on the same sweep down to 0.55 V (project row) | 0.65 to 1.30 V | 5 | 0.922 to 1.148 V | 0.883 to 1.171 V | extracted core | met |
-| por_high_rail_falls, falls of the detector with the rail held at 1.57 V (project row) | 0 | 5 | 0 | 0 | extracted core | met |
-| por_hysteresis_mv, rising less falling switch point of the detector (project row) | at least 50 mV | 5 | 75 mV | 73 mV (ss_cold) | extracted core | met |
+| ripple_immunity, resets at 1.62 V with 1 and 50 MHz ripple | 0 | 3 | 0 | 0 | extracted cores | met |
+| ripple_flips, comparator flips in the same run (project row) | 0 | 3 | 0 | 0 | extracted cores | met |
+| dip_response, reset after the start of a 2 us dip to 1.40 V | at most 1 us | 5 | 0.43 us | 0.58 us (ss_cold) | extracted cores | met |
+| bias_step_ratio, largest step of vdd less pbias over the dip edge's height (project row) | at most 0.05 | 3 | 0.030 | 0.031 (ff_hot) | extracted cores | met |
+| reset_hold, highest rst_n/vdd from 0.6 to 1.50 V | at most 0.3 | 5 | 1.1e-4 | 4.7e-4 (fs_cold) | extracted cores | met |
+| reset_release, rail at release | at least 1.50 V | 5 | 1.532 V | 1.529 V (fs_cold) | extracted cores | met |
+| release_margin, release less the static rising trip read in the same run, each crossing resolved to 0.0025 mV | at least 0 mV | 5 | 0.059 mV | 0.030 mV (ff_hot) | extracted cores | met |
+| bias_startup, release after the bias settles within 10 % | at least 0 us | 5 | 17.8 us | 16.2 us (fs_cold) | extracted cores | met |
+| late_reference, release with vref held at 0.45 V on a 1 ms ramp (project row) | at least 1.50 V | 3 | 1.80 V | 1.62 V (ss_cold) | extracted cores | met |
+| vref_ok_rise, vref at which por_n rises on a slow sweep (project row) | 0.50 to 0.58 V | 5 | 0.544 V | 0.537 to 0.549 V | extracted cores | met |
+| vref_ok_fall, vref at which por_n falls on the same sweep (project row) | 0.50 to 0.58 V | 5 | 0.536 V | 0.528 to 0.542 V | extracted cores | met |
+| vref_ok_low_start, por_n over the rail with vref at 0.40 V (project row) | at most 0.1 | 5 | 2.9e-9 | 4.8e-9 (ff_hot) | extracted cores | met |
+| por_release_v, rail at which the detector's Schmitt output rises on a slow sweep (project row) | 0.9 to 1.35 V | 5 | 1.023 to 1.223 V | 0.987 to 1.246 V | extracted cores | met |
+| por_fall_v, rail at which it falls on the same sweep down to 0.55 V (project row) | 0.65 to 1.30 V | 5 | 0.922 to 1.148 V | 0.884 to 1.171 V | extracted cores | met |
+| por_high_rail_falls, falls of the detector with the rail held at 1.57 V (project row) | 0 | 5 | 0 | 0 | extracted cores | met |
+| por_hysteresis_mv, rising less falling switch point of the detector (project row) | at least 50 mV | 5 | 76 mV | 74 mV (ss_cold) | extracted cores | met |
 | qcrit_ratio, Qcrit at 1.48 V over Qcrit at 1.80 V | at least 0.65 | 5 | 0.743 | 0.716 (ff_hot) | schematic | met |
 | qcrit_oxide_ratio, lowest Qcrit from 1.48 to 2.12 V with an oxide breakdown of 1e-6 A/V^5, over fresh Qcrit at 1.80 V (project row) | at least 0.65 | 3 | 0.724 | 0.700 (ff_hot) | schematic | met |
 | cell_write_read, bits read wrong | 0 | 5 | 0 | 0 | schematic | met |
-| quiescent_current, tt only | at most 12 uA | 1 | 4.85 uA | | extracted core | met |
-| function_typical, whole-circuit sequence errors | 0 | 1 | 0 | | extracted core | met |
-| function_corners, whole-circuit sequence errors | 0 | 3 | 0 | 0 | extracted core | met |
-| stored_code_trip, trip after a power cycle with code +4 restored from the store (project row) | 1.48 to 1.52 V | 3 | 1.499 V | 1.499 to 1.500 V | extracted core | met |
-| model_agreement, model's falling trip less the transistors' at code 00000 | -5 to 5 mV | 3 | -0.30 mV | -0.50 to -0.40 mV | model and extracted core | met |
-| trim_step_min and trim_step_max, fall of the trip from each code to the next, 32 tap ratios (project rows) | 3 to 9 mV | 3 | 5.36 to 6.82 mV | 5.34 to 6.87 mV | extracted core | met |
+| quiescent_current, tt only | at most 12 uA | 1 | 7.79 uA | | extracted cores | met |
+| function_typical, whole-circuit sequence errors | 0 | 1 | 0 | | extracted cores | met |
+| function_corners, whole-circuit sequence errors | 0 | 3 | 0 | 0 | extracted cores | met |
+| stored_code_trip, trip after a power cycle with code +4 restored from the store (project row) | 1.48 to 1.52 V | 3 | 1.499 V | 1.498 to 1.500 V | extracted cores | met |
+| model_agreement, model's falling trip less the transistors' at code 00000 | -5 to 5 mV | 3 | -0.28 mV | -0.46 to -0.36 mV | model and extracted cores | met |
+| trim_step_min and trim_step_max, fall of the trip from each code to the next, 32 tap ratios (project rows) | 3 to 9 mV | 3 | 5.36 to 6.82 mV | 5.34 to 6.87 mV | extracted cores | met |
 | logic_bench, failed checks of the trim bench | 0 | 1 | 0 | | RTL and model in Icarus | met |
 | logic_reset, output bits x or z after reset | 0 | 1 | 0 | | RTL in Icarus | met |
-| logic_setup_slack, slow and fast, 5 % derate | at least 0 ns | 1 | 396.1 ns (slow) | | routed trim logic | met |
-| logic_hold_slack, slow and fast, 5 % derate | at least 0 ns | 1 | 0.132 ns (fast) | | routed trim logic | met |
+| logic_setup_slack, slow and fast, 5 % derate | at least 0 ns | 1 | 396.0 ns (slow) | | routed trim logic | met |
+| logic_hold_slack, slow and fast, 5 % derate | at least 0 ns | 1 | 0.125 ns (fast) | | routed trim logic | met |
 | logic_route_violations | 0 | 1 | 0 | | routed trim logic | met |
 | ov_trip_trimmed, rising overvoltage trip after one trim at 27 C, at -20, 27 and 85 C, 10 mismatch samples (project row) | 2.08 to 2.12 V | 3 | 2.102 to 2.109 V | 2.102 to 2.109 V | extracted cores | met |
 | ov_trip_untrimmed, overvoltage trip at code 00000, 27 C, mean less and plus 3 sigma of 10 samples (project row) | reported | 3 | 2.049 to 2.146 V | 2.049 to 2.146 V | extracted cores | reported |
@@ -120,51 +121,58 @@ both read ahead of the rail's 1 Ohm source, so that no edge's own load current d
 A breakpoint every 12.5 ns on the slow segments resolves each crossing to 0.0025 mV of rail, and
 the deck sets reltol to 1e-5 and trtol to 1. A run outside CI at half that step moved the four
 margins at ff_hot by at most 0.001 mV. A correct release comes one deglitch delay after the
-crossing, and the margins of 0.036 to 0.083 mV over the five corners are that delay at 0.2 mV/us.
+crossing, and the margins of 0.030 to 0.087 mV over the five corners are that delay at 0.2 mV/us.
 bias_startup reads a unit mirror of pbias, and the bias current settles within 10 % at least
-16.7 us before any release.
+16.2 us before any release.
 
-The five planted faults of `signoff/lagrailwatch.toml` and `signoff/lgw_core.toml` were caught in
+The seven planted faults of `signoff/lagrailwatch.toml` and `signoff/lgw_core.toml` were caught in
 the same run. Swapped tap-tree select lines failed trim_step_min (-6.8 to -6.7 mV at the three
 corners). A bypassed diode in the rail detector's stack failed por_release_v (0.603 to 0.795 V
-over the five corners and three temperatures). A deglitch capacitor cleared to good while `por_ok`
-is low failed release_margin (-527 to -15 mV over the five corners). An inverted kept bit in the
-trim logic failed logic_bench (6039 failed checks), and a tap line that leaves one device of the
-core's input pair open failed LVS.
+over the five corners and three temperatures). The brown-out deglitch with its clear level tied
+to vdd, so that it is cleared to good while `por_ok` is low, failed release_margin (-527 to
+-15 mV over the five corners). The overvoltage core given the brown-out hysteresis control failed
+ov_hysteresis (0.00 mV at every code, temperature and corner). An inverted kept bit in the trim
+logic failed logic_bench (12826 failed checks), and so did the overvoltage search given the
+brown-out search's polarity (6358 failed checks). A tap line that leaves one device of
+lgw_core's input pair open failed LVS.
 
-The whole of `.ci/run` took 19.0 minutes of wall time on 8 cores, against a target of 25
-minutes. The two sign-offs run side by side after the build and the tests, and the macro's sets
-the end with 10.1 minutes for its rows and 8.5 minutes for its faults. Every run prints its own
-CPU time, which a deck reads from the ngspice process's counters and a command bench from its own
-and its simulations' counters, and CI tabulates them per bench (`python3 -m lagrailwatch.cpu
-FOLDER`). The table gives that run's CPU minutes, 97.5 in all. signoff schedules the runs in the
-order of the locked rows, so the trim samples start first. The planted fault aimed at
-release_margin reruns the power-up bench at five corners beside the other faults and is the
-longest part of the fault check. Earlier clean-clone runs of the same benches on the core's
-previous drawing took 20.6 to 24.4 minutes with 105 to 122 CPU minutes, so the wall time varies
-by about a sixth with the machine's load.
+The whole of `.ci/run` took 65.1 minutes of wall time on 8 cores, against a target of 30 minutes,
+which it misses (open item `ci_time`, and the design notes, CI time with the overvoltage path). The
+three sign-offs run side by side after the build and the tests, and the macro's sets the end with
+34.8 minutes for its rows and 29.8 minutes for its faults. Every run prints its own CPU time,
+which a deck reads from the ngspice process's counters and a command bench from its own and its
+simulations' counters, and CI tabulates them per bench (`python3 -m lagrailwatch.cpu FOLDER`). The
+table gives that run's CPU minutes, 323.4 in all, against 97.5 in the clean-clone run of 14db997
+before the overvoltage path. signoff schedules the runs in the order of the locked rows, so the
+trim samples start first. Each trim sample now trims and reads both paths, and every macro bench
+simulates both extracted cores.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| trim | 30 | 27.5 | 1.1 |
-| powerup | 5 | 14.8 | 3.1 |
-| fault deglitch_cleared_good: powerup | 5 | 14.2 | 3.1 |
-| system | 6 | 14.1 | 2.6 |
-| ripple | 3 | 7.0 | 2.4 |
-| por | 5 | 4.6 | 1.1 |
-| fault shorted_por_diode: por | 5 | 3.9 | 0.8 |
-| vrefok | 5 | 3.0 | 0.7 |
-| model | 3 | 1.9 | 0.7 |
-| fault swapped_tap_select: model | 3 | 1.8 | 0.7 |
-| flow | 1 | 1.7 | 1.7 |
-| dip | 5 | 1.7 | 0.3 |
-| hyst | 3 | 0.6 | 0.3 |
-| qcrit | 5 | 0.3 | 0.1 |
-| iq | 1 | 0.2 | 0.2 |
+| trim | 30 | 135.7 | 5.3 |
+| system | 6 | 41.1 | 7.1 |
+| powerup | 5 | 34.9 | 7.7 |
+| fault deglitch_cleared_good: powerup | 5 | 29.7 | 6.6 |
+| ripple | 3 | 21.0 | 7.2 |
+| fault shorted_por_diode: por | 5 | 9.4 | 2.1 |
+| por | 5 | 9.1 | 2.0 |
+| vrefok | 5 | 6.6 | 1.4 |
+| ovhyst | 3 | 6.0 | 2.2 |
+| fault ov_hysteresis_control_copied: ovhyst | 3 | 5.7 | 2.2 |
+| dip | 5 | 5.1 | 1.2 |
+| surge | 3 | 5.0 | 1.8 |
+| fault swapped_tap_select: model | 3 | 4.7 | 1.8 |
+| model | 3 | 4.2 | 1.5 |
+| hyst | 3 | 1.6 | 0.6 |
+| flow | 1 | 1.5 | 1.5 |
+| iq | 3 | 1.0 | 0.4 |
+| qcrit | 5 | 0.2 | 0.1 |
+| fault ov_bit_polarity_copied: trimbench | 1 | 0.0 | 0.0 |
 | fault kept_bit_inverted: trimbench | 1 | 0.0 | 0.0 |
 | trimbench | 1 | 0.0 | 0.0 |
-| core (lgw_core configuration) | 3 | 0.3 | 0.1 |
-| total | 90 | 97.5 | |
+| core (lgw_core configuration) | 3 | 0.4 | 0.1 |
+| ovcore (lgw_ovcore configuration) | 3 | 0.3 | 0.1 |
+| total | 105 | 323.4 | |
 
 ## Records outside CI
 
@@ -234,10 +242,10 @@ tree is lgw_core's tree with its select lines on ovtrim.
 | Pins | ovtrim0 to ovtrim4, nbias, pbias and en on met2 at the left edge, vref, preset_int, ov_hyst_on and ov_good at the right edge |
 
 The cell is 95.20 by 78.10 um, and lgw_ovcore.area_um2 is 7435 um² against a target of
-10,000 um². In `signoff run signoff/lgw_ovcore.toml` at commit 68472d5 it is clean in DRC,
-matches its schematic in LVS, passes the LEF check and meets ovcore_hysteresis on its extraction
-with 28.84 mV at ss_cold, 33.71 mV at tt and 37.98 mV at ff_hot. The ovcore bench's post script
-prints 17.86 fF of extracted wiring on tap and 17.97 fF on vref, 0.6 % apart.
+10,000 um². In the run above it is clean in DRC, matches its schematic in LVS, passes the LEF
+check and meets ovcore_hysteresis on its extraction with 28.84 mV at ss_cold, 33.71 mV at tt and
+37.98 mV at ff_hot. The ovcore bench's post script prints 17.86 fF of extracted wiring on tap and
+17.97 fF on vref, 0.6 % apart. lgw_ovcore has no planted layout fault of its own.
 
 ## Ports
 
