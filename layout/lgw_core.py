@@ -201,6 +201,28 @@ def ring(sheet, kind, net, x1, y1, x2, y2, top, bottom):
             via1(sheet, x, y)
 
 
+def series_rows(sheet, rows, bias, kind, rail):
+    # Rows of uncontacted series strips on one bias line, each row under a tap strip on the rail.
+    # A row is (diffusion y, tap y, tap end, strips), and a strip is (x, model, w, l, name, first
+    # device, last device, gate, left net, right net).
+    for y, tap_y, tap_end, strips in rows:
+        gates = []
+        for x, model, w, l, name, first, last, gate, left, right in strips:
+            step = 1 if last >= first else -1
+            devices = [f"{name}{i}" for i in range(first, last + step, step)]
+            nets = [left] + [gate, None] * len(devices)
+            nets[-1] = right
+            mos(sheet, x, y, model, w, l, devices, nets)
+            if gate == bias:
+                gates += devices
+        wire(sheet, bias, "met2", y - 0.335, *gates)
+        tap(sheet, 0.25, tap_end, tap_y, kind, rail, [0.4])
+        for x, model, w, l, name, first, last, gate, left, right in strips:
+            for net, i in ((left, first), (right, last)):
+                if net == rail:
+                    strap(sheet, f"{name}{i}", rail, tap_y + 0.205)
+
+
 def via1(sheet, x, y):
     sheet.square("via1", x, y, 0.075)
     sheet.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
@@ -1052,22 +1074,7 @@ HYSTERESIS_LANDINGS = {
 
 def hysteresis(sheet):
     # sink strings and their dummies, each vss terminal tied to the tap above its row
-    for y, tap_y, tap_end, strips in SINK_ROWS:
-        gates = []
-        for x, model, w, l, name, first, last, gate, left, right in strips:
-            step = 1 if last >= first else -1
-            devices = [f"{name}{i}" for i in range(first, last + step, step)]
-            nets = [left] + [gate, None] * len(devices)
-            nets[-1] = right
-            mos(sheet, x, y, model, w, l, devices, nets)
-            if gate == "nbias":
-                gates += devices
-        wire(sheet, "nbias", "met2", y - 0.335, *gates)
-        tap(sheet, 0.25, tap_end, tap_y, "p", "vss", [0.4])
-        for x, model, w, l, name, first, last, gate, left, right in strips:
-            for net, i in ((left, first), (right, last)):
-                if net == "vss":
-                    strap(sheet, f"{name}{i}", "vss", tap_y + 0.205)
+    series_rows(sheet, SINK_ROWS, "nbias", "p", "vss")
 
     # control logic with its n-tap and well
     for x, y, model, w, l, devices, nets in LOGIC:
@@ -1210,22 +1217,7 @@ OV_HYSTERESIS_LANDINGS = {
 
 def ovhysteresis(sheet):
     # source strings and their dummies, each vdd terminal tied to the n-tap above its row
-    for y, tap_y, tap_end, strips in SOURCE_ROWS:
-        gates = []
-        for x, model, w, l, name, first, last, gate, left, right in strips:
-            step = 1 if last >= first else -1
-            devices = [f"{name}{i}" for i in range(first, last + step, step)]
-            nets = [left] + [gate, None] * len(devices)
-            nets[-1] = right
-            mos(sheet, x, y, model, w, l, devices, nets)
-            if gate == "pbias":
-                gates += devices
-        wire(sheet, "pbias", "met2", y - 0.335, *gates)
-        tap(sheet, 0.25, tap_end, tap_y, "n", "vdd", [0.4])
-        for x, model, w, l, name, first, last, gate, left, right in strips:
-            for net, i in ((left, first), (right, last)):
-                if net == "vdd":
-                    strap(sheet, f"{name}{i}", "vdd", tap_y + 0.205)
+    series_rows(sheet, SOURCE_ROWS, "pbias", "n", "vdd")
 
     # control logic with its p-tap and well
     for x, y, model, w, l, devices, nets in OV_LOGIC:
