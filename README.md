@@ -43,9 +43,10 @@ curves.
 Every figure below comes from one run of `.ci/run` on a clean clone of commit 99c05f2, made on
 2026-12-26 with an empty HOME. `signoff run` ended SIGNOFF PASS for signoff/lagrailwatch.toml,
 signoff/lgw_core.toml and signoff/lgw_ovcore.toml, with nothing failing. The items that CI printed
-from `signoff/pending` are the overvoltage trim range against the untrimmed spread, the reference
-detector's spread over mismatch, which no row reads yet, and CI's time, which is over its target.
-Later commits change only documents. Each run writes its table to
+from `signoff/pending` were the overvoltage trim range against the untrimmed spread and the
+reference detector's spread over mismatch, which no row reads yet. CI's own time, over its target,
+has been listed there since. Later commits change documents and fold the two row walkers of the
+layout script into one, which writes the same shapes and the same LEFs. Each run writes its table to
 `build/signoff/NAME/spec/table.md`.
 
 The Netlist column says what was simulated. In every bench of the macro, lgw_core and lgw_ovcore
