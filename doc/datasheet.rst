@@ -433,8 +433,9 @@ Overvoltage trip
 ``lgw_ovcore`` has its own res_high_po string of about 1.4 MOhm, 28 upper and 11 lower units of
 lgw_core's size with three ladder units at the foot of the upper string, and a 5-bit ladder whose
 steps are two of lgw_core's ladder units in parallel. The nominal tap sits at k = 0.2857, a rising
-trip of 2.10 V, and one step moves the trip by 4.7 to 5.5 mV over the codes, which span about 2.03
-to 2.18 V. Its comparator is an instance of lgw_comparator with the inputs exchanged, so
+trip of 2.10 V, and one step moves the trip by 4.73 to 5.54 mV over the codes (CI, model bench's
+tap ratios on the extracted cores), which span about 2.03 to 2.18 V (operating point of the
+schematic at a 2.10 V rail, design notes, Nominal overvoltage tap). Its comparator is an instance of lgw_comparator with the inputs exchanged, so
 ``ovcmp_out`` is 1 while the rail is below the trip. ``ov`` follows the second deglitch, which has a
 capacitor of about 36 fF and is cleared to not over while ``por_ok`` is low, so ``ov`` never pulses
 at power-up or after a brown-out.
@@ -447,10 +448,12 @@ the trim bench's mismatch samples (CI, extracted cores).
 
 Trimmed once at 27 C with the rail forced to 2.10 V, the rising trip lay at 2.102 to 2.109 V on
 every sample and at -20, 27 and 85 C, against 2.08 to 2.12 V. Before trim it spread from 2.049 to
-2.146 V (mean less and plus 3 sigma of 10 samples at 27 C). Almost all of that spread is the
-comparator's offset, about 8.7 mV at one sigma at its inputs, which the divider multiplies by
-3.5, and the codes reach 2.08 to 2.12 V only for an untrimmed shift of -104 to +95 mV, about three
-sigma (open item ``ov_trim_range``).
+2.146 V (mean less and plus 3 sigma of 10 samples at 27 C, CI, extracted cores). Almost all of
+that spread is the comparator's offset, which the divider multiplies by 3.5. On 20 mismatch
+samples of lgw_ovcore's schematic at tt, outside CI, the offset was about 8.7 mV at one sigma at
+the comparator's inputs and the untrimmed trip 30.5 mV at one sigma at the rail. The codes reach
+2.08 to 2.12 V only for an untrimmed shift of -104 to +95 mV, about three sigma of that spread
+(open item ``ov_trim_range``).
 
 A 2 us surge to 2.20 V with 100 ns edges, with the code whose trip is near 2.12 V, raised ``ov``
 0.39 us after the start of the surge at tt, 0.53 us at ss_cold and 0.29 us at ff_hot, against

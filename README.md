@@ -191,7 +191,11 @@ The crossings were run at commit 1926310, before the power-on detector became a 
 Every row was met there. The detector's por bench was run again at the two fast, hot, 1.62 V
 crossings on the first stack, outside CI, and read the same switch points as at ff_hot (design
 notes, Detector thresholds with the stack). The rail detector and the reference detector have
-since been rebuilt for the skewed process corners, and neither has been run at the crossings.
+since been rebuilt for the skewed process corners, and neither has been run at the crossings. The
+overvoltage path's surge bench was run once at ss, -20 C and 1.98 V with resistors and MIM high,
+outside CI, and raised `ov` in 0.449 us (design notes, Surge from the highest rail at ss and -20 C).
+Its other crossings and the whole record have not been run since the overvoltage path was added
+(open item `ov_crossings`).
 
 ## Drawn cores
 
