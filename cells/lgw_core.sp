@@ -27,13 +27,29 @@ Msink_on_p2 sink_on en_b sink_on_p1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad
 * hysteresis sink switches
 * The sink current is steered to the rail while the hysteresis is off, so the strings keep their
 * node voltages and turning them on does not kick nbias. Both paths are off while en is low.
+* The dump gate swings only to level, which parks sink at the cascode's own operating point, about
+* 0.4 to 0.5 V and below ladder_top. A dump gate at the rail parked sink near 0.8 V, and closing
+* the switch then drove that charge into ladder_top and lifted the tap by up to 15 mV.
 Mdump_n0 sink_dump sink_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Mdump_n1 sink_dump en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Mdump_p0 dump_p0 sink_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Mdump_p0 dump_p0 sink_on level vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Mdump_p1 sink_dump en_b dump_p0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Msink_dump vdd sink_dump sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Msink_switch ladder_top sink_on sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Msink_switch cascode sink_on sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Mstep_switch sink hyst_sel step_sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The cascode on ladder_top keeps a steady gate, so no switching edge couples into the divider,
+* and in saturation it only ever draws current out of ladder_top.
+Msink_cascode ladder_top level cascode vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* dump and cascode gate level
+* One bias unit through a copy of the dump device and a wide lvt diode sets level to the dump's
+* gate-source voltage plus 0.3 to 0.46 V, which leaves the cascode about 0.13 V of drain room or more.
+Mlevel_source level pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mlevel_replica level level level_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Mlevel_lvt_0 level_foot level_foot vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mlevel_lvt_1 level_foot level_foot vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mlevel_lvt_2 level_foot level_foot vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Mlevel_lvt_3 level_foot level_foot vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * base sink, 29 mV
 * Half of each sink is a standard string, whose current rises with temperature like the bias, and
