@@ -968,10 +968,13 @@ SINK_ROWS = [
 
 # control logic beside the standard rows. The n-channel strips carry their gates on top and the
 # p-channel strips theirs below, each gate over its twin, so that every terminal drops into the
-# channel between them and no two nets meet in met1.
+# channel between them and no two nets meet in met1. The sink's cascode stands in the channel over
+# the sink switch, with its source straight over the switch's drain and its drain on ladder_top's
+# track.
 LOGIC = [
     (63.4, 14.4, STANDARD, 0.42, 0.5, ["Mstep_switch", "Msink_switch"],
-     ["step_sink", "hyst_sel", "sink", "sink_on", "ladder_top"]),
+     ["step_sink", "hyst_sel", "sink", "sink_on", "cascode"]),
+    (64.2, 16.34, STANDARD, 0.42, 0.5, ["Msink_cascode"], ["ladder_top", "level", "cascode"]),
     (65.655, 14.4, STANDARD, 0.42, 0.5, ["Msink_dump"], ["sink", "sink_dump", "vdd"]),
     (67.2, 14.4, STANDARD, 0.42, 0.15, ["Msink_on_n0", "Msink_on_n1", "Msink_on_n2"],
      ["sink_on", "hyst_on_b", "vss", "preset_int", "sink_on", "en_b", "vss"]),
@@ -984,7 +987,7 @@ LOGIC = [
     (67.2, 21.5, "pfet_01v8", 0.84, 0.15, ["Msink_on_p0", "Msink_on_p1", "Msink_on_p2"],
      ["vdd", "hyst_on_b", "sink_on_p0", "preset_int", "sink_on_p1", "en_b", "sink_on"]),
     (70.3, 21.5, "pfet_01v8", 0.84, 0.15, ["Mdump_p0", "Mdump_p1"],
-     ["vdd", "sink_on", "dump_p0", "en_b", "sink_dump"]),
+     ["level", "sink_on", "dump_p0", "en_b", "sink_dump"]),
     (72.6, 21.5, "pfet_01v8", 0.84, 0.15, ["Mor_p0", "Mor_p1"],
      ["vdd", "preset_int", "or_mid", "good", "good_b"]),
     (74.9, 21.5, "pfet_01v8", 0.84, 0.15, ["Menable_p", "Mhyst_inv_p"],
@@ -999,6 +1002,22 @@ LOGIC_TAP_Y = 13.88
 N_TAP = (66.9, 84.31, 23.77)
 P_WELL = (66.72, 21.32, 84.49, 24.36)
 DIVIDER_SWITCH = [f"Mdivider_switch_{i}" for i in range(6)]
+
+# The level generator fills the corner right of the lvt rows, the source over an n-tap of its own
+# and the replica beside the lvt diodes, whose sources tie to the top lvt row's tap. Strips are
+# (x, y, model, w, l, devices, nets, devices contacted above).
+LEVEL_DIODES = [f"Mlevel_lvt_{i}" for i in range(4)]
+LEVEL = [
+    (78.77, 1.0, "pfet_01v8", 2, 4, ["Mlevel_source"], ["level", "pbias", "vdd"], ["Mlevel_source"]),
+    (78.77, 11.0, STANDARD, 0.42, 0.5, ["Mlevel_replica"], ["level", "level", "level_foot"],
+     ["Mlevel_replica"]),
+    (80.2, 11.0, LVT, 2, 0.5, LEVEL_DIODES,
+     ["vss", "level_foot", "level_foot", "level_foot", "vss", "level_foot", "level_foot", "level_foot", "vss"],
+     []),
+]
+LEVEL_TAP = (78.77, 83.37, 0.32)
+LEVEL_WELL = (78.59, 0.14, 83.55, 3.18)
+LEVEL_FOOT_Y = 10.665
 
 # met2 tracks, then met1 risers between two tracks of one net
 HYSTERESIS_WIRES = [
@@ -1036,7 +1055,7 @@ HYSTERESIS_WIRES = [
     ("vss", "met1", 0.4, 0.215, 23.975),
     ("vss", "met2", 13.935, "Msink_on_n0", "Msink_on_n2", "Mdump_n0", "Mdump_n1", "Mor_n0", "Mor_n1",
      "Menable_n", "Mout_n", 84.9),
-    ("vdd", "met2", 23.975, 1.6, "Msink_dump", "Msink_on_p0", "Mdump_p0", "Mor_p0", "Menable_p", "Mout_p",
+    ("vdd", "met2", 23.975, 1.6, "Msink_dump", "Msink_on_p0", "Mor_p0", "Menable_p", "Mout_p",
      "Mdivider_switch_1", "Mdivider_switch_3", "Mdivider_switch_5", 83.8),
 
     # logic channel
@@ -1044,7 +1063,7 @@ HYSTERESIS_WIRES = [
     ("sink_on", "met2", 16.05, "Msink_switch", "Msink_on_n0", "Msink_on_n1", "Msink_on_p2", "Mdump_n0",
      "Mdump_p0"),
     ("good_b", "met2", 16.05, "Mor_n1", "Mor_p1", "Mout_n", "Mout_p"),
-    ("ladder_top", "met2", 16.55, 65.0, "Msink_switch"),
+    ("ladder_top", "met2", 16.55, "Msink_cascode", 65.0),
     ("sink_dump", "met2", 16.55, "Msink_dump", "Mdump_n0", "Mdump_p1"),
     ("good", "met2", 16.55, "Mor_n1", "Mor_p1", 74.1),
     ("en", "met2", 16.55, 75.1, "Menable_n", "Menable_p"),
@@ -1055,12 +1074,21 @@ HYSTERESIS_WIRES = [
     ("hyst_on_b", "met2", 17.55, "Msink_on_n0", "Msink_on_p0", "Mhyst_inv_n", "Mhyst_inv_p"),
     ("en_b", "met2", 18.05, "Msink_on_n2", "Msink_on_p2", "Mdump_n1", "Mdump_p1", "Menable_n", "Menable_p",
      *DIVIDER_SWITCH),
+    ("level", "met2", 18.55, "Msink_cascode", "Mdump_p0", 78.5),
+
+    # level generator, its supply and bias landing on the cell's met3
+    ("level", "met2", 12.5, "Mlevel_replica", 78.5),
+    ("level", "met3", 78.5, 12.5, 18.55),
+    ("level_foot", "li", LEVEL_FOOT_Y, "Mlevel_replica", LEVEL_DIODES[-1]),
+    ("pbias", "met2", 3.335, "Mlevel_source", 81.8),
+    ("vdd", "met2", 2.68, "Mlevel_source", 83.8),
 ]
 
 HYSTERESIS_LANDINGS = {
     "vss": [(0.4, 0.215), (0.4, 23.975), (84.9, 13.935)],
-    "vdd": [(1.6, 23.975), (83.8, 23.975)],
+    "vdd": [(1.6, 23.975), (83.8, 23.975), (83.8, 2.68)],
     "nbias": [(17.6, 0.215)],
+    "pbias": [(81.8, 3.335)],
     "hyst_sel": [(63.7, 16.05)],
     "ladder_top": [(65.0, 16.55)],
     "preset_int": [(67.0, 17.05)],
@@ -1087,6 +1115,19 @@ def hysteresis(sheet):
                 strap(sheet, device, rail, rail_y)
     tap(sheet, N_TAP[0], N_TAP[1], N_TAP[2], "n", "vdd", [])
     sheet.box("nwell", *P_WELL)
+    link(sheet, "cascode", "Msink_switch", "Msink_cascode")
+
+    # level generator with its n-tap and well
+    for x, y, model, w, l, devices, nets, top in LEVEL:
+        mos(sheet, x, y, model, w, l, devices, nets, top_gates=top, gap=0.065)
+    tap(sheet, *LEVEL_TAP, "n", "vdd", [])
+    sheet.box("nwell", *LEVEL_WELL)
+    strap(sheet, "Mlevel_source", "vdd", LEVEL_TAP[2] + 0.205)
+    strap(sheet, "Mlevel_replica", "level_foot", LEVEL_FOOT_Y)
+    for device in LEVEL_DIODES:
+        strap(sheet, device, "vss", LOGIC_TAP_Y)
+        strap(sheet, device, "level_foot", LEVEL_FOOT_Y)
+    link(sheet, "level", "Mlevel_source", "Mlevel_replica")
 
     for net, layer, track, *ends in HYSTERESIS_WIRES:
         wire(sheet, net, layer, track, *ends)
@@ -1305,6 +1346,7 @@ CELL_WIRES = [
     ("pbias", "met2", 28.9, EDGE, 17.4), ("preset_int", "met2", 28.9, 67.0, WIDTH - EDGE),
     ("good", "met2", 29.6, 7.15, 74.1), ("hyst_on", "met2", 29.6, 76.6, WIDTH - EDGE),
     ("en", "met2", 30.3, EDGE, 75.1), ("cmp_good", "met2", 30.3, 77.7, WIDTH - EDGE),
+    ("pbias", "met2", 26.8, 15.0, 81.8),
 
     # over the comparator
     ("vref", "met2", 41.2, EDGE, 41.52), ("tap", "met2", 41.2, TAP_X, WIDTH - EDGE - 0.5),
@@ -1319,6 +1361,7 @@ CELL_WIRES = [
     ("vss", "met3", 84.0, 27.5, C + 0.34), ("vss", "met3", 84.0, C + 0.34, 43.3), ("vss", "met3", 84.0, 43.3, S + 0.5),
     ("vss", "met3", 61.4, 43.3, S + 8.26),
     ("vdd", "met3", 1.6, H + 23.975, 26.8), ("vdd", "met3", 83.8, H + 23.975, 26.8),
+    ("vdd", "met3", 83.8, H + 2.68, H + 23.975),
     ("vdd", "met3", 3.0, 26.8, C + 8.625), ("vdd", "met3", 3.0, C + 8.625, VDD_RAIL),
     ("vdd", "met3", 83.0, 26.8, C + 8.625), ("vdd", "met3", 83.0, C + 8.625, VDD_RAIL),
     ("vdd", "met3", 58.5, S + 15.2, VDD_RAIL),
@@ -1326,6 +1369,7 @@ CELL_WIRES = [
     # bias, enable and the comparator's output
     ("nbias", "met3", 17.6, H + 0.215, 28.2), ("nbias", "met3", 16.1, 28.2, C + 3.535),
     ("pbias", "met3", 17.4, 28.9, C + 5.665),
+    ("pbias", "met3", 15.0, 26.8, 28.9), ("pbias", "met3", 81.8, H + 3.335, 26.8),
     ("en", "met3", 75.1, H + 16.55, 30.3), ("en", "met3", 5.75, 30.3, C + 3.035),
     ("good", "met3", 74.1, H + 16.55, 29.6), ("good", "met3", 7.15, 29.6, C + 4.535),
 
