@@ -38,6 +38,11 @@ xcmp_load cmp_good vdd 0 output_load
 .meas tran hysteresis_mv param='(1 - tap_on0 / tap_off) * rail * 1000'
 .meas tran hysteresis_mv param='(1 - tap_on1 / tap_off) * rail * 1000'
 
+* The tap's highest point within 1.5 us of hyst_on rising, above its value just before.
+.meas tran tap_before find v(xcore.tap) at=59.9u
+.meas tran tap_peak max v(xcore.tap) from=60u to=61.5u
+.meas tran sink_kick_mv param='(tap_peak - tap_before) * 1000'
+
 * The deck quits from its control block, because ngspice otherwise evaluates the measures a second
 * time as it leaves and fails every param measure there.
 .control
