@@ -1,7 +1,5 @@
 import argparse
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,9 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lagrailwatch.cpu import command_seconds, figure_line
-
-VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.IGNORECASE)
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+from trim import MeasurementError, read_values, simulate
 
 HYST_LEVELS = (0, 1.8)
 SETTLED = 1.57
@@ -99,10 +95,6 @@ wrnodev {state}
 """
 
 
-class MeasurementError(RuntimeError):
-    pass
-
-
 def stage_control(length, step, first, state):
     """The control block of one stage. The first stage finds the assertion and counts after it."""
     assertion = "meas tran asserted when v(rst_n)=0.75 fall=1" if first else ""
@@ -112,26 +104,6 @@ def stage_control(length, step, first, state):
 
 def stage_names(first):
     return ["releases", "edges"] + (["asserted"] if first else [])
-
-
-def read_values(text, names):
-    """The named figures of an ngspice log. A missing, repeated, failed or garbled figure raises."""
-    found = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if match and match[1].lower() in names:
-            name, word = match[1].lower(), match[2]
-            if not NUMBER.fullmatch(word):
-                raise MeasurementError(f"{match[1]} is not a number: {word!r}")
-            if name in found:
-                raise MeasurementError(f"{name} is printed twice")
-            found[name] = float(word)
-    failed = re.findall(r"(?im)^\s*(?:error: measure\s+(\w+)|meas\w*\s+\w+\s+(\w+)\s.*failed!)", text)
-    failed = {(first or second).lower() for first, second in failed}
-    missing = [name for name in names if name not in found or name in failed]
-    if missing:
-        raise MeasurementError("no figure for " + ", ".join(missing))
-    return found
 
 
 def rail_points(case, trip):
@@ -158,17 +130,6 @@ def shifted(points, start):
 
 def pwl(points):
     return " ".join(f"{time:.6f}u {level:.7f}" for time, level in points)
-
-
-def simulate(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small", log):
-        raise MeasurementError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
-    return log
 
 
 def circuit(header, netlist, hyst, points, initial=""):

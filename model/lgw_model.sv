@@ -67,8 +67,8 @@ module lgw_model #(
   initial begin
     for (int u = 0; u < Codes; u++) tap_ratio[u] = (LowerSteps + u) / TotalSteps * (1.0 + RATIO_ERROR);
     offset         = OFFSET;
-    hysteresis[0]  = 0.0305;
-    hysteresis[1]  = 0.0375;
+    hysteresis[0]  = 0.0304;
+    hysteresis[1]  = 0.0374;
     deglitch_delay = 300.0;
     settle_window  = 4600.0;
     por_rise       = 1.17;
