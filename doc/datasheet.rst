@@ -417,6 +417,14 @@ is read statically, as the tap's shift with the sink on divided by the tap ratio
 holds no comparator or deglitch lag. Both presets stay inside 20 to 50 mV at every corner, over
 -20 to 85 C and on every mismatch sample (see Characteristics).
 
+The sink switches in through a cascode whose gate is held at a fixed level, and while it is off
+its current is dumped to the rail with the sink node parked below ``ladder_top``. No switching edge
+reaches the divider, and charge only leaves ``ladder_top``, so the tap does not rise when the
+hysteresis turns on. This matters where the rail crosses the trip slowly and the comparator has
+no overdrive. On a rail that falls through the trip at 0.1 mV/us, or creeps to 0.3 mV below it
+and stays there, ``rst_n`` asserts once and holds, and the comparator's output does not move
+again (see Characteristics, Reset held on a slow fall).
+
 Ripple immunity and dip response
 --------------------------------
 
@@ -636,7 +644,9 @@ the upper and lower string units interleaved on both sides of the 31 ladder step
 dummies at each end, and the tap tree sits under the ladder. The comparator's lvt input pair is an
 ABBA quad with dummies in a well and n-tap ring of its own, over its mirror load in ABBA fingers
 with dummies, and a p-tap ring guards the whole comparator. The hysteresis sink strings are
-interleaved in nine rows with a dummy at each end of each row. In CI the cell is clean in DRC,
+interleaved in nine rows with a dummy at each end of each row. The sink's cascode stands over its
+switch in the control logic, and the level generator for the cascode and the dump fills the
+corner right of the sink rows. In CI the cell is clean in DRC,
 matches its schematic in LVS and passes the LEF check.
 
 .. figure:: lgw_ovcore.png

@@ -66,6 +66,36 @@ Output stage on the shared line
    kicked pbias by about 3.5 mV at every decision. The load now mirrors a local line, made by a
    quarter-current leg of four diode-connected units sunk from nbias, and the kick lands there.
 
+Reset chatter on a slowly falling rail
+   With the hysteresis off, the dump device, its gate at the rail, parked the sink node near
+   0.8 V, above ladder_top at 0.64 V. Closing the switch drove that charge into ladder_top. On the
+   core bench at commit 12105b8 (extracted, tt) the tap rose 10.4 mV within 10 ns of ``hyst_on``.
+   On a fall through the trip at 0.1 mV/us the comparator had no overdrive to hold against it.
+   The chatter bench (whole macro, both cores extracted, code 00000, 2 ns steps after the
+   comparator's fall) found one release of ``rst_n`` at ff_hot and sf_hot in all four cases, and
+   two comparator edges at tt, ss_cold and fs_cold. The fix was sought on the core's schematic
+   with a scratch bench that parks the rail at 1.50 V and raises ``hyst_on`` through a pin
+   driver, reading the tap's rise above its prior value.
+
+   The first attempt drove the dump gate from a level of one bias unit through a copy of the
+   dump device and an lvt diode, so that the sink parks below ladder_top. The kick fell from
+   6.6 mV to between 0.0001 and 0.16 mV at tt and ff_hot over four diode sizes, but stayed 0.15
+   to 0.61 mV at ss_cold. The switch's gate edge, 0 to 1.5 V, couples into ladder_top before the
+   switch conducts.
+
+   The second attempt drove both gates from that level, so that the switch steers in
+   saturation and the sink node does not move. The kick rose to 0.74 to 0.80 mV at tt, ss_cold
+   and ff_hot. With no charge drawn from ladder_top, nothing offset the gate's coupling.
+
+   The third attempt keeps the dump gate at the level and puts a cascode between the switch and
+   ladder_top, its gate held at the same level. No switching edge reaches ladder_top, and the
+   cascode only draws current out of it. On the schematic the kick was 0.02 to 0.06 mV at all
+   five corners with both presets. Drawn and extracted, the core bench reads 0.38 to 0.40 mV at
+   tt, ss_cold and ff_hot, mostly through 0.08 fF from the ``sink_on`` track to ladder_top's.
+   The chatter bench then found no release and no comparator edge at any of the five corners.
+   With the dump gate returned to the rail and the cascode kept, the schematic still read
+   0.03 mV at tt, so the cascode carries most of the fix.
+
 Core layout
 -----------
 
@@ -765,6 +795,19 @@ Clear fault moved to the top level
 
 Benches and trim logic
 ----------------------
+
+Chatter bench at a 2 ns step
+   The whole macro with both extracted cores costs about 22 ms a time point with KLU (tt, a
+   scratch copy of the first chatter deck). A fall from 1.51 to 1.49 V at 0.1 mV/us with a 2 ns
+   maximum step throughout would take about 45 minutes a case and three hours a corner. The
+   bench therefore approaches the trip with coarse steps and pauses with ngspice's ``stop when``
+   where the comparator's output first falls, writes the node voltages with ``wrnodev``, and
+   continues from them with ``uic`` and the rail's waveform shifted to the pause. The first 20 us
+   after the pause run with a 2 ns maximum step and the rest with 20 ns. The assertion and every
+   release and comparator edge counted on the circuit of 12105b8 fell inside that window. A corner takes
+   about 21 CPU minutes for its four cases. Run again with a 1 ns step in the window at ff_hot and
+   sf_hot on the redrawn core (``signoff sim`` on a scratch copy of the configuration), the bench
+   counted no release and no comparator edge in any of the four cases, as with 2 ns.
 
 Kit buffer pins in the wrong order
    The first bench fixture wired sky130_fd_sc_hd__buf_2 as if its pins were A, X, VGND, VNB, VPB,

@@ -12,8 +12,9 @@ picture, the benches of the release margin and the power-on detector, the Qcrit 
 and their tests), with hand arithmetic and one DC probe of a diode stack. DR30 to DR33 of that
 reading concern the overvoltage path and entered this table with it.
 DR35 to DR38 come from runs of the landed macro at the skewed process corners outside CI, with
-straight sweeps of the power-on detector's deck at five corners and three temperatures. Where a
-finding is covered by a bench, that bench is part of ``signoff run``.
+straight sweeps of the power-on detector's deck at five corners and three temperatures. DR39
+comes from runs of the whole macro on a rail that falls slowly through the trip. Where a finding
+is covered by a bench, that bench is part of ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -371,3 +372,10 @@ finding is covered by a bench, that bench is part of ``signoff run``.
        (18.4 mV at one sigma in a scratch run) is open in the pending list.
      - vrefok bench at tt, ss_cold, ff_hot, sf_hot and fs_cold (vref_ok_rise, vref_ok_fall,
        vref_ok_low_start), and at -20 and 85 C at each process corner outside CI
+   * - DR39
+     - On a rail falling through the trip at 0.1 mV/us, closing the sink switch kicked the tap up
+       to 15 mV above vref, and ``rst_n`` released once at ff_hot and sf_hot.
+     - serious
+     - A cascode with a steady gate between the switch and ladder_top, and the dump parked below
+       ladder_top (design notes, Reset chatter on a slowly falling rail).
+     - chatter bench at five corners (reset_chatter)

@@ -219,6 +219,7 @@ drawn from the GDS by `layout/render.py` (`make render`).
 | Input pair | An ABBA quad of the lvt devices, two fingers each, with a dummy at each end, in a well of its own inside an n-tap ring tied to tail. tap and vref reach it as mirror images about its axis |
 | First-stage mirror | Mload_diode and Mload_out as ABBA half-width fingers with a dummy at each end, centred on the pair's axis, and the gain devices outside them |
 | Hysteresis sinks | Nine rows of uncontacted series strips. Base and step of each flavour share each row and change sides from row to row, with a dummy at each end of each row |
+| Sink switch and level | The cascode stands over the sink switch in the control logic, its source on the switch's drain. The level generator, a pbias unit over its own n-tap, the dump's replica and four lvt diodes in one strip, fills the corner right of the sink rows |
 | Guard | A p-tap ring around the comparator and n-tap rings around its PMOS wells |
 | Pins | trim0 to trim4, vref, nbias, pbias and en on met2 at the left edge, hyst_sel, preset_int, hyst_on and cmp_good at the right edge |
 
@@ -312,7 +313,7 @@ SIGNOFF_HEADER and SIGNOFF_NETLIST name a model header and the cell netlist.
 |---|---|
 | cells/ | One SPICE subcircuit a file, with the top `lagrailwatch`. `lgw_divider.sp` and `lgw_ovdivider.sp` are typed out by `lgw_divider.py` and `lgw_ovdivider.py` |
 | layout/ | `lgw_core.py`, the klayout.db script that draws both cores and writes their LEFs, and `render.py`, which draws either core's picture |
-| benches/ | ngspice decks, the trim bench command, the bench fixture, the bench model of the trim store, and the Icarus benches of the trim logic with their command |
+| benches/ | ngspice decks, the trim and chatter bench commands, the bench fixture, the bench model of the trim store, and the Icarus benches of the trim logic with their command |
 | rtl/ | lgw_trim in SystemVerilog |
 | model/ | The real-number model `lgw_model.sv` and its Icarus benches for the falling trip, the overvoltage trip and the trip spread |
 | flow/ | The OpenROAD flow configuration, SDC and script of lgw_trim |
