@@ -807,7 +807,9 @@ Chatter bench at a 2 ns step
    release and comparator edge counted on the circuit of 12105b8 fell inside that window. A corner takes
    about 21 CPU minutes for its four cases. Run again with a 1 ns step in the window at ff_hot and
    sf_hot on the redrawn core (``signoff sim`` on a scratch copy of the configuration), the bench
-   counted no release and no comparator edge in any of the four cases, as with 2 ns.
+   counted no release and no comparator edge in any of the four cases, as with 2 ns. On the
+   circuit of 12105b8 at ff_hot a 1 ns step counted one release and two comparator edges in each
+   case, as 2 ns did.
 
 Kit buffer pins in the wrong order
    The first bench fixture wired sky130_fd_sc_hd__buf_2 as if its pins were A, X, VGND, VNB, VPB,
