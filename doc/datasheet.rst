@@ -35,8 +35,9 @@ Every figure below names the run that made it and the netlist that was simulated
      - Run
    * - CI
      - ``signoff run`` of signoff/lagrailwatch.toml, signoff/lgw_core.toml and
-       signoff/lgw_ovcore.toml in ``.ci/run`` on a clean clone of commit 99c05f2 with an empty
-       HOME. The macro's benches simulate lgw_core and lgw_ovcore from the Magic extractions of
+       signoff/lgw_ovcore.toml in ``.ci/run`` on a clean clone of commit 1c7a256 with an empty
+       HOME. Every row was met there, and the last of the macro's planted faults was still
+       running when the figures were taken. The macro's benches simulate lgw_core and lgw_ovcore from the Magic extractions of
        their layouts and the other blocks from their schematics with estimated wire loads (written
        "extracted cores" below).
    * - records
@@ -158,22 +159,22 @@ Characteristics
    * - Falling trip after trim
      - trimmed at 27 C, read at -20, 27 and 85 C, 10 mismatch samples at each corner
      - 1.48 to 1.52 V
-     - 1.498 to 1.507 V
+     - 1.497 to 1.506 V
      - CI, extracted cores
    * - Falling trip at code 00000
      - 27 C, mean less and plus 3 sigma of 10 samples
      - reported
-     - 1.445 to 1.547 V
+     - 1.453 to 1.546 V
      - CI, extracted cores
    * - Hysteresis, hyst_sel 0 and 1
      - static, all corners
      - 20 to 50 mV
-     - 30.5 and 37.5 mV at tt, 28.4 to 41.2 mV overall
+     - 30.4 and 37.4 mV at tt, 28.3 to 41.1 mV overall
      - CI, extracted cores
    * - Hysteresis on the trim samples
      - both presets at -20, 27 and 85 C
      - 20 to 50 mV
-     - 27.8 to 43.3 mV
+     - 27.8 to 43.1 mV
      - CI, extracted cores
    * - False resets under ripple
      - 1.62 V, 100 mV peak to peak, 1 and 50 MHz, 1 ns edges
@@ -183,7 +184,7 @@ Characteristics
    * - Dip response
      - 2 us dip to 1.40 V, from the start of the dip
      - at most 1 us
-     - 0.43 us at tt, 0.58 us at ss_cold, 0.42 us at sf_hot, 0.37 us at fs_cold
+     - 0.44 us at tt, 0.58 us at ss_cold, 0.41 us at sf_hot, 0.38 us at fs_cold
      - CI, extracted cores
    * - Rail at reset release
      - 10 us and 1 ms ramps
@@ -193,12 +194,18 @@ Characteristics
    * - Release less the static rising trip
      - both ramps and their recoveries, trip read at 0.2 mV/us in the same run
      - at least 0 mV
-     - 0.030 mV lowest (ff_hot)
+     - 0.036 mV lowest (ff_hot)
      - CI, extracted cores
    * - Reset held during power-up
      - highest ``rst_n`` over the rail from 0.6 to 1.50 V
      - at most 0.3
      - 4.7e-4 (fs_cold)
+     - CI, extracted cores
+   * - Reset held on a slow fall
+     - 1.51 to 1.49 V at 0.1 mV/us, and 0.3 mV below the falling trip for 40 us, code 00000,
+       both presets, five corners
+     - no release
+     - no release, with no comparator edge
      - CI, extracted cores
    * - Bias settled before release
      - 10 us and 1 ms ramps
@@ -213,7 +220,7 @@ Characteristics
    * - Power-on detector fall
      - same sweep, down to 0.55 V
      - 0.65 to 1.30 V
-     - 0.884 to 1.171 V
+     - 0.883 to 1.171 V
      - CI, extracted cores
    * - Power-on detector hysteresis
      - same sweep
@@ -228,7 +235,7 @@ Characteristics
    * - Quiescent current
      - tt, 1.8 V, 27 C, enabled, rail good
      - at most 12 uA
-     - 7.79 uA, both paths enabled
+     - 8.04 uA, both paths enabled
      - CI, extracted cores
    * - Qcrit at 1.48 V over Qcrit at 1.80 V
      - same corner, five corners
@@ -243,23 +250,23 @@ Characteristics
    * - Model's falling trip less the transistors'
      - code 00000, 1 mV/us
      - -5 to 5 mV
-     - -0.28 mV at tt, -0.46 to -0.28 mV overall
+     - -0.37 mV at tt, -0.50 to -0.37 mV overall
      - CI, model and extracted cores
    * - Trim step
      - each code to the next, 32 tap ratios
      - 3 to 9 mV
-     - 5.36 to 6.82 mV at tt, 5.34 to 6.87 mV overall
+     - 5.36 to 6.82 mV at tt, 5.33 to 6.87 mV overall
      - CI, extracted cores
    * - Overvoltage trip after trim
      - rising, trimmed at 27 C with the rail at 2.10 V, read at -20, 27 and 85 C, 10 mismatch
        samples at each corner
      - 2.08 to 2.12 V
-     - 2.102 to 2.109 V
+     - 2.101 to 2.111 V
      - CI, extracted cores
    * - Overvoltage trip at code 00000
      - 27 C, mean less and plus 3 sigma of 10 samples
      - reported
-     - 2.049 to 2.146 V
+     - 2.035 to 2.187 V
      - CI, extracted cores
    * - Overvoltage hysteresis
      - static, codes 10000, 00000 and 01111 at -20, 27 and 85 C, all corners
@@ -269,13 +276,13 @@ Characteristics
    * - Overvoltage hysteresis on the trim samples
      - -20, 27 and 85 C
      - 20 to 50 mV
-     - 28.2 to 39.4 mV
+     - 28.0 to 39.3 mV
      - CI, extracted cores
    * - Surge response
      - 2 us surge to 2.20 V with 100 ns edges, code near a 2.12 V trip, from the start of the
        surge to ``ov``
      - at most 1 us
-     - 0.39 us at tt, 0.53 us at ss_cold, 0.29 us at ff_hot
+     - 0.39 us at tt, 0.52 us at ss_cold, 0.29 us at ff_hot
      - CI, extracted cores
    * - ``ov`` events under ripple
      - 1.98 V, 100 mV peak to peak, 1 and 50 MHz, code near a 2.08 V trip
@@ -361,7 +368,7 @@ a change while the search runs has no effect until ``done``. The store keeps the
 beside the brown-out code and drives ``ovtrim[4:0]`` from then on.
 
 The code must survive every power-on event, because ``por_n`` returns the trim logic to 00000.
-With the code restored from the store after a power cycle, the falling trip read 1.499 to
+With the code restored from the store after a power cycle, the falling trip read 1.498 to
 1.500 V over the three corners with a reference 1.6 % high (row stored_code_trip, CI, extracted
 core).
 
@@ -371,8 +378,8 @@ Trip spread before and after trim
 The specification binds the trimmed trip and asks for the untrimmed spread to be reported. On
 the transistors the trim bench trims 10 mismatch samples at each corner and reads each falling
 trip at -20, 27 and 85 C (CI, extracted cores). Before trim the trip at code 00000 spread from
-1.454 to 1.561 V (mean less and plus 3 sigma), and after trim every sample lay between 1.497 and
-1.505 V at every temperature.
+1.453 to 1.546 V (mean less and plus 3 sigma), and after trim every sample lay between 1.497 and
+1.506 V at every temperature.
 
 A longer record runs through the model (``make records``). The model takes its tap ratios,
 offset, hysteresis and deglitch delay from the model bench at tt. Each of 1000 parts is given a
@@ -423,7 +430,7 @@ reaches the divider, and charge only leaves ``ladder_top``, so the tap does not 
 hysteresis turns on. This matters where the rail crosses the trip slowly and the comparator has
 no overdrive. On a rail that falls through the trip at 0.1 mV/us, or creeps to 0.3 mV below it
 and stays there, ``rst_n`` asserts once and holds, and the comparator's output does not move
-again (see Characteristics, Reset held on a slow fall).
+again at any of the five corners (see Characteristics, Reset held on a slow fall).
 
 Ripple immunity and dip response
 --------------------------------
@@ -431,8 +438,8 @@ Ripple immunity and dip response
 With the rail at its lowest operating level of 1.62 V, a square ripple of 100 mV peak to peak
 with 1 ns edges, first at 1 MHz and then at 50 MHz, gave no reset and no comparator flip at any
 corner, with the higher hysteresis preset. A 2 us dip to 1.40 V with 100 ns edges asserts
-``rst_n`` 0.43 us after the start of the dip at tt and 0.57 us at ss_cold, against 1 us. In that
-dip the PMOS bias line moves by at most 2.8 % of the edge's height, so the comparator keeps its
+``rst_n`` 0.44 us after the start of the dip at tt and 0.58 us at ss_cold, against 1 us. In that
+dip the PMOS bias line moves by at most 3.2 % of the edge's height at tt, ss_cold and ff_hot, so the comparator keeps its
 bias while it decides. All these figures are from CI on the extracted cores.
 
 Overvoltage trip
@@ -451,12 +458,12 @@ at power-up or after a brown-out.
 Hysteresis lowers the falling exit trip only. While ``ov`` is high a PMOS source of about 35 nA
 feeds the node between the upper string and the ladder, a standard and an lvt string on pbias
 whose temperature slopes cancel. The shift is the same at every code and was 29.1 to 38.2 mV at
-codes 10000, 00000 and 01111 and at -20, 27 and 85 C over the three corners, and 28.2 to 39.4 mV on
+codes 10000, 00000 and 01111 and at -20, 27 and 85 C over the three corners, and 28.0 to 39.3 mV on
 the trim bench's mismatch samples (CI, extracted cores).
 
-Trimmed once at 27 C with the rail forced to 2.10 V, the rising trip lay at 2.102 to 2.109 V on
-every sample and at -20, 27 and 85 C, against 2.08 to 2.12 V. Before trim it spread from 2.049 to
-2.146 V (mean less and plus 3 sigma of 10 samples at 27 C, CI, extracted cores). Almost all of
+Trimmed once at 27 C with the rail forced to 2.10 V, the rising trip lay at 2.101 to 2.111 V on
+every sample and at -20, 27 and 85 C, against 2.08 to 2.12 V. Before trim it spread from 2.035 to
+2.187 V (mean less and plus 3 sigma of 10 samples at 27 C, CI, extracted cores). Almost all of
 that spread is the comparator's offset, which the divider multiplies by 3.5. On 20 mismatch
 samples of lgw_ovcore's schematic at tt, outside CI, the offset was about 8.7 mV at one sigma at
 the comparator's inputs and the untrimmed trip 30.5 mV at one sigma at the rail. The codes reach
@@ -464,7 +471,7 @@ the comparator's inputs and the untrimmed trip 30.5 mV at one sigma at the rail.
 (open item ``ov_trim_range``).
 
 A 2 us surge to 2.20 V with 100 ns edges, with the code whose trip is near 2.12 V, raised ``ov``
-0.39 us after the start of the surge at tt, 0.53 us at ss_cold and 0.29 us at ff_hot, against
+0.39 us after the start of the surge at tt, 0.52 us at ss_cold and 0.29 us at ff_hot, against
 1 us (CI, extracted cores). At 1.98 V with 100 mV of ripple at 1 and 50 MHz, whose peaks reach
 2.03 V, and the code whose trip is near 2.08 V, there was no ``ov`` event and no flip of the
 overvoltage comparator. Over the power-up ramps, the brown-out to 0.6 V and its recovery at five
@@ -484,7 +491,7 @@ bias current had settled within 10 % (CI, extracted cores, five process corners)
 The power-up bench crosses 1.51 to 1.56 V at 0.2 mV/us on each ramp, and reads the static rising
 trip in the same run, at the comparator's output on one more slow segment after a dip to 1.45 V.
 Both are read on the forced rail ahead of its 1 Ohm source, with a breakpoint every 12.5 ns
-(0.0025 mV of rail) on the slow segments. Every release came 0.030 to 0.087 mV above that trip
+(0.0025 mV of rail) on the slow segments. Every release came 0.036 to 0.082 mV above that trip
 (CI, extracted cores), one deglitch delay at that rate, so the hysteresis is in force from the
 first release on.
 
@@ -503,10 +510,11 @@ estimate from the iq bench, which reads 0.48 uA more than with the former detect
 Quiescent current
 -----------------
 
-The macro draws 7.79 uA from the rail at tt, 1.8 V and 27 C with ``en`` at 1, both paths enabled
+The macro draws 8.04 uA from the rail at tt, 1.8 V and 27 C with ``en`` at 1, both paths enabled
 and the rail good, read from a transient after every start-up has settled (CI, extracted cores).
-The limit is 12 uA. The overvoltage path adds about 2.9 uA to the brown-out path's 4.85 uA. The
-same bench read 5.95 uA at ss_cold and 11.52 uA at ff_hot, where the specification binds no
+The limit is 12 uA. The overvoltage path adds about 2.9 uA to the brown-out path's 5.1 uA, which
+includes the 0.25 uA of the hysteresis sink's level generator. The
+same bench read 6.14 uA at ss_cold and 11.86 uA at ff_hot, where the specification binds no
 figure.
 
 Critical charge of the protected cell
@@ -564,8 +572,8 @@ storage nodes differ by less than half the rail before the strike, or that leave
 without a strike, has a Qcrit of 0.
 
 The guarded window runs from the lowest trimmed falling trip (1.48 V) to the highest trimmed
-overvoltage trip (2.12 V). On the trim bench's samples the trimmed trips lay at 1.498 to 1.507 V
-and 2.102 to 2.109 V over the three corners and -20 to 85 C (CI, extracted cores), inside that
+overvoltage trip (2.12 V). On the trim bench's samples the trimmed trips lay at 1.497 to 1.506 V
+and 2.101 to 2.111 V over the three corners and -20 to 85 C (CI, extracted cores), inside that
 window. The project row qcrit_oxide_ratio sets K to 1e-6 A/V^5 and requires
 the lowest degraded Qcrit at 1.48, 1.64, 1.80, 1.96 and 2.12 V to be at least 0.65 of the fresh
 Qcrit at 1.80 V, at tt, ss_cold and ff_hot.

@@ -982,6 +982,16 @@ CI time with the overvoltage path
    clock's breakpoints in the trim sample and the fault phase, which reruns the power-up bench at
    five corners.
 
+CI time with the chatter bench
+   The clean-clone run of 1c7a256 took 131 minutes to the end of the macro's rows, and its
+   planted faults then ran one corner at a time, the power-up bench under the deglitch fault
+   taking 16.5 CPU minutes at tt alone. The runs that had ended took 944 CPU minutes against 323
+   in the run of 99c05f2. The chatter bench adds 110 of them. The rest is the same decks running
+   slower: trim took 328 CPU minutes against 136 and powerup 122 against 35. The hyst deck at tt
+   took 65 CPU seconds in one session on this circuit and on the circuit of 12105b8 alike,
+   against about 32 in the earlier run, so the machine, not the circuit, set most of the growth.
+   The target stays open (``ci_time``).
+
 Trim sample cost
    The trim bench was the longest of CI, 116 of the 186 shared wall-minutes in the clean-clone run
    of b298891. One nominal sample of commit e710e6d at tt (extracted core) took 107 CPU seconds in
