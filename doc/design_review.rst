@@ -373,9 +373,8 @@ is covered by a bench, that bench is part of ``signoff run``.
      - vrefok bench at tt, ss_cold, ff_hot, sf_hot and fs_cold (vref_ok_rise, vref_ok_fall,
        vref_ok_low_start), and at -20 and 85 C at each process corner outside CI
    * - DR39
-     - On a rail falling through the trip at 0.1 mV/us, closing the sink switch kicked the tap up
-       to 15 mV above vref, and ``rst_n`` released once at ff_hot and sf_hot.
+     - On a 0.1 mV/us fall, closing the sink switch lifted the tap up to 15 mV and ``rst_n``
+       released at ff_hot and sf_hot.
      - serious
-     - A cascode with a steady gate between the switch and ladder_top, and the dump parked below
-       ladder_top (design notes, Reset chatter on a slowly falling rail).
-     - chatter bench at five corners (reset_chatter)
+     - A steady-gate cascode on ladder_top, and the dump parked below it.
+     - chatter bench, five corners (reset_chatter)
