@@ -153,18 +153,17 @@ def run_case(folder, header, netlist, hyst, case, trip, step):
 
     # a fine window after the comparator's fall, then coarse steps to the end
     total_releases = total_edges = 0
-    start, asserted = stop, None
+    start, first = stop, True
     for stage, (length, stage_step) in enumerate([(min(FINE_WINDOW, end - stop), step), (end - stop - FINE_WINDOW, COARSE_STEP)]):
         if length <= 0:
             continue
         initial = f".include {state.name}"
         state = folder / f"{name}_stage{stage}.ic"
         deck = circuit(header, netlist, hyst, shifted(points, start), initial)
-        deck += stage_control(length, stage_step, asserted is None, state.name)
+        deck += stage_control(length, stage_step, first, state.name)
         log = simulate(folder, f"{name}_stage{stage}", deck)
-        found = read_values(log, stage_names(asserted is None))
-        if asserted is None:
-            asserted = start + found["asserted"] * 1e6
+        found = read_values(log, stage_names(first))
+        first = False
         total_releases += round(found["releases"])
         total_edges += round(found["edges"])
         start += length
