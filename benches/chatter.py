@@ -13,7 +13,7 @@ HYST_LEVELS = (0, 1.8)
 SETTLED = 1.57
 FALL_FROM, FALL_TO, FALL_RATE = 1.51, 1.49, 0.1e-3
 CREEP_ABOVE, CREEP_BELOW, CREEP_HOLD = 2e-3, 0.3e-3, 40
-FINE_WINDOW = 20
+FINE_WINDOW = 10
 COARSE_STEP = "20n"
 
 CIRCUIT = """
@@ -21,7 +21,6 @@ CIRCUIT = """
 .include "{netlist}"
 .include "{root}/benches/fixture.sp"
 .include "{root}/cells/lagrailwatch.sp"
-.options klu
 {initial}
 Vrail rail_source 0 pwl({rail})
 Rrail rail_source vdd 1

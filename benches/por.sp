@@ -40,7 +40,7 @@ xovcmp_load ovcmp_out vdd 0 output_load
 xov_load ov vdd 0 output_load
 
 .control
-save v(vdd) v(xdut.xpor.rail_good)
+save v(vdd) v(xdut.xpor.rail_good) v(rst_n)
 
 * one sweep at each temperature
 * The figures are echoed after the last sweep, each once per temperature under its row's name. A
@@ -49,6 +49,8 @@ save v(vdd) v(xdut.xpor.rail_good)
 set release_values = ( )
 set fall_values = ( )
 set hysteresis_values = ( )
+set reset_values = ( )
+set reset_found = 1
 set release_found = 1
 set fall_found = 1
 foreach temperature -20 27 85
@@ -67,6 +69,17 @@ foreach temperature -20 27 85
   let high_later = high_rail[1,points-1]
   let high_rail_falls = mean(((later - earlier) gt 0) * high_later) * (points - 1)
   print high_rail_falls
+
+  * first release of rst_n on the way up
+  let reset_margin = v(rst_n) - 0.5 * v(vdd)
+  let reset_time = -1
+  meas tran reset_time when reset_margin=0 rise=1 from=60u to=1100u
+  if reset_time > 0
+    meas tran rail_at_reset find v(vdd) at=$&reset_time
+    set reset_values = ( $reset_values $&rail_at_reset )
+  else
+    set reset_found = 0
+  end
 
   let rise_time = -1
   let fall_time = -1
@@ -101,6 +114,11 @@ end
 if $fall_found = 1
   foreach value $fall_values
     echo "por_fall_v = $value"
+  end
+end
+if $reset_found = 1
+  foreach value $reset_values
+    echo "sweep_reset_release_v = $value"
   end
 end
 if $release_found = 1 and $fall_found = 1

@@ -24,13 +24,13 @@ xen en_source en vdd 0 pin_driver
 Vhyst hyst_source 0 0
 xhyst hyst_source hyst_sel vdd 0 pin_driver
 
-* trim logic and its store, clocked at 2 MHz until each search is over
-Vclock clock_first 0 pulse(0 1.8 0 5n 5n 245n 500n 220)
-Vclock_ov clock_source clock_first pulse(0 1.8 250u 5n 5n 245n 500n 106)
-Rclock clock_source clock 1k
-* The digitiser reads the clock behind its source resistor, loaded like the logic's clock pin
-* and its wire, because a buffer cell there switched on every edge and set most time steps.
-Cclock clock 0 22f
+* trim logic and its store
+* The logic's 2 MHz clock is a digital oscillator, because it reaches only the trim logic in
+* Icarus, and each corner of an analog clock source was a breakpoint that cost the whole macro
+* about 20 time points.
+Vclock_control clock_control 0 0
+Aclock clock_control clock_d oscillator
+.model oscillator d_osc(cntl_array=[0 1] freq_array=[2e6 2e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
 Vstart start_source 0 pwl(0 0 55u 0 55.005u 1.8 57u 1.8 57.005u 0 252u 0 252.005u 1.8 254u 1.8 254.005u 0)
 Rstart start_source start 1k
 Cstart start 0 20f
@@ -41,15 +41,17 @@ Rtarget target_source target 1k
 Ctarget target 0 20f
 Vload_store load_store 0 0
 Vstore store 0 0
-Adigitise [clock por_sensed start target cmp_sensed ovcmp_sensed store load_store store store store store store
+Adigitise [por_sensed start target cmp_sensed ovcmp_sensed store load_store store store store store store
 + store store store store store]
-+ [clock_d por_d start_d target_d cmp_d ovcmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d
++ [por_d start_d target_d cmp_d ovcmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d
 + ovstore4_d ovstore3_d ovstore2_d ovstore1_d ovstore0_d] digitise
 .model digitise adc_bridge(in_low=0.7 in_high=0.7)
 Atrim [clock_d por_d start_d target_d cmp_d ovcmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d
 + ovstore4_d ovstore3_d ovstore2_d ovstore1_d ovstore0_d]
 + [trim4_d trim3_d trim2_d trim1_d trim0_d ovtrim4_d ovtrim3_d ovtrim2_d ovtrim1_d ovtrim0_d preset_d done_d] harness
-.model harness d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_harness.vvp"]
+* The logic's outputs leave 250 ns after the event that makes them, longer than the largest time
+* step, so that d_cosim never has to cut back a step that has already passed a clock edge.
+.model harness d_cosim delay=250n simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_harness.vvp"]
 Adrive [trim4_d trim3_d trim2_d trim1_d trim0_d ovtrim4_d ovtrim3_d ovtrim2_d ovtrim1_d ovtrim0_d preset_d done_d]
 + [trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic ovtrim4_logic ovtrim3_logic ovtrim2_logic ovtrim1_logic
 + ovtrim0_logic preset_logic done] drive
@@ -77,6 +79,8 @@ xpor_load por_n por_sensed vdd 0 sensed_output_load
 xovcmp_load ovcmp_out ovcmp_sensed vdd 0 sensed_output_load
 xov_load ov vdd 0 output_load
 
+* This bench solves with Sparse, because under KLU its first 60 us took over three times as long.
+.option sparse
 .tran 100n 330u
 
 .control

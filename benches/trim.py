@@ -14,15 +14,12 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 TRIM_TEMPERATURE = 27
 HOLD_TEMPERATURES = (-20, 85)
-RESET_CLOCKS = 2
-SEARCH_CLOCKS = 100
 
 CIRCUIT = """
 .include "{header}"
 .include "{netlist}"
 .include "{root}/benches/fixture.sp"
 .include "{root}/cells/lagrailwatch.sp"
-.options klu
 
 Vrail rail_source 0 pwl({rail})
 Rrail rail_source vdd 1
@@ -45,14 +42,12 @@ xov_load ov vdd 0 output_load
 """
 
 LOGIC = """
-* the clock runs at 2 MHz only while the logic resets and while it searches either code
-Vclock_reset clock_reset 0 pulse(0 1.8 0 5n 5n 245n 500n {reset_cycles})
-Vclock_search clock_search clock_reset pulse(0 1.8 {search_clock} 5n 5n 245n 500n {search_cycles})
-Vclock_ov clock_source clock_search pulse(0 1.8 {ov_clock} 5n 5n 245n 500n {search_cycles})
-Rclock clock_source clock 1k
-* The digitiser reads the clock behind its source resistor, loaded like the logic's clock pin
-* and its wire, because a buffer cell there switched on every edge and set most time steps.
-Cclock clock 0 22f
+* The logic's 2 MHz clock is a digital oscillator, because it reaches only the trim logic in
+* Icarus, and each corner of an analog clock source was a breakpoint that cost the whole macro
+* about 20 time points.
+Vclock_control clock_control 0 0
+Aclock clock_control clock_d oscillator
+.model oscillator d_osc(cntl_array=[0 1] freq_array=[2e6 2e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
 Vstart start_source 0 pwl({start})
 Rstart start_source start 1k
 Cstart start 0 20f
@@ -65,15 +60,17 @@ Vstore2 store2 0 0
 Vstore1 store1 0 0
 Vstore0 store0 0 0
 Vovstore ovstore 0 0
-Adigitise [clock por_sensed start target cmp_sensed ovcmp_sensed tester_preset load_store store4 store3 store2 store1 store0
+Adigitise [por_sensed start target cmp_sensed ovcmp_sensed tester_preset load_store store4 store3 store2 store1 store0
 + ovstore ovstore ovstore ovstore ovstore]
-+ [clock_d por_d start_d target_d cmp_d ovcmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d
++ [por_d start_d target_d cmp_d ovcmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d
 + ovstore4_d ovstore3_d ovstore2_d ovstore1_d ovstore0_d] digitise
 .model digitise adc_bridge(in_low=0.7 in_high=0.7)
 Atrim [clock_d por_d start_d target_d cmp_d ovcmp_d tester_preset_d load_d store4_d store3_d store2_d store1_d store0_d
 + ovstore4_d ovstore3_d ovstore2_d ovstore1_d ovstore0_d]
 + [trim4_d trim3_d trim2_d trim1_d trim0_d ovtrim4_d ovtrim3_d ovtrim2_d ovtrim1_d ovtrim0_d preset_d done_d] harness
-.model harness d_cosim simulation="ivlng" sim_args=["trim_harness.vvp"]
+* The logic's outputs leave 250 ns after the event that makes them, longer than the largest time
+* step, so that d_cosim never has to cut back a step that has already passed a clock edge.
+.model harness d_cosim delay=250n simulation="ivlng" sim_args=["trim_harness.vvp"]
 Adrive [trim4_d trim3_d trim2_d trim1_d trim0_d ovtrim4_d ovtrim3_d ovtrim2_d ovtrim1_d ovtrim0_d preset_d done_d]
 + [trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic ovtrim4_logic ovtrim3_logic ovtrim2_logic ovtrim1_logic
 + ovtrim0_logic preset_logic done] drive
@@ -267,10 +264,7 @@ def trim_deck(header, netlist, vdd):
                   (245.5, 0), (245.505, 1.8), (248, 1.8), (248.005, 0), (359.5, 0), (359.505, 1.8), (364, 1.8), (364.005, 0),
                   (425, 0), (425.005, 1.8), (428, 1.8), (428.005, 0)])
     hyst = pwl([(0, 0), (237, 0), (237.005, 1.8)])
-    # Two clocks while por_n is low reset the logic, since its reset is sampled on the clock as
-    # well. Each search clock stops one clock after its code is stored, at 163 and 358 us.
-    logic = LOGIC.format(reset_cycles=RESET_CLOCKS, search_clock="114u", ov_clock="309u", search_cycles=SEARCH_CLOCKS,
-                         start=start, target=target)
+    logic = LOGIC.format(start=start, target=target)
     circuit = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, rail=rail, preset=preset, hyst=hyst, pins=logic)
     run = TRIM_RUN.format(saved=SAVED, temperature=TRIM_TEMPERATURE, bits=bit_measures("165u"),
                           hysteresis=hysteresis_measures("168.9u", ["236.5u", "244.5u"]),

@@ -802,10 +802,12 @@ Chatter bench at a 2 ns step
    maximum step throughout would take about 45 minutes a case and three hours a corner. The
    bench therefore approaches the trip with coarse steps and pauses with ngspice's ``stop when``
    where the comparator's output first falls, writes the node voltages with ``wrnodev``, and
-   continues from them with ``uic`` and the rail's waveform shifted to the pause. The first 20 us
+   continues from them with ``uic`` and the rail's waveform shifted to the pause. The first 10 us
    after the pause run with a 2 ns maximum step and the rest with 20 ns. The assertion and every
-   release and comparator edge counted on the circuit of 12105b8 fell inside that window. A corner takes
-   about 21 CPU minutes for its four cases. Run again with a 1 ns step in the window at ff_hot and
+   release and comparator edge counted on the circuit of 12105b8 fell inside that window. The
+   window was 20 us at first, and a corner took about 21 CPU minutes for its four cases. With
+   10 us the bench counted one release and two comparator edges in each case on the circuit of
+   12105b8 at ff_hot, as before, in 956 CPU seconds for the corner. Run again with a 1 ns step in the window at ff_hot and
    sf_hot on the redrawn core (``signoff sim`` on a scratch copy of the configuration), the bench
    counted no release and no comparator edge in any of the four cases, as with 2 ns. On the
    circuit of 12105b8 at ff_hot a 1 ns step counted one release and two comparator edges in each

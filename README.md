@@ -134,7 +134,7 @@ bias_startup reads a unit mirror of pbias, and the bias current settles within 1
 The chatter bench lets the rail fall through the trip at 0.1 mV/us, from 1.51 to 1.49 V, and in a
 second case creep to 0.3 mV below the falling trip that the first case found and stay there for
 40 us, each at code 00000 with both hyst_sel levels. It approaches with coarse steps, pauses where
-the comparator's output first falls, and runs the next 20 us with a 2 ns maximum step from the
+the comparator's output first falls, and runs the next 10 us with a 2 ns maximum step from the
 node voltages left there. reset_chatter counts releases of rst_n after its first assertion. On
 the circuit before the sink's cascode (commit 12105b8, outside CI) the bench counted one release
 at ff_hot and sf_hot in each case and two comparator edges at every corner. In this run it counted
