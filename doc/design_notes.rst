@@ -994,6 +994,54 @@ CI time with the chatter bench
    against about 32 in the earlier run, so the machine, not the circuit, set most of the growth.
    The target stays open (``ci_time``).
 
+Sign-off within two hours
+   CI stops a run after two hours, and the clean-clone run of 1c7a256 had not ended by then. Its
+   planted faults run in copies of the project, each taking its row's corners two at a time, and
+   under the deglitch fault the power-up bench took 16.5 minutes at tt and 30 at ss_cold. The
+   figures below are ``signoff sim`` runs at tt with both cores extracted, on a machine shared with
+   other runs, against the same corner in the run of 1c7a256.
+
+   ngspice had solved every deck with Sparse and only the two command benches with KLU. Under KLU
+   the hyst deck took 56 CPU seconds against 97 under Sparse in the same session and printed the
+   same figures to the last digit. The other decks took 935 CPU seconds against 1570 (powerup,
+   margins 0.059 mV in both), 660 against 1329 (ripple), 245 against 438 (por), 156 against 261
+   (vrefok), 95 against 192 (dip), 152 against 287 (surge), 166 against 376 (ovhyst) and 44
+   against 69 (iq). The system bench went the other way, and its first 60 us, which took 257 CPU
+   seconds under Sparse, had not ended after 14 minutes under KLU. Every bench now runs with KLU
+   but the system bench, which asks for Sparse.
+
+   The trim logic's clock was an analog pulse source, whose corners are breakpoints, and each one
+   cost the whole macro about 20 time points. The clock now comes from a digital oscillator. In
+   the search run of tt sample 1 the points fell from 11489 to 5126, but the Icarus shim reported
+   six steps back in time, which the trim bench counts as a failed run. d_cosim had cut back
+   analog steps that had already passed a clock edge to place the logic's outputs. With the
+   outputs delayed by 250 ns, more than the largest step, it never does. The search run then took
+   4418 points and 224 CPU seconds against 446, and read the same codes with trips within 0.1 mV.
+   The ten tt samples found the codes of the run of 1c7a256 but one, sample 7, which found +2 for
+   +1 (trimmed trips 1.4987 to 1.4996 V against 1.5051 to 1.5058 V). The other trimmed trips moved
+   by 0.1 mV or less, and a sample took 426 to 498 CPU seconds against 568 to 663. The system bench
+   took 649 and 613 CPU seconds for its two runs against 1311 and 1227, with no sequence error,
+   codes 0 and +4, and stored_code_trip at 1.49916 V against 1.49915 V.
+
+   signoff queues the benches in the order of the rows, the locked rows first, and the chatter
+   bench, whose runs are the longest, came last and ended the rows alone. Its rows now lead the
+   project's rows.
+
+   The deglitch fault is now judged on a new row, sweep_reset_release, the rail at the first
+   release of ``rst_n`` on the power-on detector's 1 mV/us rise at -20, 27 and 85 C. The por bench
+   already makes that rise, and its runs take about a quarter of the power-up bench's. The row
+   reads 1.5323 to 1.6518 V at tt, and under the fault 1.2242 V at tt and 1.2441 V at ss_cold.
+   release_margin still fails under the fault (-165 to -18 mV at tt in the run of 1c7a256). The
+   system bench was tried first as the fault's row and passed, since on its 10 us ramp after the
+   power cycle ``por_ok`` rises only once the rail is at 1.62 V.
+
+   Two cuts to the power-up bench were tried and not taken. A first run at the default
+   tolerances that placed the resolving triangles in 23 us windows around each release made the
+   bench slower, because the reltol of 1e-5 and not the triangles sets most of its steps (the
+   resolved run of the first case still took 445 of the 540 CPU seconds). A reltol of 1e-4 took
+   614 CPU seconds against 935 at tt and 588 against 867 at ff_hot, but moved the margins by up to
+   0.006 mV.
+
 Trim sample cost
    The trim bench was the longest of CI, 116 of the 186 shared wall-minutes in the clean-clone run
    of b298891. One nominal sample of commit e710e6d at tt (extracted core) took 107 CPU seconds in
