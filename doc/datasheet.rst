@@ -35,9 +35,8 @@ Every figure below names the run that made it and the netlist that was simulated
      - Run
    * - CI
      - ``signoff run`` of signoff/lagrailwatch.toml, signoff/lgw_core.toml and
-       signoff/lgw_ovcore.toml in ``.ci/run`` on a clean clone of commit 1c7a256 with an empty
-       HOME. Every row was met there, and the last of the macro's planted faults was still
-       running when the figures were taken. The macro's benches simulate lgw_core and lgw_ovcore from the Magic extractions of
+       signoff/lgw_ovcore.toml in ``.ci/run`` on a clean clone of commit 1ec429c with an empty
+       HOME. All three ended SIGNOFF PASS, with every row met and every planted fault caught. The macro's benches simulate lgw_core and lgw_ovcore from the Magic extractions of
        their layouts and the other blocks from their schematics with estimated wire loads (written
        "extracted cores" below).
    * - records
@@ -210,12 +209,17 @@ Characteristics
    * - Bias settled before release
      - 10 us and 1 ms ramps
      - at least 0 us
-     - 16.2 us shortest (fs_cold)
+     - 16.1 us shortest (fs_cold)
      - CI, extracted cores
    * - Power-on detector release
      - slow rail sweep, detector output, -20, 27 and 85 C
      - 0.9 to 1.35 V
-     - 0.987 to 1.246 V
+     - 0.987 to 1.247 V
+     - CI, extracted cores
+   * - Rail at reset release on a slow rise
+     - same sweep, 1 mV/us from 0.6 V, -20, 27 and 85 C
+     - at least 1.50 V
+     - 1.521 V lowest (ff_hot)
      - CI, extracted cores
    * - Power-on detector fall
      - same sweep, down to 0.55 V
@@ -250,7 +254,7 @@ Characteristics
    * - Model's falling trip less the transistors'
      - code 00000, 1 mV/us
      - -5 to 5 mV
-     - -0.37 mV at tt, -0.50 to -0.37 mV overall
+     - -0.39 mV at tt, -0.50 to -0.39 mV overall
      - CI, model and extracted cores
    * - Trim step
      - each code to the next, 32 tap ratios
@@ -261,7 +265,7 @@ Characteristics
      - rising, trimmed at 27 C with the rail at 2.10 V, read at -20, 27 and 85 C, 10 mismatch
        samples at each corner
      - 2.08 to 2.12 V
-     - 2.101 to 2.111 V
+     - 2.101 to 2.109 V
      - CI, extracted cores
    * - Overvoltage trip at code 00000
      - 27 C, mean less and plus 3 sigma of 10 samples
@@ -297,7 +301,7 @@ Characteristics
    * - Model's rising overvoltage trip less the transistors'
      - codes 00000 and 11000, 1 mV/us
      - -5 to 5 mV
-     - -0.58 mV at tt, -0.80 to -0.39 mV overall
+     - -0.44 and -0.58 mV at tt, -0.84 to -0.20 mV overall
      - CI, model and extracted cores
    * - Overvoltage trim step
      - each code to the next, 32 tap ratios
@@ -461,7 +465,7 @@ whose temperature slopes cancel. The shift is the same at every code and was 29.
 codes 10000, 00000 and 01111 and at -20, 27 and 85 C over the three corners, and 28.0 to 39.3 mV on
 the trim bench's mismatch samples (CI, extracted cores).
 
-Trimmed once at 27 C with the rail forced to 2.10 V, the rising trip lay at 2.101 to 2.111 V on
+Trimmed once at 27 C with the rail forced to 2.10 V, the rising trip lay at 2.101 to 2.109 V on
 every sample and at -20, 27 and 85 C, against 2.08 to 2.12 V. Before trim it spread from 2.035 to
 2.187 V (mean less and plus 3 sigma of 10 samples at 27 C, CI, extracted cores). Almost all of
 that spread is the comparator's offset, which the divider multiplies by 3.5. On 20 mismatch
@@ -485,8 +489,10 @@ deglitch delay has run. ``por_n`` waits for the rail detector, for the bias and 
 reference, so a rail that rises before vref is present keeps the part in reset. With vref held
 at 0.45 V through a 1 ms ramp, release came at 1.62 V or above (row late_reference). On 10 us
 and 1 ms ramps from 0 V, and on recovery from a brown-out to 0.6 V, the highest ``rst_n`` below
-1.50 V was 4.7e-4 of the rail, and release came at 1.529 V or above, at least 16.2 us after the
-bias current had settled within 10 % (CI, extracted cores, five process corners).
+1.50 V was 4.7e-4 of the rail, and release came at 1.529 V or above, at least 16.1 us after the
+bias current had settled within 10 % (CI, extracted cores, five process corners). On a rise at
+1 mV/us from 0.6 V at -20, 27 and 85 C the first release came at 1.521 V or above (row
+sweep_reset_release, CI, extracted cores, five process corners).
 
 The power-up bench crosses 1.51 to 1.56 V at 0.2 mV/us on each ramp, and reads the static rising
 trip in the same run, at the comparator's output on one more slow segment after a dip to 1.45 V.
@@ -500,7 +506,7 @@ chain of native NMOS devices with their gates at vss, which needs no bias. Its S
 an lvt NMOS loaded by a PMOS mirror of the stack's own current, with more mirror units switched
 in while the rail reads bad. Every term of the release is an NMOS one, so the skewed process
 corners move them together. On slow sweeps at -20, 27 and 85 C at each of the five process
-corners its output rose at 0.987 to 1.246 V and fell at 0.883 to 1.171 V, with at least 73 mV of
+corners its output rose at 0.987 to 1.247 V and fell at 0.883 to 1.171 V, with at least 74 mV of
 hysteresis, and it did not fall with the rail held at 1.57 V (CI, extracted cores). The reference
 detector compares vref with a threshold made of a fraction of a pnp's base-emitter voltage and a
 PTAT drop on bias resistor units, through a matched lvt PMOS pair. Its switch points lay within
@@ -573,7 +579,7 @@ without a strike, has a Qcrit of 0.
 
 The guarded window runs from the lowest trimmed falling trip (1.48 V) to the highest trimmed
 overvoltage trip (2.12 V). On the trim bench's samples the trimmed trips lay at 1.497 to 1.506 V
-and 2.101 to 2.111 V over the three corners and -20 to 85 C (CI, extracted cores), inside that
+and 2.101 to 2.109 V over the three corners and -20 to 85 C (CI, extracted cores), inside that
 window. The project row qcrit_oxide_ratio sets K to 1e-6 A/V^5 and requires
 the lowest degraded Qcrit at 1.48, 1.64, 1.80, 1.96 and 2.12 V to be at least 0.65 of the fresh
 Qcrit at 1.80 V, at tt, ss_cold and ff_hot.
@@ -795,7 +801,8 @@ row named.
      - The brown-out deglitch has its clear level tied to vdd, as the overvoltage one has, so its
        capacitor is held good while ``por_ok`` is low and ``rst_n`` follows ``por_ok`` at
        power-up instead of waiting for the comparator.
-     - release_margin (-527 to -15 mV over the five corners)
+     - sweep_reset_release (1.008 V lowest, 10 of 15 figures below 1.50 V over the five corners
+       and three temperatures)
    * - kept_bit_inverted
      - The search keeps the trial bit on a good decision and drops it on a bad one.
      - logic_bench (12826 failed checks)

@@ -996,7 +996,7 @@ CI time with the chatter bench
 
 Sign-off within two hours
    CI stops a run after two hours, and the clean-clone run of 1c7a256 had not ended by then. Its
-   planted faults run in copies of the project, each taking its row's corners two at a time, and
+   planted faults run in copies of the project, each taking its row's corners one at a time, and
    under the deglitch fault the power-up bench took 16.5 minutes at tt and 30 at ss_cold. The
    figures below are ``signoff sim`` runs at tt with both cores extracted, on a machine shared with
    other runs, against the same corner in the run of 1c7a256.
@@ -1041,6 +1041,10 @@ Sign-off within two hours
    resolved run of the first case still took 445 of the 540 CPU seconds). A reltol of 1e-4 took
    614 CPU seconds against 935 at tt and 588 against 867 at ff_hot, but moved the margins by up to
    0.006 mV.
+
+   The clean-clone run of 1ec429c ended green in 92.8 minutes of wall time, 72 of them for the
+   macro's rows and 20 for its faults, and its runs took 618 CPU minutes. The target of 30 minutes
+   for the whole run stays open (``ci_time``).
 
 Trim sample cost
    The trim bench was the longest of CI, 116 of the 186 shared wall-minutes in the clean-clone run

@@ -222,7 +222,8 @@ is covered by a bench, that bench is part of ``signoff run``.
        reads the static rising trip at the comparator's output on a 0.2 mV/us segment after a dip
        to 1.45 V. release_margin is the rail at release less that trip.
      - powerup bench (release_margin); planted fault deglitch_cleared_good, which clears the
-       deglitch capacitor to good while ``por_ok`` is low
+       deglitch capacitor to good while ``por_ok`` is low, fails release_margin (-165 to -18 mV
+       at tt in the run of 1c7a256) and is judged in CI on sweep_reset_release
    * - DR25
      - The POR rows read a release voltage and a hysteresis. A detector that never falls again
        reads as a very large hysteresis, and a brown-out to 0.6 V would not re-arm it.
