@@ -45,8 +45,8 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 1e
 signoff/lgw_ovcore.toml all ended SIGNOFF PASS, with every row met and every planted fault
 caught. The items that CI printed from `signoff/pending` were the overvoltage trim range against
 the untrimmed spread, the reference detector's spread over mismatch, CI's own time, the
-overvoltage crossings and the overvoltage path on a slow crossing. Later commits change documents
-and `signoff/pending` only. Each run writes its table to `build/signoff/NAME/spec/table.md`.
+overvoltage crossings and the overvoltage path on a slow crossing. Later commits change documents,
+`signoff/pending` and a comment in `signoff/lagrailwatch.toml` only. Each run writes its table to `build/signoff/NAME/spec/table.md`.
 
 The Netlist column says what was simulated. In every bench of the macro, lgw_core and lgw_ovcore
 are the Magic extractions of their drawn layouts and the other blocks are their schematics with
