@@ -807,9 +807,10 @@ Chatter bench at a 2 ns step
    release and comparator edge counted on the circuit of 12105b8 fell inside that window. The
    window was 20 us at first, and a corner took about 21 CPU minutes for its four cases. With
    10 us the bench counted one release and two comparator edges in each case on the circuit of
-   12105b8 at ff_hot, as before, in 956 CPU seconds for the corner. Run again with a 1 ns step in the window at ff_hot and
-   sf_hot on the redrawn core (``signoff sim`` on a scratch copy of the configuration), the bench
-   counted no release and no comparator edge in any of the four cases, as with 2 ns. On the
+   12105b8 at ff_hot, as before, in 956 CPU seconds for the corner. Run again with a 1 ns step
+   in the 20 us window at ff_hot and sf_hot on the redrawn core (``signoff sim`` on a scratch copy
+   of the configuration), the bench counted no release and no comparator edge in any of the four
+   cases, as with 2 ns. On the
    circuit of 12105b8 at ff_hot a 1 ns step counted one release and two comparator edges in each
    case, as 2 ns did.
 
@@ -998,12 +999,15 @@ Sign-off within two hours
    CI stops a run after two hours, and the clean-clone run of 1c7a256 had not ended by then. Its
    planted faults run in copies of the project, each taking its row's corners one at a time, and
    under the deglitch fault the power-up bench took 16.5 minutes at tt and 30 at ss_cold. The
-   figures below are ``signoff sim`` runs at tt with both cores extracted, on a machine shared with
-   other runs, against the same corner in the run of 1c7a256.
+   figures below are runs at tt with both cores extracted, on a machine shared with other runs,
+   against the same corner in the run of 1c7a256. They are ``signoff sim`` runs, except that the
+   single search runs and the first 60 us of the system bench are ngspice on copies of the decks
+   that the run of 1c7a256 wrote, and the hyst deck's two solvers are ngspice on a copy of the
+   deck that ``signoff sim`` wrote.
 
    ngspice had solved every deck with Sparse and only the two command benches with KLU. Under KLU
    the hyst deck took 56 CPU seconds against 97 under Sparse in the same session and printed the
-   same figures to the last digit. The other decks took 935 CPU seconds against 1570 (powerup,
+   same hysteresis to the last digit. The other decks took 935 CPU seconds against 1570 (powerup,
    margins 0.059 mV in both), 660 against 1329 (ripple), 245 against 438 (por), 156 against 261
    (vrefok), 95 against 192 (dip), 152 against 287 (surge), 166 against 376 (ovhyst) and 44
    against 69 (iq). The system bench went the other way, and its first 60 us, which took 257 CPU
@@ -1019,9 +1023,10 @@ Sign-off within two hours
    4418 points and 224 CPU seconds against 446, and read the same codes with trips within 0.1 mV.
    The ten tt samples found the codes of the run of 1c7a256 but one, sample 7, which found +2 for
    +1 (trimmed trips 1.4987 to 1.4996 V against 1.5051 to 1.5058 V). The other trimmed trips moved
-   by 0.1 mV or less, and a sample took 426 to 498 CPU seconds against 568 to 663. The system bench
-   took 649 and 613 CPU seconds for its two runs against 1311 and 1227, with no sequence error,
-   codes 0 and +4, and stored_code_trip at 1.49916 V against 1.49915 V.
+   by 0.11 mV or less, sample 7's overvoltage trips by 0.15 mV or less, and a sample took 426 to
+   498 CPU seconds against 568 to 663. The system bench took 649 and 613 CPU seconds for its two
+   runs against 1311 and 1227, with no sequence error, codes 0 and +4, and stored_code_trip at
+   1.49916 V against 1.49915 V.
 
    signoff queues the benches in the order of the rows, the locked rows first, and the chatter
    bench, whose runs are the longest, came last and ended the rows alone. Its rows now lead the

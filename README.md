@@ -46,7 +46,7 @@ signoff/lgw_ovcore.toml all ended SIGNOFF PASS, with every row met and every pla
 caught. The items that CI printed from `signoff/pending` were the overvoltage trim range against
 the untrimmed spread, the reference detector's spread over mismatch, CI's own time, the
 overvoltage crossings and the overvoltage path on a slow crossing. Later commits change documents,
-`signoff/pending` and a comment in `signoff/lagrailwatch.toml` only. Each run writes its table to `build/signoff/NAME/spec/table.md`.
+`signoff/pending` and a comment in `signoff/lagrailwatch.toml`, and add `tests/test_por_deck.py`. Each run writes its table to `build/signoff/NAME/spec/table.md`.
 
 The Netlist column says what was simulated. In every bench of the macro, lgw_core and lgw_ovcore
 are the Magic extractions of their drawn layouts and the other blocks are their schematics with
@@ -131,14 +131,16 @@ bias_startup reads a unit mirror of pbias, and the bias current settles within 1
 16.1 us before any release.
 
 The chatter bench lets the rail fall through the trip at 0.1 mV/us, from 1.51 to 1.49 V, and in a
-second case creep to 0.3 mV below the falling trip that the first case found and stay there for
-40 us, each at code 00000 with both hyst_sel levels. It approaches with coarse steps, pauses where
-the comparator's output first falls, and runs the next 10 us with a 2 ns maximum step from the
-node voltages left there. reset_chatter counts releases of rst_n after its first assertion. On
-the circuit before the sink's cascode (commit 12105b8, outside CI) the bench counted one release
-at ff_hot and sf_hot in each case and two comparator edges at every corner. In this run it counted
-no release and no comparator edge at any corner. Runs outside CI with a 1 ns step counted the same
-as with 2 ns, at ff_hot and sf_hot on the redrawn core and at ff_hot on the earlier one.
+second case creep to 0.3 mV below the falling trip that the first case found and stay there for 40
+us, each at code 00000 with both hyst_sel levels. It approaches with coarse steps, pauses where the
+comparator's output first falls, and runs the next 10 us with a 2 ns maximum step from the node
+voltages left there. reset_chatter counts releases of rst_n after its first assertion. With its
+first window of 20 us, on the circuit before the sink's cascode (commit 12105b8, outside CI), the
+bench counted one release at ff_hot and sf_hot in each case and two comparator edges at every
+corner. In this run it counted no release and no comparator edge at any corner. Runs outside CI with
+a 1 ns step in the 20 us window that the bench first had counted the same as with 2 ns, at ff_hot
+and sf_hot on the redrawn core and at ff_hot on the earlier one, and the present 10 us window
+counted the same one release and two comparator edges in each case on the earlier circuit at ff_hot.
 
 The planted faults of `signoff/lagrailwatch.toml` and `signoff/lgw_core.toml` ran in the same run.
 Swapped tap-tree select lines failed trim_step_min (-6.81 to -6.72 mV at the three corners). A
