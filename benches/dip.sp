@@ -3,8 +3,11 @@ lagrailwatch dip response
 .include fixture.sp
 .include ../cells/lagrailwatch.sp
 
-* a 2 us dip to 1.40 V with 100 ns edges
-Vrail rail_source 0 pwl(0 0 10u {vdd} 50u {vdd} 50.1u 1.40 52.1u 1.40 52.2u {vdd})
+* 2 us dips with 100 ns edges, first to 1.40 V, then to 1.20 and 1.15 V
+* The deep dips lie below every trip and near the highest falls of the rail detector, so rst_n has
+* to release once on the return, whichever path held it.
+Vrail rail_source 0 pwl(0 0 10u {vdd} 50u {vdd} 50.1u 1.40 52.1u 1.40 52.2u {vdd}
++ 70u {vdd} 70.1u 1.20 72.1u 1.20 72.2u {vdd} 100u {vdd} 100.1u 1.15 102.1u 1.15 102.2u {vdd})
 Rrail rail_source vdd 1
 
 Vref_source vref_source 0 0.600
@@ -37,7 +40,7 @@ xpor_load por_n vdd 0 output_load
 xovcmp_load ovcmp_out vdd 0 output_load
 xov_load ov vdd 0 output_load
 
-.tran 20n 62u
+.tran 20n 130u
 
 .meas tran ready find v(rst_n) at=49.9u
 .meas tran asserted_time when v(rst_n)=0.7 fall=1 from=50u
@@ -56,6 +59,42 @@ xov_load ov vdd 0 output_load
 * time as it leaves and fails every param measure there.
 .control
 run
+
+* resets after the first release that follows each deep dip
+* A dip whose reset does not release before the next dip leaves both rows with no figure at all, so
+* they fail rather than pass on the other dip.
+let points = length(time)
+let rst_margin = v(rst_n) - 0.5 * v(vdd)
+let rst_low = rst_margin lt 0
+let por_low = v(por_n) lt 0.5 * v(vdd)
+let rst_falls = (rst_low[1,points-1] - rst_low[0,points-2]) gt 0
+let por_falls = (por_low[1,points-1] - por_low[0,points-2]) gt 0
+let later_time = time[1,points-1]
+set repeat_values = ( )
+set pulse_values = ( )
+set release_found = 1
+foreach start 70e-6 100e-6
+  let release_time = -1
+  let window_end = $start + 30e-6
+  meas tran release_time when rst_margin=0 rise=1 from=$start to=$&window_end
+  if release_time > 0
+    let after = (later_time gt release_time) * (later_time lt window_end)
+    let repeat_resets = mean(rst_falls * after) * (points - 1)
+    let por_pulses = mean(por_falls * after) * (points - 1)
+    set repeat_values = ( $repeat_values $&repeat_resets )
+    set pulse_values = ( $pulse_values $&por_pulses )
+  else
+    set release_found = 0
+  end
+end
+if $release_found = 1
+  foreach value $repeat_values
+    echo "deep_dip_repeat_resets = $value"
+  end
+  foreach value $pulse_values
+    echo "deep_dip_por_pulses = $value"
+  end
+end
 shell python3 $ROOT/lagrailwatch/cpu.py
 quit
 .endc

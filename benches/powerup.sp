@@ -25,12 +25,19 @@ lagrailwatch power-up, late reference, brown-out and static rising trip
 .param dip_at={recovery_end + 30u}
 .param static_slow={dip_at + 7u}
 
-Vrail rail_source 0 pwl(0 0 {powerup_slow} {slow_start} {powerup_slow + slow_time} {slow_end} {powerup_end} {vdd}
+Vrail rail_source powerdown pwl(0 0 {powerup_slow} {slow_start} {powerup_slow + slow_time} {slow_end} {powerup_end} {vdd}
 + {brownout_at} {vdd} {brownout_at + 1u} 1.62 {brownout_at + 5u} 1.62 {brownout_at + 5.8u} 0.6 {recovery_at} 0.6
 + {recovery_slow} {slow_start} {recovery_slow + slow_time} {slow_end} {recovery_end} {vdd}
 + {dip_at} {vdd} {dip_at + 1u} 1.45 {dip_at + 6u} 1.45 {static_slow} {slow_start} {static_slow + 250u} {slow_end}
 + {static_slow + 251u} {vdd})
 Rrail rail_source vdd 1
+
+* power-down to 0 V
+* A second source in series takes the rail from vdd to 0 V in 10 us at powerdown_at, holds it
+* there for 10 us and gives it back in 10 us. Its default time lies beyond every run.
+.param powerdown_at=1
+Vpowerdown 0 powerdown pwl(0 0 {powerdown_at} 0 {powerdown_at + 10u} {vdd} {powerdown_at + 20u} {vdd}
++ {powerdown_at + 30u} 0)
 
 * crossing resolution
 * A triangle on a node of its own puts a breakpoint every resolve_step on each slow segment, so
@@ -93,9 +100,11 @@ xov_load ov vdd 0 output_load
 xbias_probe probe xdut.pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vprobe probe probe_level 0
 Bprobe_level probe_level 0 v = max(v(vdd) - 0.4, 0)
+xnbias_probe nprobe xdut.nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vnprobe nprobe 0 0.4
 
 .control
-save v(vdd) v(rail_source) v(phase) v(rst_n) v(cmp_out) v(ov) i(Vprobe)
+save v(vdd) v(rail_source) v(phase) v(rst_n) v(cmp_out) v(ov) i(Vprobe) i(Vnprobe)
 
 * static rising trip, power-up and recovery on 10 us ramps
 * The first case alone runs on to the dip and the last slow segment, and every release margin of
@@ -155,11 +164,12 @@ foreach case 1 2 3 4
   meas tran release_v find v(vdd) at=$&release_time
 
   * bias settled within 10 % of its current 25 us after the ramp
+  * A bias still outside the band after release moves the settling past it, so the lead goes negative.
   let bias = abs(i(Vprobe))
   let final_at = powerup_done + 25u
   meas tran bias_at_final find i(Vprobe) at=$&final_at
   let bias_final = abs(bias_at_final)
-  let unsettled = (abs(bias - bias_final) gt 0.1 * bias_final) * (time le release_time)
+  let unsettled = (abs(bias - bias_final) gt 0.1 * bias_final) * (time le final_at)
   let bias_settled_time = vecmax(time * unsettled)
   let bias_lead_us = (release_time - bias_settled_time) * 1e6
 
@@ -193,6 +203,28 @@ foreach case 1 2 3 4
     print low_vref_release_v low_vref_hold_ratio
   end
 end
+
+* power-down to 0 V and back
+* The rail rises from 0 V in 10 us, falls to 0 V in 10 us at 80 us, stays there for 10 us and rises
+* again in 10 us. Each unit current is read against its value just before the fall.
+alterparam ramp_time=10u
+alterparam vref_low=0.6
+alterparam vref_late=20u
+alterparam powerdown_at=80u
+reset
+option reltol=1e-3 trtol=7
+tran 100n 170u
+meas tran restart_release when v(rst_n)=0.75 rise=1 from=100u
+meas tran restart_release_v find v(vdd) at=$&restart_release
+meas tran pbias_before find i(Vprobe) at=79.9u
+meas tran nbias_before find i(Vnprobe) at=79.9u
+let restarted = time ge 100u
+let pbias_unsettled = (abs(abs(i(Vprobe)) - abs(pbias_before)) gt 0.1 * abs(pbias_before)) * restarted
+let nbias_unsettled = (abs(abs(i(Vnprobe)) - abs(nbias_before)) gt 0.1 * abs(nbias_before)) * restarted
+let pbias_lead_us = (restart_release - vecmax(time * pbias_unsettled)) * 1e6
+let nbias_lead_us = (restart_release - vecmax(time * nbias_unsettled)) * 1e6
+let restart_bias_lead_us = (pbias_lead_us lt nbias_lead_us) * pbias_lead_us + (pbias_lead_us ge nbias_lead_us) * nbias_lead_us
+print restart_release_v pbias_lead_us nbias_lead_us restart_bias_lead_us
 shell python3 $ROOT/lagrailwatch/cpu.py
 .endc
 

@@ -121,6 +121,13 @@ Mrdyp2 ready headroom rdyp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.
 Mrdyn1 ready sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Mrdyn2 ready headroom vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* nbias clear
+* Cnbias keeps about 0.47 V through 10 us at 0 V at tt. Both devices empty it while ready is low, so each
+* start-up charges nbias from 0 V through its legs and the release delay runs as long as from a
+* cold rail, whatever the line kept.
+Mnclear_sense nbias sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Mnclear_head nbias headroom vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * release delay
 * The delay capacitor hangs from vdd so that it starts at the rail on any ramp. An eighth of the
 * unit current discharges 0.2 pF in 4 to 8 us, which covers the settling after a 10 us ramp
