@@ -122,11 +122,11 @@ Mrdyn1 ready sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 
 Mrdyn2 ready headroom vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * nbias clear
-* Cnbias keeps about 0.47 V through 10 us at 0 V at tt. Both devices empty it while ready is low, so each
-* start-up charges nbias from 0 V through its legs and the release delay runs as long as from a
-* cold rail, whatever the line kept.
-Mnclear_sense nbias sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Mnclear_head nbias headroom vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Cnbias keeps about 0.47 V through 10 us at 0 V at tt. This device empties it while sense is high,
+* before the core conducts, so each start-up fills nbias from 0 V as on a cold rail, whatever the
+* line kept. It releases as soon as the core runs, because headroom can come 17 us later at ss
+* and -20 C on a 1.5 V rail, and nbias must serve the comparator before then.
+Mnclear nbias sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * release delay
 * The delay capacitor hangs from vdd so that it starts at the rail on any ramp. An eighth of the
