@@ -226,8 +226,8 @@ Rvth26 vth25 vth26 vss sky130_fd_pr__res_high_po w=0.35 l=66
 Rvth27 vth26 vss vss sky130_fd_pr__res_high_po w=0.35 l=66
 * The comparator's input below sits in a well at vdd, and a 100 ns rail edge couples into vref_th
 * through its gate, which the divider's 1 MOhm can't hold. Without this plate a return from 1.20 to
-* 1.98 V lifted vref_th by 0.25 V at ff_hot, above vref for 0.15 us. 1.25 pF keeps that lift near
-* 40 mV and adds a time constant of about 1.3 us at start-up, well inside the bias_ok delay.
+* 1.98 V lifted vref_th by 0.25 V at ff_hot, above vref for 0.15 us. 1.25 pF keeps that lift to
+* 32 mV and adds a time constant of about 1.3 us at start-up, well inside the bias_ok delay.
 Cth vref_th vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * comparator

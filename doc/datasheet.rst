@@ -35,7 +35,7 @@ Every figure below names the run that made it and the netlist that was simulated
      - Run
    * - CI
      - ``signoff run`` of signoff/lagrailwatch.toml, signoff/lgw_core.toml and
-       signoff/lgw_ovcore.toml in ``.ci/run`` on a clean clone of commit 1ec429c with an empty
+       signoff/lgw_ovcore.toml in ``.ci/run`` on a clean clone of commit 7a71338 with an empty
        HOME. All three ended SIGNOFF PASS, with every row met and every planted fault caught. The macro's benches simulate lgw_core and lgw_ovcore from the Magic extractions of
        their layouts and the other blocks from their schematics with estimated wire loads (written
        "extracted cores" below).
@@ -158,12 +158,12 @@ Characteristics
    * - Falling trip after trim
      - trimmed at 27 C, read at -20, 27 and 85 C, 10 mismatch samples at each corner
      - 1.48 to 1.52 V
-     - 1.497 to 1.506 V
+     - 1.497 to 1.507 V
      - CI, extracted cores
    * - Falling trip at code 00000
      - 27 C, mean less and plus 3 sigma of 10 samples
      - reported
-     - 1.453 to 1.546 V
+     - 1.434 to 1.557 V
      - CI, extracted cores
    * - Hysteresis, hyst_sel 0 and 1
      - static, all corners
@@ -173,7 +173,7 @@ Characteristics
    * - Hysteresis on the trim samples
      - both presets at -20, 27 and 85 C
      - 20 to 50 mV
-     - 27.8 to 43.1 mV
+     - 27.7 to 43.1 mV
      - CI, extracted cores
    * - False resets under ripple
      - 1.62 V, 100 mV peak to peak, 1 and 50 MHz, 1 ns edges
@@ -183,7 +183,12 @@ Characteristics
    * - Dip response
      - 2 us dip to 1.40 V, from the start of the dip
      - at most 1 us
-     - 0.44 us at tt, 0.58 us at ss_cold, 0.41 us at sf_hot, 0.38 us at fs_cold
+     - 0.45 us at tt, 0.58 us at ss_cold, 0.43 us at sf_hot, 0.37 us at fs_cold
+     - CI, extracted cores
+   * - One release after a deep dip
+     - 2 us dips to 1.20 and 1.15 V with 100 ns edges, code 00000, five corners
+     - no fall of ``rst_n`` or ``por_n`` after the release
+     - none
      - CI, extracted cores
    * - Rail at reset release
      - 10 us and 1 ms ramps
@@ -193,7 +198,7 @@ Characteristics
    * - Release less the static rising trip
      - both ramps and their recoveries, trip read at 0.2 mV/us in the same run
      - at least 0 mV
-     - 0.036 mV lowest (ff_hot)
+     - 0.035 mV lowest (ff_hot)
      - CI, extracted cores
    * - Reset held during power-up
      - highest ``rst_n`` over the rail from 0.6 to 1.50 V
@@ -209,22 +214,27 @@ Characteristics
    * - Bias settled before release
      - 10 us and 1 ms ramps
      - at least 0 us
-     - 16.1 us shortest (fs_cold)
+     - 16.2 us shortest (fs_cold)
+     - CI, extracted cores
+   * - Bias settled before release after a power-down
+     - rail to 0 V in 10 us, 10 us at 0 V, back in 10 us, pbias and nbias units, five corners
+     - at least 0 us
+     - 2.8 us shortest (ff_hot)
      - CI, extracted cores
    * - Power-on detector release
      - slow rail sweep, detector output, -20, 27 and 85 C
      - 0.9 to 1.35 V
-     - 0.987 to 1.247 V
+     - 0.987 to 1.246 V
      - CI, extracted cores
    * - Rail at reset release on a slow rise
      - same sweep, 1 mV/us from 0.6 V, -20, 27 and 85 C
      - at least 1.50 V
-     - 1.521 V lowest (ff_hot)
+     - 1.534 V lowest (fs_cold)
      - CI, extracted cores
    * - Power-on detector fall
      - same sweep, down to 0.55 V
      - 0.65 to 1.30 V
-     - 0.883 to 1.171 V
+     - 0.884 to 1.171 V
      - CI, extracted cores
    * - Power-on detector hysteresis
      - same sweep
@@ -254,7 +264,7 @@ Characteristics
    * - Model's falling trip less the transistors'
      - code 00000, 1 mV/us
      - -5 to 5 mV
-     - -0.39 mV at tt, -0.50 to -0.39 mV overall
+     - -0.38 mV at tt, -0.46 to -0.22 mV overall
      - CI, model and extracted cores
    * - Trim step
      - each code to the next, 32 tap ratios
@@ -265,12 +275,12 @@ Characteristics
      - rising, trimmed at 27 C with the rail at 2.10 V, read at -20, 27 and 85 C, 10 mismatch
        samples at each corner
      - 2.08 to 2.12 V
-     - 2.101 to 2.109 V
+     - 2.102 to 2.109 V
      - CI, extracted cores
    * - Overvoltage trip at code 00000
      - 27 C, mean less and plus 3 sigma of 10 samples
      - reported
-     - 2.035 to 2.187 V
+     - 2.039 to 2.163 V
      - CI, extracted cores
    * - Overvoltage hysteresis
      - static, codes 10000, 00000 and 01111 at -20, 27 and 85 C, all corners
@@ -301,7 +311,7 @@ Characteristics
    * - Model's rising overvoltage trip less the transistors'
      - codes 00000 and 11000, 1 mV/us
      - -5 to 5 mV
-     - -0.44 and -0.58 mV at tt, -0.84 to -0.20 mV overall
+     - -0.61 and -0.51 mV at tt, -0.79 to -0.31 mV overall
      - CI, model and extracted cores
    * - Overvoltage trim step
      - each code to the next, 32 tap ratios
@@ -382,8 +392,8 @@ Trip spread before and after trim
 The specification binds the trimmed trip and asks for the untrimmed spread to be reported. On
 the transistors the trim bench trims 10 mismatch samples at each corner and reads each falling
 trip at -20, 27 and 85 C (CI, extracted cores). Before trim the trip at code 00000 spread from
-1.453 to 1.546 V (mean less and plus 3 sigma), and after trim every sample lay between 1.497 and
-1.506 V at every temperature.
+1.434 to 1.557 V (mean less and plus 3 sigma), and after trim every sample lay between 1.497 and
+1.507 V at every temperature.
 
 A longer record runs through the model (``make records``). The model takes its tap ratios,
 offset, hysteresis and deglitch delay from the model bench at tt. Each of 1000 parts is given a
@@ -442,9 +452,12 @@ Ripple immunity and dip response
 With the rail at its lowest operating level of 1.62 V, a square ripple of 100 mV peak to peak
 with 1 ns edges, first at 1 MHz and then at 50 MHz, gave no reset and no comparator flip at any
 corner, with the higher hysteresis preset. A 2 us dip to 1.40 V with 100 ns edges asserts
-``rst_n`` 0.44 us after the start of the dip at tt and 0.58 us at ss_cold, against 1 us. In that
-dip the PMOS bias line moves by at most 3.2 % of the edge's height at tt, ss_cold and ff_hot, so the comparator keeps its
-bias while it decides. All these figures are from CI on the extracted cores.
+``rst_n`` 0.45 us after the start of the dip at tt and 0.58 us at ss_cold, against 1 us. In that
+dip the PMOS bias line moves by at most 3.2 % of the edge's height at tt, ss_cold and ff_hot, so
+the comparator keeps its bias while it decides. Deeper dips of 2 us to 1.20 and 1.15 V, with the
+same edges, reach below every trip and near the rail detector's highest falls. After each,
+``rst_n`` released once with the rail back, and neither ``rst_n`` nor ``por_n`` fell again at any
+of the five corners. All these figures are from CI on the extracted cores.
 
 Overvoltage trip
 ----------------
@@ -465,9 +478,9 @@ whose temperature slopes cancel. The shift is the same at every code and was 29.
 codes 10000, 00000 and 01111 and at -20, 27 and 85 C over the three corners, and 28.0 to 39.3 mV on
 the trim bench's mismatch samples (CI, extracted cores).
 
-Trimmed once at 27 C with the rail forced to 2.10 V, the rising trip lay at 2.101 to 2.109 V on
-every sample and at -20, 27 and 85 C, against 2.08 to 2.12 V. Before trim it spread from 2.035 to
-2.187 V (mean less and plus 3 sigma of 10 samples at 27 C, CI, extracted cores). Almost all of
+Trimmed once at 27 C with the rail forced to 2.10 V, the rising trip lay at 2.102 to 2.109 V on
+every sample and at -20, 27 and 85 C, against 2.08 to 2.12 V. Before trim it spread from 2.039 to
+2.163 V (mean less and plus 3 sigma of 10 samples at 27 C, CI, extracted cores). Almost all of
 that spread is the comparator's offset, which the divider multiplies by 3.5. On 20 mismatch
 samples of lgw_ovcore's schematic at tt, outside CI, the offset was about 8.7 mV at one sigma at
 the comparator's inputs and the untrimmed trip 30.5 mV at one sigma at the rail. The codes reach
@@ -489,15 +502,20 @@ deglitch delay has run. ``por_n`` waits for the rail detector, for the bias and 
 reference, so a rail that rises before vref is present keeps the part in reset. With vref held
 at 0.45 V through a 1 ms ramp, release came at 1.62 V or above (row late_reference). On 10 us
 and 1 ms ramps from 0 V, and on recovery from a brown-out to 0.6 V, the highest ``rst_n`` below
-1.50 V was 4.7e-4 of the rail, and release came at 1.529 V or above, at least 16.1 us after the
-bias current had settled within 10 % (CI, extracted cores, five process corners). On a rise at
-1 mV/us from 0.6 V at -20, 27 and 85 C the first release came at 1.521 V or above (row
-sweep_reset_release, CI, extracted cores, five process corners).
+1.50 V was 4.7e-4 of the rail, and release came at 1.529 V or above, at least 16.2 us after the
+bias current had settled within 10 % (CI, extracted cores, five process corners). After the rail
+had fallen to 0 V in 10 us, stayed there for 10 us and risen again in 10 us with vref present,
+the pbias and nbias unit currents settled within 10 % at least 2.8 us (ff_hot) before release,
+the shortest margin of the power-up bench (row bias_startup_restart). ``bias_ok`` waits for the
+core's headroom and then for a capacitor discharged by an eighth of the unit current from nbias.
+nbias is emptied while the core is off, so that delay runs from an empty line after any
+power-down. On a rise at 1 mV/us from 0.6 V at -20, 27 and 85 C the first release came at 1.534 V
+or above (row sweep_reset_release, CI, extracted cores, five process corners).
 
 The power-up bench crosses 1.51 to 1.56 V at 0.2 mV/us on each ramp, and reads the static rising
 trip in the same run, at the comparator's output on one more slow segment after a dip to 1.45 V.
 Both are read on the forced rail ahead of its 1 Ohm source, with a breakpoint every 12.5 ns
-(0.0025 mV of rail) on the slow segments. Every release came 0.036 to 0.082 mV above that trip
+(0.0025 mV of rail) on the slow segments. Every release came 0.035 to 0.092 mV above that trip
 (CI, extracted cores), one deglitch delay at that rate, so the hysteresis is in force from the
 first release on.
 
@@ -506,11 +524,12 @@ chain of native NMOS devices with their gates at vss, which needs no bias. Its S
 an lvt NMOS loaded by a PMOS mirror of the stack's own current, with more mirror units switched
 in while the rail reads bad. Every term of the release is an NMOS one, so the skewed process
 corners move them together. On slow sweeps at -20, 27 and 85 C at each of the five process
-corners its output rose at 0.987 to 1.247 V and fell at 0.883 to 1.171 V, with at least 74 mV of
+corners its output rose at 0.987 to 1.246 V and fell at 0.884 to 1.171 V, with at least 74 mV of
 hysteresis, and it did not fall with the rail held at 1.57 V (CI, extracted cores). The reference
 detector compares vref with a threshold made of a fraction of a pnp's base-emitter voltage and a
-PTAT drop on bias resistor units, through a matched lvt PMOS pair. Its switch points lay within
-0.528 to 0.549 V at the five corners (CI, extracted cores). lgw_por draws about 0.95 uA at tt, an
+PTAT drop on bias resistor units, through a matched lvt PMOS pair. A 1.25 pF plate holds the
+threshold node against rail edges, which the pair's gate couples into it from its well. Its switch
+points lay within 0.528 to 0.549 V at the five corners (CI, extracted cores). lgw_por draws about 0.95 uA at tt, an
 estimate from the iq bench, which reads 0.48 uA more than with the former detectors.
 
 Quiescent current
@@ -578,8 +597,8 @@ storage nodes differ by less than half the rail before the strike, or that leave
 without a strike, has a Qcrit of 0.
 
 The guarded window runs from the lowest trimmed falling trip (1.48 V) to the highest trimmed
-overvoltage trip (2.12 V). On the trim bench's samples the trimmed trips lay at 1.497 to 1.506 V
-and 2.101 to 2.109 V over the three corners and -20 to 85 C (CI, extracted cores), inside that
+overvoltage trip (2.12 V). On the trim bench's samples the trimmed trips lay at 1.497 to 1.507 V
+and 2.102 to 2.109 V over the three corners and -20 to 85 C (CI, extracted cores), inside that
 window. The project row qcrit_oxide_ratio sets K to 1e-6 A/V^5 and requires
 the lowest degraded Qcrit at 1.48, 1.64, 1.80, 1.96 and 2.12 V to be at least 0.65 of the fresh
 Qcrit at 1.80 V, at tt, ss_cold and ff_hot.
@@ -801,7 +820,7 @@ row named.
      - The brown-out deglitch has its clear level tied to vdd, as the overvoltage one has, so its
        capacitor is held good while ``por_ok`` is low and ``rst_n`` follows ``por_ok`` at
        power-up instead of waiting for the comparator.
-     - sweep_reset_release (1.008 V lowest, 10 of 15 figures below 1.50 V over the five corners
+     - sweep_reset_release (1.007 V lowest, 10 of 15 figures below 1.50 V over the five corners
        and three temperatures)
    * - kept_bit_inverted
      - The search keeps the trial bit on a good decision and drops it on a bad one.
@@ -812,7 +831,7 @@ row named.
    * - ov_hysteresis_control_copied
      - The overvoltage core takes the brown-out hysteresis control, copied from the line above it,
        so its source is never on while the rail is over the overvoltage trip.
-     - ov_hysteresis (0.00 mV at every code, temperature and corner)
+     - ov_hysteresis (at most 0.03 mV at every code, temperature and corner)
    * - open_tap_gate
      - The tap line over the input pair leaves out Mtap1, so both fingers of its gate are open in
        the drawn core.

@@ -743,6 +743,50 @@ cmp_out runt before the bias
    ``cmp_good`` through a NAND with ``por_ok``, so ``cmp_out`` stays low until the power-on reset
    ends, and the model's ``cmp_out`` follows the same rule.
 
+Release before the bias settled after a power-down
+   The rail rose from 0 V in 10 us, fell to 0 V in 10 us, stayed there for 10 us and rose again in
+   10 us (a scratch copy of the power-up deck's new case, ``signoff sim`` at each corner with the
+   cores extracted). Through the 10 us at 0 V, Cnbias kept 0.47 V at tt. On the return the release
+   delay's sink ran from that charge at once, while the core's current was still coming down from
+   its start-up overshoot (430 nA at the end of the ramp against 252 nA settled, at tt). Reset was
+   released 2.41 us before the nbias unit and 0.91 us before the pbias unit had settled within
+   10 % at tt, and 1.94 and 0.74 us before them at sf_hot. On the first ramp from 0 V, nbias
+   starts empty and its legs take several microseconds to fill it, and that had given the delay
+   its margin.
+
+   Attempt 1, left out. Two NMOS devices of 0.42/1, gated by sense and by headroom, emptied
+   nbias while ``ready`` was low. The power-down case then released 2.49 us (ff_hot) to 6.49 us
+   (ss_cold) after the later unit had settled. In the CI run of ac49fea, on the model bench's
+   1.5 V rail at ss_cold, where headroom comes about 17 us after the core starts, nbias stayed at
+   0 V that long.
+   The comparator did not read good before the bench's vref ramp, and the model rows went
+   unmeasured. On the por bench's slow rise at tt and -20 C, release moved from 1.65 V to the top
+   of the rail.
+
+   Attempt 2, taken. One NMOS of 0.42/1 gated by sense alone empties nbias before the core
+   conducts and lets go as soon as it runs, so each start-up fills nbias from 0 V as on a cold
+   rail. The power-down case released 5.21 us (tt), 7.08 us (ss_cold), 2.79 us (ff_hot), 4.39 us
+   (sf_hot) and 2.88 us (fs_cold) after the later unit had settled. The model bench at ss_cold met
+   its rows, and the por bench at tt released at 1.654, 1.541 and 1.543 V at -20, 27 and 85 C.
+
+Reference detector misread on a fast rail edge
+   On the 100 ns return edge of a 2 us dip to 1.20 V at ff_hot (copy of the dip deck that
+   ``signoff sim`` wrote), ``vref_th`` rose from 0.50 to 0.75 V and stayed above vref for about
+   0.15 us, while vref itself moved by 8 mV. The comparator's input device sits in a well at vdd,
+   and the edge reaches ``vref_th`` through its gate. The divider holds that node through about
+   1 MOhm, against the 20 kOhm that drives vref. ``vref_good`` fell for 0.45 us, the good chain
+   opened while ``bad`` was still lifted by the same edge, and ``por_ok`` fell after ``rst_n`` had
+   released, giving a second reset and a ``por_n`` pulse after each of the dips to 1.20 and
+   1.15 V. tt was clean.
+
+   Attempt 1, taken. A MIM plate from ``vref_th`` to vss holds it through the edge. In the copy
+   of the deck, 1 pF limited the rise to 40 mV and 1.25 pF, a 25x25 um plate as on the bias
+   lines, to 32 mV, both with no second reset, and the cell takes the 1.25 pF plate. In the CI
+   run of 7a71338 the dip bench counted no repeated reset and no ``por_n`` pulse at the five
+   corners. Against the run of 1ec429c, dip_response moved by at most 0.013 us and
+   bias_step_ratio by 0.00001, and the vrefok bench's switch points moved by at most 1.5 mV, to
+   0.535 to 0.549 V rising.
+
 Deglitch and enable window
 --------------------------
 
@@ -919,6 +963,15 @@ Bias lead read at the comparator's decision
    probe reads the settling itself. In the sign-off run that the README's results name, reset is
    released at least 3.1 us (tt), 5.7 us (ss_cold) and 1.6 us (ff_hot) after the bias settles.
 
+Bias lead that could not go negative
+   bias_lead_us took the last instant at which the probe was outside its 10 % band only up to the
+   release. A current still unsettled at release therefore read a lead of about zero, never a
+   negative one, and bias_startup could not fail. The band is now watched up to the instant of
+   the final reading, 25 us after the ramp. In the CI run of 7a71338, with the nbias clear in
+   place, bias_startup read 16.2 us lowest (fs_cold), against 16.1 us in the run of 1ec429c, so no
+   case of the bench leaves the band again after its release. The power-down case's figure, read
+   on the same principle, gave -2.41 us at tt on the circuit before the nbias clear.
+
 Low start read on the POR delay
    The vrefok bench first read ``por_n`` at 29 us with vref at 0.40 V, but the power-on release
    itself comes at 29 to 37 us on that ramp, so a low reading could come from the POR delay and
@@ -1048,8 +1101,13 @@ Sign-off within two hours
    0.006 mV.
 
    The clean-clone run of 1ec429c ended green in 92.8 minutes of wall time, 72 of them for the
-   macro's rows and 20 for its faults, and its runs took 618 CPU minutes. The target of 30 minutes
-   for the whole run stays open (``ci_time``).
+   macro's rows and 20 for its faults, and its runs took 618 CPU minutes. The clean-clone run of
+   7a71338, with the deep dips and the power-down case added, ended green in 76.0 minutes, 57 for
+   the rows and 19 for the faults, with 492 CPU minutes. Its dip bench took 12.3 CPU minutes
+   against 8.5 and its power-up bench 63.2 against 72.5, and trim, chatter and system took a
+   fifth to a third less than in the earlier run with the same decks, so the two runs differ by
+   more than the benches that changed. The target of 30 minutes for the whole run stays open
+   (``ci_time``).
 
 Trim sample cost
    The trim bench was the longest of CI, 116 of the 186 shared wall-minutes in the clean-clone run

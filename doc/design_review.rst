@@ -13,8 +13,9 @@ and their tests), with hand arithmetic and one DC probe of a diode stack. DR30 t
 reading concern the overvoltage path and entered this table with it.
 DR35 to DR38 come from runs of the landed macro at the skewed process corners outside CI, with
 straight sweeps of the power-on detector's deck at five corners and three temperatures. DR39
-comes from runs of the whole macro on a rail that falls slowly through the trip. Where a finding
-is covered by a bench, that bench is part of ``signoff run``.
+and DR40 come from runs of the whole macro on a rail that falls slowly through the trip, or
+that powers down briefly or dips deeply. Where a finding is covered by a bench, that bench is
+part of ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -379,3 +380,9 @@ is covered by a bench, that bench is part of ``signoff run``.
      - serious
      - A steady-gate cascode on ladder_top, and the dump parked below it.
      - chatter bench, five corners (reset_chatter)
+   * - DR40
+     - Release came before the bias settled after 10 us at 0 V, and a dip to 1.20 V reset twice
+       at ff_hot.
+     - minor
+     - nbias emptied while the core is off, 1.25 pF on vref_th.
+     - power-up and dip benches, five corners

@@ -40,13 +40,13 @@ curves.
 ```
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 1ec429c, started on
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 7a71338, started on
 2026-12-27 with an empty HOME. In that run signoff/lagrailwatch.toml, signoff/lgw_core.toml and
 signoff/lgw_ovcore.toml all ended SIGNOFF PASS, with every row met and every planted fault
 caught. The items that CI printed from `signoff/pending` were the overvoltage trim range against
 the untrimmed spread, the reference detector's spread over mismatch, CI's own time, the
 overvoltage crossings and the overvoltage path on a slow crossing. Later commits change documents,
-`signoff/pending` and a comment in `signoff/lagrailwatch.toml`, and add `tests/test_por_deck.py`. Each run writes its table to `build/signoff/NAME/spec/table.md`.
+`signoff/pending` and a comment in `cells/lgw_por.sp`. Each run writes its table to `build/signoff/NAME/spec/table.md`.
 
 The Netlist column says what was simulated. In every bench of the macro, lgw_core and lgw_ovcore
 are the Magic extractions of their drawn layouts and the other blocks are their schematics with
@@ -66,30 +66,33 @@ figures spans three temperatures.
 
 | Row | Limit | Corners | tt | Other corners | Netlist | Status |
 |---|---|---|---|---|---|---|
-| trip_fall_trimmed, falling trip after one trim at 27 C, at -20, 27 and 85 C, 10 mismatch samples | 1.48 to 1.52 V | 3 | 1.499 to 1.506 V | 1.497 to 1.506 V | extracted cores | met |
-| trip_fall_untrimmed, falling trip at code 00000, 27 C, mean less and plus 3 sigma of 10 samples | reported | 3 | 1.454 to 1.545 V | 1.453 to 1.546 V | extracted cores | reported |
+| trip_fall_trimmed, falling trip after one trim at 27 C, at -20, 27 and 85 C, 10 mismatch samples | 1.48 to 1.52 V | 3 | 1.497 to 1.505 V | 1.498 to 1.507 V | extracted cores | met |
+| trip_fall_untrimmed, falling trip at code 00000, 27 C, mean less and plus 3 sigma of 10 samples | reported | 3 | 1.435 to 1.556 V | 1.434 to 1.557 V | extracted cores | reported |
 | hysteresis, both presets, static | 20 to 50 mV | 3 | 30.4 and 37.4 mV | 28.3 to 41.1 mV | extracted cores | met |
-| sampled_hysteresis, both presets at -20, 27 and 85 C on the trim samples (project row) | 20 to 50 mV | 3 | 28.7 to 42.1 mV | 27.8 to 43.1 mV | extracted cores | met |
+| sampled_hysteresis, both presets at -20, 27 and 85 C on the trim samples (project row) | 20 to 50 mV | 3 | 28.6 to 42.1 mV | 27.7 to 43.1 mV | extracted cores | met |
 | core_hysteresis, both presets, lgw_core configuration | 20 to 50 mV | 3 | 30.6 and 37.3 mV | 28.5 to 41.0 mV | extracted core alone | met |
 | core_sink_kick, tap's rise within 1.5 us of hyst_on rising, lgw_core configuration (project row, reported) | reported | 3 | 0.38 mV | 0.38 to 0.40 mV | extracted core alone | reported |
 | ripple_immunity, resets at 1.62 V with 1 and 50 MHz ripple | 0 | 3 | 0 | 0 | extracted cores | met |
 | ripple_flips, comparator flips in the same run (project row) | 0 | 3 | 0 | 0 | extracted cores | met |
-| dip_response, reset after the start of a 2 us dip to 1.40 V | at most 1 us | 5 | 0.44 us | 0.58 us (ss_cold) | extracted cores | met |
+| dip_response, reset after the start of a 2 us dip to 1.40 V | at most 1 us | 5 | 0.45 us | 0.58 us (ss_cold) | extracted cores | met |
 | bias_step_ratio, largest step of vdd less pbias over the dip edge's height (project row) | at most 0.05 | 3 | 0.031 | 0.032 (ff_hot) | extracted cores | met |
+| deep_dip_repeat_resets, falls of rst_n after its first release that follows a 2 us dip to 1.20 or 1.15 V (project row) | 0 | 5 | 0 | 0 | extracted cores | met |
+| deep_dip_por_pulses, falls of por_n after that release (project row) | 0 | 5 | 0 | 0 | extracted cores | met |
 | reset_hold, highest rst_n/vdd from 0.6 to 1.50 V | at most 0.3 | 5 | 1.1e-4 | 4.7e-4 (fs_cold) | extracted cores | met |
 | reset_release, rail at release | at least 1.50 V | 5 | 1.532 V | 1.529 V (fs_cold) | extracted cores | met |
-| release_margin, release less the static rising trip read in the same run, each crossing resolved to 0.0025 mV | at least 0 mV | 5 | 0.059 mV | 0.036 mV (ff_hot) | extracted cores | met |
-| bias_startup, release after the bias settles within 10 % | at least 0 us | 5 | 17.7 us | 16.1 us (fs_cold) | extracted cores | met |
+| release_margin, release less the static rising trip read in the same run, each crossing resolved to 0.0025 mV | at least 0 mV | 5 | 0.059 mV | 0.035 mV (ff_hot) | extracted cores | met |
+| bias_startup, release after the bias settles within 10 % | at least 0 us | 5 | 17.6 us | 16.2 us (fs_cold) | extracted cores | met |
+| bias_startup_restart, release after the pbias and nbias units settle within 10 % on a 10 us ramp back from 10 us at 0 V (project row) | at least 0 us | 5 | 5.2 us | 2.8 us (ff_hot) | extracted cores | met |
 | reset_chatter, releases of rst_n after its first assertion on a fall at 0.1 mV/us and on a creep to 0.3 mV below the trip, both presets (project row) | 0 | 5 | 0 | 0 | extracted cores | met |
 | chatter_comparator_edges, cmp_out edges after the first assertion in the same runs (project row, reported) | reported | 5 | 0 | 0 | extracted cores | reported |
 | chatter_falling_trip, rail at the comparator's first fall on the 0.1 mV/us fall (project row, reported) | reported | 5 | 1.5007 V | 1.5004 to 1.5014 V | extracted cores | reported |
 | late_reference, release with vref held at 0.45 V on a 1 ms ramp (project row) | at least 1.50 V | 3 | 1.80 V | 1.62 V (ss_cold) | extracted cores | met |
-| vref_ok_rise, vref at which por_n rises on a slow sweep (project row) | 0.50 to 0.58 V | 5 | 0.544 V | 0.537 to 0.549 V | extracted cores | met |
+| vref_ok_rise, vref at which por_n rises on a slow sweep (project row) | 0.50 to 0.58 V | 5 | 0.544 V | 0.535 to 0.549 V | extracted cores | met |
 | vref_ok_fall, vref at which por_n falls on the same sweep (project row) | 0.50 to 0.58 V | 5 | 0.536 V | 0.528 to 0.542 V | extracted cores | met |
 | vref_ok_low_start, por_n over the rail with vref at 0.40 V (project row) | at most 0.1 | 5 | 2.9e-9 | 4.8e-9 (ff_hot) | extracted cores | met |
-| por_release_v, rail at which the detector's Schmitt output rises on a slow sweep (project row) | 0.9 to 1.35 V | 5 | 1.023 to 1.223 V | 0.987 to 1.247 V | extracted cores | met |
-| sweep_reset_release, rail at the first release of rst_n on the same rise, 1 mV/us from 0.6 V (project row) | at least 1.50 V | 5 | 1.532 to 1.652 V | 1.521 V (ff_hot) | extracted cores | met |
-| por_fall_v, rail at which it falls on the same sweep down to 0.55 V (project row) | 0.65 to 1.30 V | 5 | 0.922 to 1.148 V | 0.883 to 1.171 V | extracted cores | met |
+| por_release_v, rail at which the detector's Schmitt output rises on a slow sweep (project row) | 0.9 to 1.35 V | 5 | 1.022 to 1.224 V | 0.987 to 1.246 V | extracted cores | met |
+| sweep_reset_release, rail at the first release of rst_n on the same rise, 1 mV/us from 0.6 V (project row) | at least 1.50 V | 5 | 1.541 to 1.654 V | 1.534 V (fs_cold) | extracted cores | met |
+| por_fall_v, rail at which it falls on the same sweep down to 0.55 V (project row) | 0.65 to 1.30 V | 5 | 0.922 to 1.148 V | 0.884 to 1.171 V | extracted cores | met |
 | por_high_rail_falls, falls of the detector with the rail held at 1.57 V (project row) | 0 | 5 | 0 | 0 | extracted cores | met |
 | por_hysteresis_mv, rising less falling switch point of the detector (project row) | at least 50 mV | 5 | 76 mV | 74 mV (ss_cold) | extracted cores | met |
 | qcrit_ratio, Qcrit at 1.48 V over Qcrit at 1.80 V | at least 0.65 | 5 | 0.743 | 0.716 (ff_hot) | schematic | met |
@@ -99,15 +102,15 @@ figures spans three temperatures.
 | function_typical, whole-circuit sequence errors | 0 | 1 | 0 | | extracted cores | met |
 | function_corners, whole-circuit sequence errors | 0 | 3 | 0 | 0 | extracted cores | met |
 | stored_code_trip, trip after a power cycle with code +4 restored from the store (project row) | 1.48 to 1.52 V | 3 | 1.499 V | 1.498 to 1.500 V | extracted cores | met |
-| model_agreement, model's falling trip less the transistors' at code 00000 | -5 to 5 mV | 3 | -0.39 mV | -0.50 to -0.47 mV | model and extracted cores | met |
+| model_agreement, model's falling trip less the transistors' at code 00000 | -5 to 5 mV | 3 | -0.38 mV | -0.46 to -0.22 mV | model and extracted cores | met |
 | trim_step_min and trim_step_max, fall of the trip from each code to the next, 32 tap ratios (project rows) | 3 to 9 mV | 3 | 5.36 to 6.82 mV | 5.33 to 6.87 mV | extracted cores | met |
 | logic_bench, failed checks of the trim bench | 0 | 1 | 0 | | RTL and model in Icarus | met |
 | logic_reset, output bits x or z after reset | 0 | 1 | 0 | | RTL in Icarus | met |
 | logic_setup_slack, slow and fast, 5 % derate | at least 0 ns | 1 | 396.0 ns (slow) | | routed trim logic | met |
 | logic_hold_slack, slow and fast, 5 % derate | at least 0 ns | 1 | 0.125 ns (fast) | | routed trim logic | met |
 | logic_route_violations | 0 | 1 | 0 | | routed trim logic | met |
-| ov_trip_trimmed, rising overvoltage trip after one trim at 27 C, at -20, 27 and 85 C, 10 mismatch samples (project row) | 2.08 to 2.12 V | 3 | 2.101 to 2.108 V | 2.101 to 2.109 V | extracted cores | met |
-| ov_trip_untrimmed, overvoltage trip at code 00000, 27 C, mean less and plus 3 sigma of 10 samples (project row) | reported | 3 | 2.036 to 2.186 V | 2.035 to 2.187 V | extracted cores | reported |
+| ov_trip_trimmed, rising overvoltage trip after one trim at 27 C, at -20, 27 and 85 C, 10 mismatch samples (project row) | 2.08 to 2.12 V | 3 | 2.104 to 2.108 V | 2.102 to 2.109 V | extracted cores | met |
+| ov_trip_untrimmed, overvoltage trip at code 00000, 27 C, mean less and plus 3 sigma of 10 samples (project row) | reported | 3 | 2.040 to 2.163 V | 2.039 to 2.163 V | extracted cores | reported |
 | ov_hysteresis, static, codes 10000, 00000 and 01111 at -20, 27 and 85 C (project row) | 20 to 50 mV | 3 | 33.3 to 35.8 mV | 29.1 to 38.2 mV | extracted cores | met |
 | ov_sampled_hysteresis, at -20, 27 and 85 C on the trim samples (project row) | 20 to 50 mV | 3 | 32.3 to 36.8 mV | 28.0 to 39.3 mV | extracted cores | met |
 | ovcore_hysteresis, lgw_ovcore configuration (project row) | 20 to 50 mV | 3 | 33.7 mV | 28.8 to 38.0 mV | extracted overvoltage core alone | met |
@@ -115,7 +118,7 @@ figures spans three temperatures.
 | ov_ripple_flips, overvoltage comparator flips in the same run (project row) | 0 | 3 | 0 | 0 | extracted cores | met |
 | ov_surge_response, ov after the start of a 2 us surge to 2.20 V, code near a 2.12 V trip (project row) | at most 1 us | 3 | 0.39 us | 0.52 us (ss_cold) | extracted cores | met |
 | ov_quiet_powerup, ov pulses on the power-up ramps, brown-out and recovery (project row) | 0 | 5 | 0 | 0 | extracted cores | met |
-| ov_model_agreement, model's rising overvoltage trip less the transistors' at codes 00000 and 11000 (project row) | -5 to 5 mV | 3 | -0.44 and -0.58 mV | -0.84 to -0.20 mV | model and extracted cores | met |
+| ov_model_agreement, model's rising overvoltage trip less the transistors' at codes 00000 and 11000 (project row) | -5 to 5 mV | 3 | -0.61 and -0.51 mV | -0.79 to -0.31 mV | model and extracted cores | met |
 | ov_step_min and ov_step_max, fall of the overvoltage trip from each code to the next (project rows) | 3 to 9 mV | 3 | 4.75 to 5.50 mV | 4.73 to 5.54 mV | extracted cores | met |
 | quiescent_current_corners, both paths enabled (project row, reported) | reported | 2 | | 6.14 uA (ss_cold), 11.86 uA (ff_hot) | extracted cores | reported |
 
@@ -126,9 +129,15 @@ both read ahead of the rail's 1 Ohm source, so that no edge's own load current d
 A breakpoint every 12.5 ns on the slow segments resolves each crossing to 0.0025 mV of rail, and
 the deck sets reltol to 1e-5 and trtol to 1. A run outside CI at half that step moved the four
 margins at ff_hot by at most 0.001 mV. A correct release comes one deglitch delay after the
-crossing, and the margins of 0.036 to 0.082 mV over the five corners are that delay at 0.2 mV/us.
+crossing, and the margins of 0.035 to 0.092 mV over the five corners are that delay at 0.2 mV/us.
 bias_startup reads a unit mirror of pbias, and the bias current settles within 10 % at least
-16.1 us before any release.
+16.2 us before any release.
+
+The power-up bench's last case takes the rail to 0 V in 10 us, holds it there for 10 us and ramps
+it back in 10 us with vref present. bias_startup_restart reads a unit mirror of pbias and one of
+nbias against their currents just before the fall. The dip bench follows its dip to 1.40 V with
+2 us dips to 1.20 and 1.15 V, both with 100 ns edges, and counts the falls of `rst_n` and of
+`por_n` after the first release that follows each.
 
 The chatter bench lets the rail fall through the trip at 0.1 mV/us, from 1.51 to 1.49 V, and in a
 second case creep to 0.3 mV below the falling trip that the first case found and stay there for 40
@@ -146,46 +155,46 @@ The planted faults of `signoff/lagrailwatch.toml` and `signoff/lgw_core.toml` ra
 Swapped tap-tree select lines failed trim_step_min (-6.81 to -6.72 mV at the three corners). A
 bypassed diode in the rail detector's stack failed por_release_v (0.603 to 0.795 V over the five
 corners and three temperatures). The brown-out deglitch with its clear level tied to vdd, so that
-it is cleared to good while `por_ok` is low, failed sweep_reset_release (1.008 V lowest, 10 of its
+it is cleared to good while `por_ok` is low, failed sweep_reset_release (1.007 V lowest, 10 of its
 15 figures below 1.50 V). The overvoltage core given the brown-out hysteresis control failed
 ov_hysteresis (at most 0.03 mV). An inverted kept bit in the trim logic failed logic_bench (12826
 failed checks), and so did the overvoltage search given the brown-out search's polarity (6358
 failed checks). A tap line that leaves one device of lgw_core's input pair open failed LVS.
 
-The whole of `.ci/run` took 92.8 minutes of wall time on 8 cores, within the two hours after which
+The whole of `.ci/run` took 76.0 minutes of wall time on 8 cores, within the two hours after which
 CI stops a run but against a target of 30 minutes, which it misses (open item `ci_time`, and the
-design notes, Sign-off within two hours). The macro's rows took 72 minutes and its planted faults
-20, each fault in a copy of the project running its row's corners one at a time. The three
+design notes, Sign-off within two hours). The macro's rows took 57 minutes and its planted faults
+19, each fault in a copy of the project running its row's corners one at a time. The three
 sign-offs run side by side after the build and the tests. Every run prints its own CPU time,
 which a deck reads from the ngspice process's counters and a command bench from its own and its
 simulations' counters, and CI tabulates them per bench (`python3 -m lagrailwatch.cpu FOLDER`).
-The macro's runs took 618 CPU minutes in all.
+The macro's runs took 492 CPU minutes in all.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| trim | 30 | 213.4 | 7.6 |
-| chatter | 5 | 84.4 | 17.3 |
-| system | 6 | 78.9 | 14.4 |
-| powerup | 5 | 72.5 | 15.8 |
-| ripple | 3 | 36.1 | 12.2 |
-| por | 5 | 21.0 | 4.5 |
-| fault deglitch_cleared_good: por | 5 | 19.6 | 4.4 |
-| fault shorted_por_diode: por | 5 | 18.2 | 4.0 |
-| vrefok | 5 | 14.7 | 3.2 |
-| ovhyst | 3 | 10.2 | 3.7 |
-| fault ov_hysteresis_control_copied: ovhyst | 3 | 9.4 | 3.3 |
-| model | 3 | 8.5 | 3.1 |
-| dip | 5 | 8.5 | 1.8 |
-| surge | 3 | 7.6 | 2.6 |
-| fault swapped_tap_select: model | 3 | 7.3 | 2.6 |
-| hyst | 3 | 2.5 | 0.9 |
-| flow | 1 | 2.4 | 2.4 |
-| iq | 3 | 2.1 | 0.8 |
+| trim | 30 | 166.1 | 6.2 |
+| powerup | 5 | 63.2 | 13.6 |
+| chatter | 5 | 59.7 | 12.4 |
+| system | 6 | 54.2 | 10.1 |
+| ripple | 3 | 28.9 | 9.7 |
+| fault deglitch_cleared_good: por | 5 | 18.5 | 4.1 |
+| fault shorted_por_diode: por | 5 | 18.1 | 3.8 |
+| por | 5 | 17.4 | 3.9 |
+| dip | 5 | 12.3 | 2.7 |
+| vrefok | 5 | 10.2 | 2.1 |
+| fault ov_hysteresis_control_copied: ovhyst | 3 | 8.5 | 3.1 |
+| ovhyst | 3 | 8.4 | 3.0 |
+| fault swapped_tap_select: model | 3 | 7.4 | 2.7 |
+| model | 3 | 6.6 | 2.4 |
+| surge | 3 | 6.3 | 2.2 |
+| hyst | 3 | 2.4 | 0.8 |
+| flow | 1 | 2.0 | 2.0 |
+| iq | 3 | 1.5 | 0.6 |
 | qcrit | 5 | 0.4 | 0.1 |
-| fault ov_bit_polarity_copied: trimbench | 1 | 0.1 | 0.1 |
-| trimbench | 1 | 0.1 | 0.1 |
+| fault ov_bit_polarity_copied: trimbench | 1 | 0.0 | 0.0 |
 | fault kept_bit_inverted: trimbench | 1 | 0.0 | 0.0 |
-| total | 104 | 617.8 | |
+| trimbench | 1 | 0.0 | 0.0 |
+| total | 104 | 492.0 | |
 
 ## Records outside CI
 
