@@ -212,9 +212,10 @@ Characteristics
      - no release, with no comparator edge
      - CI, extracted cores
    * - Bias settled before release
-     - 10 us and 1 ms ramps
+     - 10 us and 1 ms ramps that cross 1.51 to 1.56 V at 0.2 mV/us, and a 10 us ramp with vref
+       20 us late
      - at least 0 us
-     - 16.2 us shortest (fs_cold)
+     - 86.7 us shortest (fs_cold) on the slow crossings, 16.2 us (fs_cold) with the late vref
      - CI, extracted cores
    * - Bias settled before release after a power-down
      - rail to 0 V in 10 us, 10 us at 0 V, back in 10 us, pbias and nbias units, five corners
@@ -502,8 +503,12 @@ deglitch delay has run. ``por_n`` waits for the rail detector, for the bias and 
 reference, so a rail that rises before vref is present keeps the part in reset. With vref held
 at 0.45 V through a 1 ms ramp, release came at 1.62 V or above (row late_reference). On 10 us
 and 1 ms ramps from 0 V, and on recovery from a brown-out to 0.6 V, the highest ``rst_n`` below
-1.50 V was 4.7e-4 of the rail, and release came at 1.529 V or above, at least 16.2 us after the
-bias current had settled within 10 % (CI, extracted cores, five process corners). After the rail
+1.50 V was 4.7e-4 of the rail, and release came at 1.529 V or above (CI, extracted cores, five
+process corners). On the 10 us and 1 ms ramps that cross 1.51 to 1.56 V at 0.2 mV/us, a
+crossing of about 250 us, the bias current had settled within 10 % at least 86.7 us (fs_cold) before
+each release on those ramps, a margin that the slow crossing gives. On a 10 us ramp from 0 V
+without that crossing, with vref held at 0 V until 20 us after the ramp, it had settled at least
+16.2 us (fs_cold) before release, a margin that the late reference gives. After the rail
 had fallen to 0 V in 10 us, stayed there for 10 us and risen again in 10 us with vref present,
 the pbias and nbias unit currents settled within 10 % at least 2.8 us (ff_hot) before release,
 the shortest margin of the power-up bench (row bias_startup_restart). ``bias_ok`` waits for the

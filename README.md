@@ -81,7 +81,7 @@ figures spans three temperatures.
 | reset_hold, highest rst_n/vdd from 0.6 to 1.50 V | at most 0.3 | 5 | 1.1e-4 | 4.7e-4 (fs_cold) | extracted cores | met |
 | reset_release, rail at release | at least 1.50 V | 5 | 1.532 V | 1.529 V (fs_cold) | extracted cores | met |
 | release_margin, release less the static rising trip read in the same run, each crossing resolved to 0.0025 mV | at least 0 mV | 5 | 0.059 mV | 0.035 mV (ff_hot) | extracted cores | met |
-| bias_startup, release after the bias settles within 10 % | at least 0 us | 5 | 17.6 us | 16.2 us (fs_cold) | extracted cores | met |
+| bias_startup, release after the bias settles within 10 %, on 10 us and 1 ms ramps that cross 1.51 to 1.56 V at 0.2 mV/us and on a 10 us ramp with vref 20 us late | at least 0 us | 5 | 17.6 us | 16.2 us (fs_cold) | extracted cores | met |
 | bias_startup_restart, release after the pbias and nbias units settle within 10 % on a 10 us ramp back from 10 us at 0 V (project row) | at least 0 us | 5 | 5.2 us | 2.8 us (ff_hot) | extracted cores | met |
 | reset_chatter, releases of rst_n after its first assertion on a fall at 0.1 mV/us and on a creep to 0.3 mV below the trip, both presets (project row) | 0 | 5 | 0 | 0 | extracted cores | met |
 | chatter_comparator_edges, cmp_out edges after the first assertion in the same runs (project row, reported) | reported | 5 | 0 | 0 | extracted cores | reported |
@@ -130,8 +130,12 @@ A breakpoint every 12.5 ns on the slow segments resolves each crossing to 0.0025
 the deck sets reltol to 1e-5 and trtol to 1. A run outside CI at half that step moved the four
 margins at ff_hot by at most 0.001 mV. A correct release comes one deglitch delay after the
 crossing, and the margins of 0.035 to 0.092 mV over the five corners are that delay at 0.2 mV/us.
-bias_startup reads a unit mirror of pbias, and the bias current settles within 10 % at least
-16.2 us before any release.
+bias_startup reads a unit mirror of pbias. The bias current settles within 10 % at least 86.7 us
+(fs_cold) before each release on the 10 us and 1 ms ramps that cross 1.51 to 1.56 V at
+0.2 mV/us, and at least 16.2 us (fs_cold) before the release on a 10 us ramp from 0 V with vref
+held at 0 V until 20 us after it. Those margins come from what holds each release back, the slow
+crossing of about 250 us and the late reference. On the ramp back from a power-down, with vref
+present and no slow crossing, the margin is that of bias_startup_restart, 2.8 us (ff_hot).
 
 The power-up bench's last case takes the rail to 0 V in 10 us, holds it there for 10 us and ramps
 it back in 10 us with vref present. bias_startup_restart reads a unit mirror of pbias and one of
