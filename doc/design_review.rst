@@ -381,8 +381,8 @@ part of ``signoff run``.
      - A steady-gate cascode on ladder_top, and the dump parked below it.
      - chatter bench, five corners (reset_chatter)
    * - DR40
-     - Release came before the bias settled after 10 us at 0 V, and a dip to 1.20 V reset twice
+     - After 10 us at 0 V, release came before the bias settled, and a dip to 1.20 V reset twice
        at ff_hot.
      - minor
      - nbias emptied while the core is off, 1.25 pF on vref_th.
-     - power-up and dip benches, five corners
+     - bias_startup_restart, deep_dip_repeat_resets, deep_dip_por_pulses
