@@ -769,6 +769,12 @@ Release before the bias settled after a power-down
    (sf_hot) and 2.88 us (fs_cold) after the later unit had settled. The model bench at ss_cold met
    its rows, and the por bench at tt released at 1.654, 1.541 and 1.543 V at -20, 27 and 85 C.
 
+   In the CI run of 7a71338, with this clear and the vref_th plate, the untrimmed falling trip of
+   the trim bench's 10 samples spread over 1.434 to 1.557 V (mean less and plus 3 sigma, all three
+   corners), against 1.453 to 1.546 V in the run of 1ec429c, and the untrimmed overvoltage trip
+   over 2.039 to 2.163 V against 2.035 to 2.187 V. Every sample still trimmed into its window.
+   Which change moved the samples' untrimmed trips was not isolated.
+
 Reference detector misread on a fast rail edge
    On the 100 ns return edge of a 2 us dip to 1.20 V at ff_hot (copy of the dip deck that
    ``signoff sim`` wrote), ``vref_th`` rose from 0.50 to 0.75 V and stayed above vref for about
